@@ -12,7 +12,16 @@ rpd pd_drive pd 1k
 vrange range_drive 0 {vdd*high_range}
 rrange range_drive range 1k
 
-xdut vdd 0 iref out range pd dayexcite
+* trim pins at code 0, the untrimmed source
+vtrim trim_drive 0 0
+rtrim5 trim_drive trim5 1k
+rtrim4 trim_drive trim4 1k
+rtrim3 trim_drive trim3 1k
+rtrim2 trim_drive trim2 1k
+rtrim1 trim_drive trim1 1k
+rtrim0 trim_drive trim0 1k
+
+xdut vdd 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 dayexcite
 
 * The non-overlap latch starts in the state that the pins force in each range (range low: pass
 * switch off, pull-up on). From zero the operating point fails through the latch at fs and

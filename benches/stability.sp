@@ -11,11 +11,20 @@ rpd pd_drive pd 1k
 vrange range_drive 0 {vdd*high_range}
 rrange range_drive range 1k
 
+* trim pins at code 0, the untrimmed source
+vtrim trim_drive 0 0
+rtrim5 trim_drive trim5 1k
+rtrim4 trim_drive trim4 1k
+rtrim3 trim_drive trim3 1k
+rtrim2 trim_drive trim2 1k
+rtrim1 trim_drive trim1 1k
+rtrim0 trim_drive trim0 1k
+
 * top level rebuilt from the leaf cells, each diode join opened by a probe
-xnmirror iref ng vcn pgd vcp feed 0 nmirror
+xnmirror iref ng vcn pgd vcp feed 0 vdd steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 nmirror
 xnbias   vcn feed iref vdd 0 nbias
 xpcore   vdd pgd pg pgh vcp out pcore
-xcontrol range pd vdd 0 ng vcn pg pgh vcp control
+xcontrol range pd vdd 0 ng vcn pg pgh vcp trim5 trim4 trim3 trim2 trim1 trim0 steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 control
 
 * The non-overlap latch starts in the state that the pins force in each range (range low: pass
 * switch off, pull-up on). From zero the operating point fails through the latch at fs and

@@ -12,7 +12,16 @@ rpd pd_drive pd 1k
 vrange range_drive 0 0
 rrange range_drive range 1k
 
-xdut vdd 0 iref out range pd dayexcite
+* trim pins at code 0, the untrimmed source
+vtrim trim_drive 0 0
+rtrim5 trim_drive trim5 1k
+rtrim4 trim_drive trim4 1k
+rtrim3 trim_drive trim3 1k
+rtrim2 trim_drive trim2 1k
+rtrim1 trim_drive trim1 1k
+rtrim0 trim_drive trim0 1k
+
+xdut vdd 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 dayexcite
 vout out 0 1.0
 
 btemperature temperature 0 v=temper

@@ -30,6 +30,7 @@ class Parameters:
     window: tuple                # compliance window, V
     iref_current: float          # current that enters iref, A
     nmos_gain: float             # one diode-stack sink's current over the iref current
+    trim_step: float             # relative change of the diode-stack current per trim code
     unit_ratio: list             # m0, g1, g2, g3 of a live unit's current over a diode unit's
     off_current: list            # k0, k1, k2, k3 of an off unit's current, A
     bias: dict = field(default_factory=dict)     # block bias voltages, V
@@ -54,7 +55,7 @@ class Parameters:
 
     def check(self):
         numbers = [self.supply_v, self.temperature_c, *self.window, self.iref_current,
-                   self.nmos_gain, *self.unit_ratio, *self.off_current]
+                   self.nmos_gain, self.trim_step, *self.unit_ratio, *self.off_current]
         if len(self.unit_ratio) != 4 or len(self.off_current) != 4 or len(self.window) != 2:
             raise ModelError(f"{self.corner}: unit_ratio and off_current need four "
                              "coefficients and window two ends")
@@ -69,6 +70,9 @@ class Parameters:
         if self.iref_current <= 0 or self.nmos_gain <= 0 or self.unit_ratio[0] <= 0:
             raise ModelError(f"{self.corner}: iref current, NMOS gain and unit ratio must be "
                              "positive")
+        if self.trim_step <= 0:
+            raise ModelError(f"{self.corner}: trim step {self.trim_step!r} must be positive, "
+                             "a higher code sources more")
 
 
 def _cubic(coefficients, volts):
@@ -79,9 +83,12 @@ def _cubic(coefficients, volts):
 
 # equations
 
-def diode_current(p):
-    """I_D = A_n * I_in, the current of each diode-stack unit."""
-    return p.nmos_gain * p.iref_current
+def diode_current(p, code=0):
+    """I_D = A_n * I_in * (1 + s * code), the current of each diode-stack unit.
+
+    The trim scales the current into the diode stack, so one code moves both ranges alike.
+    """
+    return p.nmos_gain * p.iref_current * (1.0 + p.trim_step * code)
 
 
 def unit_ratio(p, volts):
@@ -95,9 +102,9 @@ def unit_ratio(p, volts):
     return m0 * _cubic((1.0, g1, g2, g3), volts)
 
 
-def live_unit_current(p, volts):
+def live_unit_current(p, volts, code=0):
     """I_on(V) = m(V) * I_D."""
-    return unit_ratio(p, volts) * diode_current(p)
+    return unit_ratio(p, volts) * diode_current(p, code)
 
 
 def off_unit_current(p, volts):
@@ -106,12 +113,13 @@ def off_unit_current(p, volts):
     return _cubic(p.off_current, volts)
 
 
-def output_current(p, range_name, volts):
+def output_current(p, range_name, volts, code=0):
     """I_low = 2 I_on + 18 I_off, and I_high = 20 I_on."""
     if range_name == "low":
-        return LOW_UNITS * live_unit_current(p, volts) + HIGH_UNITS * off_unit_current(p, volts)
+        return (LOW_UNITS * live_unit_current(p, volts, code)
+                + HIGH_UNITS * off_unit_current(p, volts))
     if range_name == "high":
-        return (LOW_UNITS + HIGH_UNITS) * live_unit_current(p, volts)
+        return (LOW_UNITS + HIGH_UNITS) * live_unit_current(p, volts, code)
     raise ModelError(f"unknown range {range_name!r}")
 
 
@@ -168,6 +176,18 @@ def fit_unit_ratio(volts, ratio):
 def fit_off_current(volts, current):
     """Return k0 .. k3 of I_off(V) by least squares."""
     return _fit_cubic(volts, current, "off current")
+
+
+def fit_trim_step(code, diode_zero, diode_trimmed):
+    """Return s of I_D(code) = I_D(0) (1 + s code) from the diode-stack current at code 0 and
+    at one other code."""
+    if not (isinstance(code, (int, float)) and math.isfinite(code) and float(code).is_integer()
+            and code != 0):
+        raise ModelError(f"trim step: code {code!r} must be a whole number other than 0")
+    if not (math.isfinite(diode_zero) and math.isfinite(diode_trimmed) and diode_zero > 0
+            and diode_trimmed > 0):
+        raise ModelError("trim step: diode currents must be positive and finite")
+    return (diode_trimmed / diode_zero - 1.0) / code
 
 
 def fit_noise(frequency, spectrum):

@@ -11,12 +11,16 @@ import numpy as np
 
 from .data import DataError, read_meta, read_table
 from .model import (DIODE_UNITS, ModelError, Parameters, agreement_percent, fit_noise,
-                    fit_off_current, fit_unit_ratio, unit_cell)
+                    fit_off_current, fit_trim_step, fit_unit_ratio, unit_cell)
 
 ROOT = Path(__file__).resolve().parent.parent
 SWEEP_STEP = 0.01
 WINDOW_LOW = 0.1
 RANGE_LEVEL = {"low": 0, "high": 1}
+
+# the code whose diode-stack current gives the trim step, one leg of the ladder
+TRIM_CODE = 16
+TRIM_BITS = 6
 
 # ngspice goes on after these, so we look for them in its log
 FAILURE_SIGNS = ("simulation interrupted", "aborted", "not available or has zero length",
@@ -49,7 +53,7 @@ vpd pd_drive 0 0
 rpd pd_drive pd 1k
 vrange range_drive 0 {vdd*high_range}
 rrange range_drive range 1k
-
+{trim_pins}
 * The latch starts in the state that the range pin forces, as in every bench.
 .param high_range=0
 """
@@ -59,18 +63,20 @@ dayexcite model NMOS stage
 {preamble}
 {pins}
 * the NMOS stage loaded with its real next stages, the diode stack and bias diode measured
-xnmirror iref iref vcn pg vcp feed 0 nmirror
+xnmirror iref iref vcn pg vcp feed 0 vdd {trim_gates} nmirror
 xnbias vcn feed iref vdd 0 nbias
 xpcore vdd diode_top pg pgh bias_top out pcore
 vdiode diode_top pg 0
 vbias bias_top vcp 0
-xcontrol range pd vdd 0 iref vcn pg pgh vcp control
+xcontrol range pd vdd 0 iref vcn pg pgh vcp {trim_inputs} {trim_gates} control
 vout out 0 1.0
 .nodeset v(xcontrol.pass_gate)={{vdd}} v(xcontrol.pullup_gate)=0
 
 btemperature temperature 0 v=temper
 
 {control}
+let diode_zero = 0
+let diode_trimmed = 0
 op
 * A dead operating point would fit the model to a source that is off, so we void the run.
 * Only a dead or runaway state voids it, so a lost unit shows as a disagreement.
@@ -87,6 +93,23 @@ echo "pg $&v(pg)" >> nmos.meta
 echo "vcp $&v(vcp)" >> nmos.meta
 echo "vcn $&v(vcn)" >> nmos.meta
 echo "iref $&v(iref)" >> nmos.meta
+
+* diode-stack current at code 0 and at the trim code
+* A change of code flips the trim logic, which Newton can't follow, so an operating point takes
+* gmin stepping and at -40 C can end in source stepping 1% off. Each reading is therefore the
+* second point of a short sweep of the output, which starts from the first.
+dc vout 0.999 1.0 0.001
+let diode_zero = i(vdiode)[1]
+{trim_alter}
+dc vout 0.999 1.0 0.001
+let diode_trimmed = i(vdiode)[1]
+let iout = i(vout)[1]
+if (iout lt live_low_min) | (iout gt live_low_max)
+  echo "Error: low range output $&iout A at 1.0 V with code {trim_code}, the source is dead or running away"
+end
+echo "trim_code {trim_code}" >> nmos.meta
+echo "diode_current_zero $&diode_zero" >> nmos.meta
+echo "diode_current_trimmed $&diode_trimmed" >> nmos.meta
 .endc
 .end
 """
@@ -143,7 +166,7 @@ dayexcite model transistor sweep
 {preamble}
 .include {root}/spice/dayexcite.spice
 {pins}
-xdut vdd 0 iref out range pd dayexcite
+xdut vdd 0 iref out range pd {trim_inputs} dayexcite
 vout out 0 1.0
 hsense sense 0 vout 1
 .nodeset v(xdut.xcontrol.pass_gate)={{vdd*(1 - high_range)}} v(xdut.xcontrol.pullup_gate)={{vdd*high_range}}
@@ -200,6 +223,20 @@ def simulate(folder, name, text):
     return run.stdout
 
 
+def trim_netlist(supply):
+    """Pin sources at code 0, the nets between control and nmirror, and the alter lines that
+    set TRIM_CODE."""
+    bits = range(TRIM_BITS - 1, -1, -1)
+    pins = "".join(f"vtrim{bit} trim{bit}_drive 0 0\nrtrim{bit} trim{bit}_drive trim{bit} 1k\n"
+                   for bit in bits)
+    pattern = TRIM_CODE % (1 << TRIM_BITS)
+    alter = "\n".join(f"alter vtrim{bit} dc = {supply if pattern >> bit & 1 else 0}"
+                       for bit in bits)
+    return {"trim_pins": pins, "trim_alter": alter, "trim_code": TRIM_CODE,
+            "trim_inputs": " ".join(f"trim{bit}" for bit in bits),
+            "trim_gates": " ".join(f"steer{bit} dump{bit}" for bit in bits)}
+
+
 def sweep(path):
     table = read_table(path)
     return table[table.scale], table["iout"]
@@ -211,9 +248,14 @@ def run(folder, header, netlist, supply):
     common = {"header": header, "netlist": netlist, "root": ROOT, "control": CONTROL_START,
               "low": WINDOW_LOW, "top": top, "step": SWEEP_STEP}
     common["preamble"] = PREAMBLE.format(**common)
+    trim = trim_netlist(supply)
+    common.update(trim_inputs=trim["trim_inputs"])
+    pins = PINS.replace("{trim_pins}", trim["trim_pins"])
 
     # NMOS stage
-    simulate(folder, "nmos", NMOS_DECK.format(pins=PINS, **common))
+    simulate(folder, "nmos", NMOS_DECK.format(pins=pins, trim_gates=trim["trim_gates"],
+                                              trim_alter=trim["trim_alter"],
+                                              trim_code=trim["trim_code"], **common))
     nmos = read_meta(folder / "nmos.meta")
     diode_current, bias_current, pg = (nmos.number(key)
                                        for key in ("diode_current", "bias_current", "pg"))
@@ -226,7 +268,7 @@ def run(folder, header, netlist, supply):
     # transistor sweep and noise of the whole source
     for range_name, level in RANGE_LEVEL.items():
         simulate(folder, f"whole_{range_name}", WHOLE_DECK.format(
-            pins=PINS, level=level, range_name=range_name, **common))
+            pins=pins, level=level, range_name=range_name, **common))
 
 
 def fit(folder, corner, supply):
@@ -255,6 +297,8 @@ def fit(folder, corner, supply):
         temperature_c=nmos.number("temperature_c"), window=(WINDOW_LOW, round(supply - 0.8, 6)),
         iref_current=iref_current,
         nmos_gain=nmos.number("diode_current") / DIODE_UNITS / iref_current,
+        trim_step=fit_trim_step(nmos.number("trim_code"), nmos.number("diode_current_zero"),
+                                nmos.number("diode_current_trimmed")),
         unit_ratio=fit_unit_ratio(volts, ratio), off_current=fit_off_current(volts, off),
         bias=bias, noise=noise)
     parameters.check()
@@ -275,6 +319,7 @@ def report(parameters, agreement_of):
         f"supply_v = {p.supply_v:.6g}",
         f"iref_current_ua = {p.iref_current * 1e6:.7g}",
         f"nmos_gain = {p.nmos_gain:.7g}",
+        f"trim_step_pct = {p.trim_step * 100:.5g}",
         f"unit_ratio = {p.unit_ratio[0]:.7g}",
         f"unit_conductance_ppm_per_v = {p.unit_ratio[1] * 1e6:.5g}",
         f"off_current_na = {p.off_current[0] * 1e9:.5g}",

@@ -1,5 +1,6 @@
 * control: range select and power-down switches for the bias nets
-.subckt control range pd vdd vss ng vcn pg pgh vcp
+.subckt control range pd vdd vss ng vcn pg pgh vcp trim5 trim4 trim3 trim2 trim1 trim0
++ steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0
 
 * power-down polarity
 Xenable_n enable pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1                            ; logic size, light load on the pin
@@ -51,5 +52,31 @@ Xpg_pullup pg enable vdd vdd sg13_hv_pmos w=16u l=1u ng=4                       
 Xvcp_pullup vcp enable vdd vdd sg13_hv_pmos w=8u l=1u ng=2                           ; 2.2 kOhm at ss 125 C, vcp within 0.1 V of vdd against 50 kOhm
 Xng_pulldown ng disable vss vss sg13_hv_nmos w=4u l=1u ng=1                          ; 1.4 kOhm at ss 125 C, sinks the 10 uA reference at 15 mV
 Xvcn_pulldown vcn disable vss vss sg13_hv_nmos w=2u l=1u ng=1                        ; 2.8 kOhm at ss 125 C, vcn within 0.1 V of vss against 100 kOhm
+
+* trim bits, each into a dump gate and its complement, the steer gate
+Xdump5_n dump5 trim5 vss vss sg13_hv_nmos w=1u l=0.5u ng=1                           ; logic size, light load on the pin
+Xdump5_p dump5 trim5 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1                           ; logic size, the switch gates are static
+Xsteer5_n steer5 dump5 vss vss sg13_hv_nmos w=1u l=0.5u ng=1                         ; logic size
+Xsteer5_p steer5 dump5 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1                         ; logic size
+Xdump4_n dump4 trim4 vss vss sg13_hv_nmos w=1u l=0.5u ng=1                           ; logic size
+Xdump4_p dump4 trim4 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1                           ; logic size
+Xsteer4_n steer4 dump4 vss vss sg13_hv_nmos w=1u l=0.5u ng=1                         ; logic size
+Xsteer4_p steer4 dump4 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1                         ; logic size
+Xdump3_n dump3 trim3 vss vss sg13_hv_nmos w=1u l=0.5u ng=1                           ; logic size
+Xdump3_p dump3 trim3 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1                           ; logic size
+Xsteer3_n steer3 dump3 vss vss sg13_hv_nmos w=1u l=0.5u ng=1                         ; logic size
+Xsteer3_p steer3 dump3 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1                         ; logic size
+Xdump2_n dump2 trim2 vss vss sg13_hv_nmos w=1u l=0.5u ng=1                           ; logic size
+Xdump2_p dump2 trim2 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1                           ; logic size
+Xsteer2_n steer2 dump2 vss vss sg13_hv_nmos w=1u l=0.5u ng=1                         ; logic size
+Xsteer2_p steer2 dump2 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1                         ; logic size
+Xdump1_n dump1 trim1 vss vss sg13_hv_nmos w=1u l=0.5u ng=1                           ; logic size
+Xdump1_p dump1 trim1 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1                           ; logic size
+Xsteer1_n steer1 dump1 vss vss sg13_hv_nmos w=1u l=0.5u ng=1                         ; logic size
+Xsteer1_p steer1 dump1 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1                         ; logic size
+Xdump0_n dump0 trim0 vss vss sg13_hv_nmos w=1u l=0.5u ng=1                           ; logic size
+Xdump0_p dump0 trim0 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1                           ; logic size
+Xsteer0_n steer0 dump0 vss vss sg13_hv_nmos w=1u l=0.5u ng=1                         ; logic size
+Xsteer0_p steer0 dump0 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1                         ; logic size
 
 .ends control

@@ -1,11 +1,11 @@
 * dayexcite top level
-.subckt dayexcite vdd vss iref out range pd
+.subckt dayexcite vdd vss iref out range pd trim5 trim4 trim3 trim2 trim1 trim0
 
 * blocks, with both diode joins made here
-xnmirror iref iref vcn pg vcp feed vss nmirror
+xnmirror iref iref vcn pg vcp feed vss vdd steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 nmirror
 xnbias   vcn feed iref vdd vss nbias
 xpcore   vdd pg pg pgh vcp out pcore
-xcontrol range pd vdd vss iref vcn pg pgh vcp control
+xcontrol range pd vdd vss iref vcn pg pgh vcp trim5 trim4 trim3 trim2 trim1 trim0 steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 control
 
 * estimated wire loads between blocks
 cw_iref iref vss 60f ; pin to the reference stack and the start-up gate

@@ -7,15 +7,16 @@ import pytest
 from dayexcite import model_bench
 from dayexcite.data import DataError
 from dayexcite.model import (ModelError, Parameters, agreement_percent, current_noise,
-                             fit_noise, fit_off_current, fit_unit_ratio, output_current,
-                             unit_cell)
+                             fit_noise, fit_off_current, fit_trim_step, fit_unit_ratio,
+                             output_current, unit_cell)
 
 NOISE = {"white": 1e-23, "flicker": 2.6e-19, "exponent": 1.1}
 
 
 def parameters(**changes):
     values = dict(corner="tt", supply_v=3.3, temperature_c=27.0, window=(0.1, 2.5),
-                  iref_current=10e-6, nmos_gain=1.0, unit_ratio=[1.0, 0.0, 0.0, 0.0],
+                  iref_current=10e-6, nmos_gain=1.0, trim_step=1e-3,
+                  unit_ratio=[1.0, 0.0, 0.0, 0.0],
                   off_current=[0.0, 0.0, 0.0, 0.0], noise={"low": NOISE, "high": NOISE})
     values.update(changes)
     return Parameters(**values)
@@ -46,6 +47,15 @@ def test_off_units_follow_their_own_slope():
     assert output_current(p, "low", 2.0) - output_current(p, "low", 1.0) == pytest.approx(
         18e-9, rel=1e-9)
     assert output_current(p, "high", 2.0) == output_current(p, "high", 1.0)
+
+
+def test_trim_code_scales_both_ranges():
+    p = parameters(trim_step=1e-3, off_current=[1e-9, 0.0, 0.0, 0.0])
+    assert output_current(p, "high", 1.0, code=10) == pytest.approx(200e-6 * 1.01, rel=1e-12)
+    assert output_current(p, "high", 1.0, code=-5) == pytest.approx(200e-6 * 0.995, rel=1e-12)
+    assert output_current(p, "low", 1.0, code=31) == pytest.approx(
+        20e-6 * 1.031 + 18e-9, rel=1e-12)
+    assert output_current(p, "low", 1.0) == output_current(p, "low", 1.0, code=0)
 
 
 def test_noise_density():
@@ -115,6 +125,27 @@ def test_fit_refuses_bad_sweeps(values):
         fit_off_current(np.linspace(0.1, 2.5, len(values)), values)
 
 
+def test_trim_step_fit():
+    assert fit_trim_step(16, 20e-6, 20e-6 * (1 + 16 * 1.04e-3)) == pytest.approx(1.04e-3,
+                                                                                   rel=1e-9)
+    assert fit_trim_step(-8, 20e-6, 20e-6 * (1 - 8 * 1.01e-3)) == pytest.approx(1.01e-3,
+                                                                                  rel=1e-9)
+
+
+def test_swapped_trim_currents_give_a_step_that_fails_the_check():
+    step = fit_trim_step(16, 20e-6 * (1 + 16 * 1.04e-3), 20e-6)
+    assert step == pytest.approx(-1.04e-3 / (1 + 16 * 1.04e-3), rel=1e-9)
+    with pytest.raises(ModelError, match="trim step"):
+        parameters(trim_step=step).check()
+
+
+@pytest.mark.parametrize("code, zero, trimmed", [(0, 20e-6, 20.1e-6), (1.5, 20e-6, 20.1e-6),
+                                                 (16, 0.0, 20.1e-6), (16, 20e-6, np.nan)])
+def test_trim_step_fit_refuses_bad_inputs(code, zero, trimmed):
+    with pytest.raises(ModelError, match="trim step"):
+        fit_trim_step(code, zero, trimmed)
+
+
 def test_noise_fit_refuses_a_zero_density():
     with pytest.raises(ModelError, match="positive"):
         fit_noise([1.0, 10.0, 100.0, 1000.0], [1e-22, 0.0, 1e-23, 1e-23])
@@ -149,6 +180,14 @@ def test_parameter_file_without_exponent_fails(tmp_path):
         Parameters.load(tmp_path / "model.json")
 
 
+def test_parameter_file_without_trim_step_fails(tmp_path):
+    values = json.loads(json.dumps(parameters().__dict__))
+    del values["trim_step"]
+    (tmp_path / "model.json").write_text(json.dumps(values))
+    with pytest.raises(ModelError, match="trim_step"):
+        Parameters.load(tmp_path / "model.json")
+
+
 # the command bench on block results ---------------------------------------------------------
 
 def write_table(path, names, columns):
@@ -166,7 +205,9 @@ def block_results(folder, p):
     bias = "pg 2.4\nvcp 2.04\n"
     (folder / "nmos.meta").write_text(
         f"temperature_c 27\nsupply_v 3.3\niref_current {p.iref_current}\n"
-        f"diode_current {diode}\nbias_current 1e-5\n{bias}vcn 1.23\niref 0.84\n")
+        f"diode_current {diode}\nbias_current 1e-5\n{bias}vcn 1.23\niref 0.84\n"
+        f"trim_code 16\ndiode_current_zero {diode}\n"
+        f"diode_current_trimmed {diode * (1 + 16 * p.trim_step)}\n")
     (folder / "unit.meta").write_text(f"{bias}diode_current {diode}\n")
     write_table(folder / "unit_live.dat", ["v-sweep", "iout"], [volts, 2 * live + 18 * off])
     write_table(folder / "unit_off.dat", ["v-sweep", "iout"], [volts, 20 * off])
@@ -179,13 +220,14 @@ def block_results(folder, p):
 
 
 def test_bench_fits_block_results(tmp_path):
-    truth = parameters(iref_current=9.99e-6, nmos_gain=1.0001,
+    truth = parameters(iref_current=9.99e-6, nmos_gain=1.0001, trim_step=1.04e-3,
                        unit_ratio=[1.00005, -3.5e-5, 5.7e-5, -4.1e-5],
                        off_current=[2e-12, 0.0, 0.0, 0.0])
     block_results(tmp_path, truth)
     fitted = model_bench.fit(tmp_path, "tt", 3.3)
     assert fitted.iref_current == truth.iref_current
     assert fitted.nmos_gain == pytest.approx(truth.nmos_gain, rel=1e-6)
+    assert fitted.trim_step == pytest.approx(truth.trim_step, rel=1e-6)
     assert fitted.unit_ratio == pytest.approx(truth.unit_ratio, rel=1e-3)
     agreement = model_bench.agreement(tmp_path, fitted)
     assert agreement["low"] < 1e-4 and agreement["high"] < 1e-4
@@ -208,6 +250,24 @@ def test_bench_fails_on_a_missing_block_result(tmp_path, name):
     (tmp_path / name).unlink()
     with pytest.raises(DataError, match="no such file"):
         model_bench.fit(tmp_path, "tt", 3.3)
+
+
+@pytest.mark.parametrize("key", ["trim_code", "diode_current_zero", "diode_current_trimmed"])
+def test_bench_fails_without_the_trim_readings(tmp_path, key):
+    block_results(tmp_path, parameters())
+    path = tmp_path / "nmos.meta"
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines()
+                            if not line.startswith(key + " ")))
+    with pytest.raises(DataError, match=key):
+        model_bench.fit(tmp_path, "tt", 3.3)
+
+
+def test_trim_netlist_sets_the_code_in_two_complement():
+    trim = model_bench.trim_netlist(3.0)
+    levels = {line.split()[1]: float(line.split()[-1]) for line in trim["trim_alter"].splitlines()}
+    assert levels == {"vtrim5": 0.0, "vtrim4": 3.0, "vtrim3": 0.0, "vtrim2": 0.0, "vtrim1": 0.0,
+                      "vtrim0": 0.0}
+    assert trim["trim_inputs"] == "trim5 trim4 trim3 trim2 trim1 trim0"
 
 
 def test_bench_fails_on_a_garbled_block_result(tmp_path):

@@ -21,7 +21,8 @@ BOLTZMANN = 1.380649e-23
 def source(slope=0.0, white=0.0, flicker=0.0, leakage=0.0, exponent=1.0):
     """200 uA and 20 uA at 1 V with a relative slope per volt, on a 0.1 V to 2.5 V window."""
     return Parameters(corner="tt", supply_v=3.3, temperature_c=27.0, window=(0.1, 2.5),
-                      iref_current=10e-6, nmos_gain=1.0, unit_ratio=[1.0, slope, 0.0, 0.0],
+                      iref_current=10e-6, nmos_gain=1.0, trim_step=0.00104,
+                      unit_ratio=[1.0, slope, 0.0, 0.0],
                       off_current=[leakage, 0.0, 0.0, 0.0],
                       noise={name: {"white": white, "flicker": flicker, "exponent": exponent}
                              for name in ("low", "high")})

@@ -76,6 +76,7 @@ def model(folder):
                                                            "onoise_spectrum": density}))
     parameters = {"corner": "tt", "supply_v": 3.3, "temperature_c": 27.0,
                   "window": [0.1, 2.5], "iref_current": 1e-5, "nmos_gain": 1.0,
+                  "trim_step": 0.00104,
                   "unit_ratio": [1.0, -4e-5, 0.0, 0.0], "off_current": [1e-12, 0.0, 0.0, 0.0],
                   "bias": {}, "noise": NOISE}
     (run / "model.json").write_text(json.dumps(parameters, indent=1) + "\n")

@@ -23,6 +23,7 @@ def parameters(corner, supply, chip, top, m0, g1, g2, g3, leakage, white, flicke
         "window": [0.1, top],
         "iref_current": 1e-05,
         "nmos_gain": 1.0,
+        "trim_step": 0.00104,
         "unit_ratio": [m0, g1, g2, g3],
         "off_current": [leakage, leakage * 0.05, 0.0, 0.0],
         "bias": {},
