@@ -10,7 +10,7 @@ export PIP_NO_CACHE_DIR := 1
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: sim check compliance range match crossings release model predict layout picture centroid plots
+.PHONY: sim check compliance range match crossings release model predict layout picture centroid plots datasheet
 
 space := $(subst ,, )
 comma := ,
@@ -102,6 +102,10 @@ picture: layout
 
 centroid: $(PYTHON)
 	$(PYTHON) -m dayexcite.centroid build/layout/pcore.ext
+
+# the electrical table, from the sign-off runs of make check and the records in results/
+datasheet: $(PYTHON)
+	$(PYTHON) -m dayexcite.datasheet
 
 # from the runs of make compliance, range and match, and of the model bench at tt
 plots: picture $(PYTHON)
