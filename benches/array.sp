@@ -13,7 +13,7 @@ cbias vcp 0 2p
 
 * low range parks the H gates at vdd, as control does
 vhigh_gates pgh vdd 0
-xdut vdd pg pg pgh vcp out pcore
+xdut vdd pg pg pgh vcp out 0 pcore
 vout out 0 1.0
 
 btemperature temperature 0 v=temper

@@ -14,7 +14,7 @@ rrange range_drive range 1k
 * top level rebuilt from the leaf cells, each diode join opened by a probe
 xnmirror iref ng vcn pgd vcp feed 0 nmirror
 xnbias   vcn feed iref vdd 0 nbias
-xpcore   vdd pgd pg pgh vcp out pcore
+xpcore   vdd pgd pg pgh vcp out 0 pcore
 xcontrol range pd vdd 0 ng vcn pg pgh vcp control
 
 * The non-overlap latch starts in the state that the pins force in each range (range low: pass

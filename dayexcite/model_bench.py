@@ -61,7 +61,7 @@ dayexcite model NMOS stage
 * the NMOS stage loaded with its real next stages, the diode stack and bias diode measured
 xnmirror iref iref vcn pg vcp feed 0 nmirror
 xnbias vcn feed iref vdd 0 nbias
-xpcore vdd diode_top pg pgh bias_top out pcore
+xpcore vdd diode_top pg pgh bias_top out 0 pcore
 vdiode diode_top pg 0
 vbias bias_top vcp 0
 xcontrol range pd vdd 0 iref vcn pg pgh vcp control
@@ -103,7 +103,7 @@ ibias vcp 0 {bias_current:.9g}
 vbias bias_top vcp 0
 
 * H gates at vdd, as control parks them in the low range
-xdut vdd diode_top pg vdd bias_top out pcore
+xdut vdd diode_top pg vdd bias_top out 0 pcore
 vout out 0 1.0
 
 {control}
@@ -127,7 +127,7 @@ vdd vdd 0 {{vdd}}
 vdiode diode_top 0 {pg:.9g}
 ibias vcp 0 {bias_current:.9g}
 vbias bias_top vcp 0
-xdut vdd diode_top vdd vdd bias_top out pcore
+xdut vdd diode_top vdd vdd bias_top out 0 pcore
 vout out 0 1.0
 
 {control}

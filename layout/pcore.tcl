@@ -261,6 +261,16 @@ for {set column 0} {$column < $columns} {incr column} {
 }
 rectangle metal6 $s1 $b1 [expr {($columns - 1) * $pitch_x + $s2}] $b2
 
+# substrate tie ring around the array and MPB, its centre line 1 um outside their nwells
+#
+# The nwells reach 0.77 um past the device corners. We draw the kit's thin-oxide ring: a tie
+# has no gate oxide, and it keeps the ring clear of the thick-oxide width and space rules.
+set well 0.77
+set ring [list [expr {$diode_x - $well - 1.0}] [expr {-$well - 1.0}] \
+    [expr {$columns * $pitch_x + $well + 1.0}] [expr {$rows * $unit_height + $well + 1.0}]]
+box values {*}[lmap value $ring {format %.3fum $value}]
+sg13g2::subconn_guard_draw
+
 # flatten into the top cell
 select top cell
 flatten pcore
@@ -269,10 +279,14 @@ load pcore
 # port labels
 set centre [expr {$columns * $pitch_x / 2.0}]
 set index 1
-foreach {name layer} {vdd metal6 pgd metal3 pg metal3 pgh metal3 vcp metal3 out metal3} {
+foreach {name layer} {vdd metal6 pgd metal3 pg metal3 pgh metal3 vcp metal3 out metal3 vss metal1} {
     if {$name eq "vdd"} {
         box values [format %.3fum [expr {$centre - 1.0}]] [format %.3fum $b1] \
             [format %.3fum [expr {$centre + 1.0}]] [format %.3fum $b2]
+    } elseif {$name eq "vss"} {
+        lassign $ring x1 y1
+        box values [format %.3fum [expr {$x1 - 0.08}]] [format %.3fum [expr {$y1 + 1.0}]] \
+            [format %.3fum [expr {$x1 + 0.08}]] [format %.3fum [expr {$y1 + 2.0}]]
     } else {
         lassign [dict get $collectors $name] x1 x2
         lassign [dict get $lines $name] y1 y2

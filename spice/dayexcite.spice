@@ -4,7 +4,7 @@
 * blocks, with both diode joins made here
 xnmirror iref iref vcn pg vcp feed vss nmirror
 xnbias   vcn feed iref vdd vss nbias
-xpcore   vdd pg pg pgh vcp out pcore
+xpcore   vdd pg pg pgh vcp out vss pcore
 xcontrol range pd vdd vss iref vcn pg pgh vcp control
 
 * estimated wire loads between blocks
