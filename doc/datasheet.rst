@@ -337,9 +337,9 @@ Min and max span the five corners of the sign-off run (tt at 3.3 V and 27 C, slo
      - %
      - model
    * - Area of the drawn array pcore
-     - with its dummy ring and the cascode bias diode
+     - with its dummy ring, the cascode bias diode and the substrate tie ring
      -
-     - 16884
+     - 17193
      -
      - um2
      - array
@@ -367,7 +367,7 @@ Typical curves
 
 .. figure:: layout.png
 
-   The drawn array pcore, with D and L as a cross-coupled quad at the centre, H point-symmetric around it and a ring of dummies (`make picture`).
+   The drawn array pcore, with D and L as a cross-coupled quad at the centre, H point-symmetric around it, a ring of dummies and the substrate tie ring outside it all (`make picture`).
 
 Application
 -----------

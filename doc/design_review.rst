@@ -95,8 +95,8 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - F6
      - pcore has no substrate port, so about 37 fF from pg, pgd, pgh and vcp to the substrate goes to a floating node in the extracted netlist. The out line also runs beside pgd in every row, with 74 fF between them.
      - note
-     - Both are small against the 9 pF of the H gates and the 50 pF sensor load. The level above is to tie the substrate beside pcore, and a later drawing can put the vdd line between out and pgd.
-     - Nothing yet. The stability bench with the sensor load in place of the ideal source moved the phase margin by 0.03 degrees in a run outside the project's records.
+     - Both are small against the 9 pF of the H gates and the 50 pF sensor load. pcore now has a ring of substrate ties around the array and MPB on its own port vss, which the top level ties to vss. A later drawing can put the vdd line between out and pgd.
+     - LVS of pcore with vss in its ports, and its extracted netlist, where the 37 fF ends on vss. Nothing yet for out beside pgd. The stability bench with the sensor load in place of the ideal source moved the phase margin by 0.03 degrees in a run outside the project's records.
    * - F7
      - On power-down release in the high range the output overshoots before it settles. The review put it near 7%.
      - open

@@ -72,7 +72,7 @@ The model rows come from the model bench in the same run, where the model is fit
 
 The margin rows show the high-swing bias at work. The margin bench prints, for every mirror and cascode device in both ranges, its drain-source voltage less its saturation voltage at the output's 1.0 V point. On the extracted core a replica of each unit stack, driven to the extracted array's port voltages, stands in for the device. In the sign-off run the mirror devices sit 46 mV to 56 mV above saturation at tt, and 41 mV to 78 mV over the five corners.
 
-pcore is signed off on its own by `signoff run signoff/pcore.toml` in the same CI run, with zero DRC errors, an LVS match and its one row on the extracted array. Its drawn area is 16884 um2.
+pcore is signed off on its own by `signoff run signoff/pcore.toml` in the same CI run, with zero DRC errors, an LVS match and its one row on the extracted array. Its drawn area is 17193 um2.
 
 | Row | Limit | Unit | At tt | Worst | Corners | Netlist |
 |---|---|---|---|---|---|---|
@@ -103,11 +103,14 @@ pcore is drawn by layout/pcore.tcl with the kit's sg13_hv_pmos generator, unit b
 
 Each unit is a mirror device with its cascode above it, both in rings of nwell ties that they share with their neighbours. Every unit is drawn alike. Metal4 lines run along each unit row (pg, pgh and vdd under the mirror devices, vcp, vdd, out and pgd under the cascodes), and a unit's group only sets which line its gate and drain stubs tap. The lines meet Metal3 collectors beside the array, which carry the port labels. The mirror sources reach vdd through TopMetal1 straps, one over each unit column, joined by a bar below the array. The drop between live units, worked out by hand beside the straps in the script, stays far under 0.1 mV. MPB sits left of the collectors.
 
+A ring of substrate ties, the kit's thin-oxide guard ring of p+ diffusion, contacts and Metal1, runs around the array and MPB 1 um outside their nwells. It carries the vss port, which no device uses, so the capacitance of the gate lines to the substrate lands on vss in the extracted netlist. In the netlist of `signoff extract`, pg, pgd, pgh and vcp have 37 fF to vss in all. The ring adds 309 um2 to the drawn area.
+
 | port | layer | where |
 |---|---|---|
 | vdd | TopMetal1 | middle of the bar below the array |
 | pg, pgh, vcp | Metal3 | collectors left of the array |
 | out, pgd | Metal3 | collectors right of the array |
+| vss | Metal1 | substrate tie ring, left side beside MPB |
 
 ## Commands
 
