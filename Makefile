@@ -70,10 +70,10 @@ crossings: layout $(PYTHON)
 
 release: layout $(PYTHON)
 	mkdir -p results
-	{ echo "Written by make release with signoff sim of release/dayexcite.toml at each corner, pcore extracted from its layout. Power-down is released in the high range into 10 kOhm parallel to 50 pF, iout is the pin current and vout the load voltage. Do not edit."; \
-	  signoff sim release/dayexcite.toml release --corner $(subst $(space),$(comma),$(CORNERS)) -j 4; } 2>&1 | tee results/release.txt
+	{ echo "Written by make release with signoff sim of $(CONFIG) at each corner, pcore extracted from its layout. Power-down is released in the high range and then in the low range into 10 kOhm parallel to 50 pF, iout is the pin current and vout the load voltage. vcn_v is the NMOS cascode bias when live and vcn_trip_v its level where the detector in control let the pg pull-up go. Do not edit."; \
+	  signoff sim $(CONFIG) release --corner $(subst $(space),$(comma),$(CORNERS)) -j 4; } 2>&1 | tee results/release.txt
 	$(call extracted,results/release.txt,1)
-	test "$$(grep -c -E '^release [a-z_]+: .*iout_overshoot_pct=.*iout_settle_us=.*vout_overshoot_pct=.*vout_settle_us=' results/release.txt)" = 5
+	test "$$(grep -c -E '^release [a-z_]+: .*vcn_margin_v=.*iout_overshoot_high_pct=.*iout_settle_high_us=.*vout_overshoot_high_pct=.*vout_settle_high_us=.*iout_overshoot_low_pct=.*iout_settle_low_us=.*vout_overshoot_low_pct=.*vout_settle_low_us=' results/release.txt)" = 5
 
 model: layout $(PYTHON)
 	mkdir -p results

@@ -7,10 +7,11 @@ vsupply_ref supply_ref 0 {vdd}
 venable enable 0 1
 xreference supply_ref enable iref 0 reference
 
-* range high throughout, power-down released at 20 us
-vpd pd_drive 0 pwl(0 {vdd} 20u {vdd} 20.005u 0)
+* power-down released in the high range at 5 us, asserted again at 45 us and released in the
+* low range at 55 us
+vpd pd_drive 0 pwl(0 {vdd} 5u {vdd} 5.005u 0 45u 0 45.005u {vdd} 55u {vdd} 55.005u 0)
 rpd pd_drive pd 1k
-vrange range_drive 0 {vdd}
+vrange range_drive 0 pwl(0 {vdd} 50u {vdd} 50.005u 0)
 rrange range_drive range 1k
 
 xdut vdd 0 iref out range pd dayexcite
@@ -26,7 +27,7 @@ cload load 0 50p
 
 btemperature temperature 0 v=temper
 
-.save v(out) i(vsense) v(temperature) v(vdd)
+.save v(out) i(vsense) v(temperature) v(vdd) v(xdut.vcn) v(xdut.xcontrol.vcn_low)
 
 .control
 set num_threads=1
@@ -45,9 +46,26 @@ let iout = i(vsense)
 let vout = v(out)
 wrdata release.dat iout vout
 * the pin current, and the load voltage that the sensor sees
-echo "segment iout 20.005e-6 100e-6 200e-6" > release.meta
-echo "segment vout 20.005e-6 100e-6 2.0" >> release.meta
+echo "segment high iout 5.005e-6 45e-6 200e-6" > release.meta
+echo "segment high vout 5.005e-6 45e-6 2.0" >> release.meta
+echo "segment low iout 55.005e-6 100e-6 20e-6" >> release.meta
+echo "segment low vout 55.005e-6 100e-6 0.2" >> release.meta
 echo "band 1e-3" >> release.meta
 echo "window 0.02" >> release.meta
+
+* vcn live, and where the detector in control let go at each release
+meas tran vcn_live find v(xdut.vcn) at=44u
+let half = supply_v/2
+meas tran vcn_trip_high find v(xdut.vcn) when v(xdut.xcontrol.vcn_low)=half fall=1
+meas tran vcn_trip_low find v(xdut.vcn) when v(xdut.xcontrol.vcn_low)=half fall=2
+let vcn_trip_v = vcn_trip_high
+if vcn_trip_low > vcn_trip_high
+  let vcn_trip_v = vcn_trip_low
+end
+let vcn_v = vcn_live
+echo "vcn_v = $&vcn_v"
+echo "vcn_trip_v = $&vcn_trip_v"
+let vcn_margin_v = vcn_v - vcn_trip_v
+echo "vcn_margin_v = $&vcn_margin_v"
 .endc
 .end

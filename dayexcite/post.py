@@ -116,12 +116,16 @@ def startup(folder):
     return {"start_us": slowest}
 
 
+RELEASE_RANGES = ("high", "low")
+RELEASE_SIGNALS = ("iout", "vout")
+
+
 def release(folder):
     """Return the overshoot and settling time of the pin current iout and of the load
-    voltage vout against time in release.dat.
+    voltage vout against time in release.dat, for the release in each range.
 
-    We read band, window and a line segment NAME START STOP NOMINAL for each of iout and vout
-    from release.meta.
+    We read band, window and a line segment RANGE SIGNAL START STOP NOMINAL for each range
+    and signal from release.meta.
     """
     @functools.cache
     def segments():
@@ -129,26 +133,34 @@ def release(folder):
         table = read_table(folder / "release.dat")
         time = _scale(table, "time")
         found = {}
-        for name, start, stop, nominal in meta.rows("segment", (str, float, float, float)):
-            if name in found:
-                raise DataError(f"{meta.path}: segment {name!r} given twice")
-            found[name] = (time, table[name], start, stop, nominal, meta.number("band"),
-                           meta.number("window"))
-        if sorted(found) != ["iout", "vout"]:
-            raise DataError(f"{meta.path}: expected the segments iout and vout, "
-                            f"got {' '.join(found) or 'none'}")
+        for range_name, signal, start, stop, nominal in meta.rows(
+                "segment", (str, str, float, float, float)):
+            if (range_name, signal) in found:
+                raise DataError(f"{meta.path}: segment {range_name} {signal} given twice")
+            if range_name not in RELEASE_RANGES or signal not in RELEASE_SIGNALS:
+                raise DataError(f"{meta.path}: unknown segment {range_name} {signal}")
+            found[range_name, signal] = (time, table[signal], start, stop, nominal,
+                                         meta.number("band"), meta.number("window"))
+        missing = [f"{range_name} {signal}" for range_name in RELEASE_RANGES
+                   for signal in RELEASE_SIGNALS if (range_name, signal) not in found]
+        if missing:
+            raise DataError(f"{meta.path}: no segment {', '.join(missing)}")
         return found
 
-    def overshoot(name):
-        return overshoot_percent(*segments()[name])
+    def overshoot(range_name, signal):
+        return overshoot_percent(*segments()[range_name, signal])
 
-    def settling(name):
-        return 1e6 * settle_time(*segments()[name])
+    def settling(range_name, signal):
+        return 1e6 * settle_time(*segments()[range_name, signal])
 
-    return {"iout_overshoot_pct": lambda: overshoot("iout"),
-            "iout_settle_us": lambda: settling("iout"),
-            "vout_overshoot_pct": lambda: overshoot("vout"),
-            "vout_settle_us": lambda: settling("vout")}
+    figures = {}
+    for range_name in RELEASE_RANGES:
+        for signal in RELEASE_SIGNALS:
+            figures[f"{signal}_overshoot_{range_name}_pct"] = functools.partial(
+                overshoot, range_name, signal)
+            figures[f"{signal}_settle_{range_name}_us"] = functools.partial(
+                settling, range_name, signal)
+    return figures
 
 
 def _case_margin(folder, name, voltage_file, current_file):

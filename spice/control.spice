@@ -46,8 +46,23 @@ Xpullup_delay_p pullup_delayed pullup_sensed vdd vdd sg13_hv_pmos w=2u l=0.5u ng
 Xpass pgh pass_gate pg vdd sg13_hv_pmos w=20u l=1u ng=4                              ; 3.4 kOhm at ss 125 C with 1.7 V of drive, 30 ns on 9 pF
 Xpullup pgh pullup_gate vdd vdd sg13_hv_pmos w=2u l=1u ng=1                          ; 9 kOhm at ss 125 C, 80 ns on 9 pF
 
+* vcn detector
+* The bias loop of nmirror and nbias starts through its own follower and never sees pg, so
+* holding pg off until vcn is up cannot keep that loop dead.
+Xvcn_sense vcn_low vcn vss vss sg13_hv_nmos w=2u l=1u ng=1                           ; trips at 0.55 V to 0.82 V against the load, at least 0.4 V below vcn when live
+Xvcn_load vcn_low vss vdd vdd sg13_hv_pmos w=0.15u l=10u ng=1                        ; about 2 uA, none in power-down with vcn held low
+
+* pg release
+* While vcn rises, the starved reference pushes ng to about 1.7 V, and ng comes back within
+* 0.35 us of vcn passing the detector. pg comes down from the supply 1.7 us to 3.6 us after
+* that, so the diode sinks never pull it below its working value.
+Xrelease_hold pg_release vcn_low vss vss sg13_hv_nmos w=1u l=0.5u ng=1               ; logic size, pull-up on while vcn is low
+Xrelease_off pg_release disable vss vss sg13_hv_nmos w=1u l=0.5u ng=1                ; logic size, pull-up on at once in power-down
+Xrelease_charge pg_release vcn_low vdd vdd sg13_hv_pmos w=0.15u l=10u ng=1            ; about 2 uA, only once vcn is up, so the hold draws nothing
+Xrelease_cap vss pg_release vss vss sg13_hv_nmos w=40u l=10u ng=4                    ; gate as capacitor for the delay, NMOS so that it stays inverted near the supply
+
 * power-down switches
-Xpg_pullup pg enable vdd vdd sg13_hv_pmos w=16u l=1u ng=4                            ; 1.1 kOhm at ss 125 C, pg within 0.1 V of vdd against 20 kOhm
+Xpg_pullup pg pg_release vdd vdd sg13_hv_pmos w=16u l=1u ng=4                        ; 1.1 kOhm at ss 125 C, pg within 0.1 V of vdd against 20 kOhm
 Xvcp_pullup vcp enable vdd vdd sg13_hv_pmos w=8u l=1u ng=2                           ; 2.2 kOhm at ss 125 C, vcp within 0.1 V of vdd against 50 kOhm
 Xng_pulldown ng disable vss vss sg13_hv_nmos w=4u l=1u ng=1                          ; 1.4 kOhm at ss 125 C, sinks the 10 uA reference at 15 mV
 Xvcn_pulldown vcn disable vss vss sg13_hv_nmos w=2u l=1u ng=1                        ; 2.8 kOhm at ss 125 C, vcn within 0.1 V of vss against 100 kOhm

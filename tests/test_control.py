@@ -12,6 +12,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 SEQUENCE = CASES / "control_sequence.sp"
 HANDOVER = CASES / "control_handover.sp"
 LOAD = CASES / "control_load.sp"
+RELEASE = CASES / "control_release.sp"
 SEQUENCE_COLUMNS = [
     "time", "v(vdd)", "v(range)", "v(pd)", "v(pg)", "v(pgh)", "v(vcp)", "v(ng)", "v(vcn)",
     "pass_drain", "pullup_drain", "pg_pullup_drain", "vcp_pullup_drain", "ng_pulldown_drain", "vcn_pulldown_drain",
@@ -19,6 +20,7 @@ SEQUENCE_COLUMNS = [
 HANDOVER_COLUMNS = [
     "time", "v(vdd)", "v(falling)", "v(rising)", "falling_pass", "falling_pullup", "rising_pass", "rising_pullup",
 ]
+RELEASE_COLUMNS = ["time", "v(vdd)", "v(pd)", "v(vcn)", "v(pg)", "pg_pullup_drain"]
 
 # limits
 RAIL_MARGIN = 0.1
@@ -28,6 +30,10 @@ PG_DISTURBANCE = 50e-3
 SETTLE_FRACTION = 0.01
 SETTLE_TIME = 1e-6
 SAMPLE_LEAD = 100e-9
+# above the detector's trip at every corner and below the stand-in's 1.2 V
+VCN_UP = 0.9
+# The NMOS side settles within 0.35 us of vcn passing the detector.
+HOLD_TIME = 0.5e-6
 
 POWER_DOWN_SWITCHES = ["pg_pullup_drain", "vcp_pullup_drain", "ng_pulldown_drain", "vcn_pulldown_drain"]
 OFF_SWITCHES = {
@@ -188,6 +194,29 @@ def observe_handover(wave):
     return observed
 
 
+def observe_release(wave):
+    time = wave["time"]
+    vdd = wave["v(vdd)"][0]
+    pd_edges = crossings(time, wave["v(pd)"], 0.5 * vdd)
+    vcn_edges = crossings(time, wave["v(vcn)"], VCN_UP)
+    # The deck releases power-down once, and the stand-in vcn rises once after that.
+    if [rising for _, rising in pd_edges] != [False] or [rising for _, rising in vcn_edges] != [True]:
+        raise SimulationError(f"unexpected input sequence: pd {pd_edges}, vcn {vcn_edges}")
+    vcn_up = vcn_edges[0][0]
+    if vcn_up < pd_edges[0][0]:
+        raise SimulationError(f"vcn rises at {vcn_up * 1e6:.2f} us, before the release")
+    held = time <= vcn_up
+    falls = [moment for moment, rising in crossings(time, wave["v(pg)"], vdd - RAIL_MARGIN) if not rising]
+    return {
+        "vcn_up": vcn_up,
+        "pg_lowest_held": float(np.min(wave["v(pg)"][held])),
+        "vdd": vdd,
+        "pg_released": falls[0] if falls else None,
+        "pg_end": float(wave["v(pg)"][-1]),
+        "pullup_end": float(wave["pg_pullup_drain"][-1]),
+    }
+
+
 @pytest.fixture(scope="module")
 def sequence(tmp_path_factory):
     try:
@@ -200,6 +229,14 @@ def sequence(tmp_path_factory):
 def handover(tmp_path_factory):
     try:
         return observe_handover(simulate(HANDOVER, HANDOVER_COLUMNS, tmp_path_factory.mktemp("handover")))
+    except SimulationError as error:
+        pytest.fail(str(error))
+
+
+@pytest.fixture(scope="module")
+def release(tmp_path_factory):
+    try:
+        return observe_release(simulate(RELEASE, RELEASE_COLUMNS, tmp_path_factory.mktemp("release")))
     except SimulationError as error:
         pytest.fail(str(error))
 
@@ -265,7 +302,25 @@ def test_pgh_settles(sequence):
         assert edge["settle"] < SETTLE_TIME, f"pgh settles in {edge['settle'] * 1e9:.0f} ns after {edge['time'] * 1e6:.2f} us"
 
 
-def report(sequence, handover):
+def test_pg_held_while_vcn_is_low(release):
+    limit = release["vdd"] - RAIL_MARGIN
+    assert release["pg_lowest_held"] >= limit, (
+        f"pg falls to {release['pg_lowest_held']:.4f} V before vcn is up at {release['vcn_up'] * 1e6:.2f} us"
+    )
+
+
+def test_pg_hold_outlasts_vcn(release):
+    assert release["pg_released"] is not None, f"pg is never released, it ends at {release['pg_end']:.4f} V"
+    hold = release["pg_released"] - release["vcn_up"]
+    assert hold >= HOLD_TIME, f"pg is released {hold * 1e9:.0f} ns after vcn is up"
+
+
+def test_pg_pullup_off_once_released(release):
+    current = release["pullup_end"]
+    assert abs(current) < OFF_CURRENT, f"pg pull-up carries {current:.3e} A at the end"
+
+
+def report(sequence, handover, release):
     print("state       time/us  vdd/V   pg/V    pgh/V   vcp/V   ng/V    vcn/V")
     for state in sequence["states"]:
         levels = state["levels"]
@@ -284,6 +339,9 @@ def report(sequence, handover):
         )
     for block, observed in handover.items():
         print(f"{block} handover: smaller switch current at most {observed['overlap']:.3e} A")
+    released = release["pg_released"]
+    print(f"release: vcn up at {release['vcn_up'] * 1e6:.2f} us, pg at least {release['pg_lowest_held']:.4f} V until then, "
+          + (f"released {(released - release['vcn_up']) * 1e9:.0f} ns later" if released is not None else "never released"))
 
 
 if __name__ == "__main__":
@@ -292,4 +350,5 @@ if __name__ == "__main__":
     report(
         observe_sequence(simulate(SEQUENCE, SEQUENCE_COLUMNS, Path(workdir) / "sequence", process, supply, temperature)),
         observe_handover(simulate(HANDOVER, HANDOVER_COLUMNS, Path(workdir) / "handover", process, supply, temperature)),
+        observe_release(simulate(RELEASE, RELEASE_COLUMNS, Path(workdir) / "release", process, supply, temperature)),
     )

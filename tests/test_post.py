@@ -205,8 +205,14 @@ def test_startup_takes_the_slowest_segment(tmp_path, taus):
 # release -----------------------------------------------------------------------------
 
 RELEASE_T = np.linspace(0, 100e-6, 10001)  # 10 ns steps
-RELEASE_META = ["segment iout 2.0005E-05 1E-04 2E-04", "segment vout 2.0005E-05 1E-04 2.0",
-                "band 1E-03", "window 0.02"]
+RELEASE_SEGMENTS = ["segment high iout 5.005E-06 4.5E-05 2E-04",
+                    "segment high vout 5.005E-06 4.5E-05 2.0",
+                    "segment low iout 5.5005E-05 1E-04 2E-05",
+                    "segment low vout 5.5005E-05 1E-04 0.2"]
+RELEASE_META = RELEASE_SEGMENTS + ["band 1E-03", "window 0.02"]
+RELEASE_FIGURES = ["iout_overshoot_high_pct", "iout_settle_high_us", "vout_overshoot_high_pct",
+                   "vout_settle_high_us", "iout_overshoot_low_pct", "iout_settle_low_us",
+                   "vout_overshoot_low_pct", "vout_settle_low_us"]
 
 
 def ringing_step(t, start, final, zeta, period):
@@ -217,41 +223,74 @@ def ringing_step(t, start, final, zeta, period):
                     * (np.cos(omega * x) + zeta / root * np.sin(omega * x)))
 
 
-def test_release(tmp_path):
-    i = ringing_step(RELEASE_T, 20.005e-6, 200e-6, 0.65, 4e-6)
-    v = 10e3 * rc_steps(RELEASE_T, [(20.005e-6, 200e-6, TAU)])
-    write_table(tmp_path / "release.dat", time=RELEASE_T, iout=i, vout=v)
-    write_meta(tmp_path / "release.meta", *RELEASE_META)
+def ringing_settle_bound(zeta, period):
+    """Return the time in which the envelope of the ringing, exp(-zeta omega t / root) / root
+    of the step, falls to 0.1%."""
+    root = np.sqrt(1 - zeta ** 2)
+    return np.log(1e3 / root) / (zeta * 2 * np.pi / period / root)
+
+
+def two_releases():
+    """Return iout and vout of a release in the high range at 5 us, power-down at 47 us and a
+    release in the low range at 55 us, each range with its own ringing and time constant."""
+    iout = (ringing_step(RELEASE_T, 5.005e-6, 200e-6, 0.65, 4e-6) * (RELEASE_T < 47e-6)
+            + ringing_step(RELEASE_T, 55.005e-6, 20e-6, 0.5, 4e-6))
+    vout = 10e3 * rc_steps(RELEASE_T, [(5.005e-6, 200e-6, TAU), (47e-6, 0.0, 0.1e-6),
+                                       (55.005e-6, 20e-6, 2 * TAU)])
+    return iout, vout
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_release(tmp_path, order):
+    iout, vout = two_releases()
+    write_table(tmp_path / "release.dat", time=RELEASE_T, iout=iout, vout=vout)
+    write_meta(tmp_path / "release.meta", *RELEASE_SEGMENTS[::order], *RELEASE_META[4:])
     figures, status, err = post("release", tmp_path)
     assert status == 0, err
-    assert list(figures) == ["iout_overshoot_pct", "iout_settle_us", "vout_overshoot_pct",
-                             "vout_settle_us"]
-    assert figures["iout_overshoot_pct"] == pytest.approx(6.81, abs=0.02)
-    # The envelope of the ringing, 1.316 exp(-zeta omega t / root) of the step, bounds it.
-    root = np.sqrt(1 - 0.65 ** 2)
-    envelope = np.log(1e3 / root) / (0.65 * 2 * np.pi / 4e-6 / root)
-    assert 0.8 * envelope * 1e6 < figures["iout_settle_us"] <= envelope * 1e6
-    assert figures["vout_overshoot_pct"] == 0.0
-    assert figures["vout_settle_us"] == pytest.approx(1e6 * TAU * np.log(1e3), rel=0.01)
+    assert list(figures) == RELEASE_FIGURES
+    assert figures["iout_overshoot_high_pct"] == pytest.approx(6.81, abs=0.02)
+    assert figures["iout_overshoot_low_pct"] == pytest.approx(16.30, abs=0.02)
+    for range_name, zeta in (("high", 0.65), ("low", 0.5)):
+        bound = 1e6 * ringing_settle_bound(zeta, 4e-6)
+        assert 0.8 * bound < figures[f"iout_settle_{range_name}_us"] <= bound
+    assert figures["vout_overshoot_high_pct"] == 0.0
+    assert figures["vout_overshoot_low_pct"] == 0.0
+    assert figures["vout_settle_high_us"] == pytest.approx(1e6 * TAU * np.log(1e3), rel=0.01)
+    assert figures["vout_settle_low_us"] == pytest.approx(2e6 * TAU * np.log(1e3), rel=0.01)
 
 
-def test_release_that_never_settles(tmp_path):
-    i = 200e-6 * (1 + 0.05 * np.sin(2 * np.pi * RELEASE_T / 4e-6))
-    write_table(tmp_path / "release.dat", time=RELEASE_T, iout=i, vout=10e3 * i)
+def test_release_that_never_settles_in_one_range(tmp_path):
+    iout, vout = two_releases()
+    low = RELEASE_T > 55.005e-6
+    iout[low] = 20e-6 * (1 + 0.05 * np.sin(2 * np.pi * RELEASE_T[low] / 4e-6))
+    write_table(tmp_path / "release.dat", time=RELEASE_T, iout=iout, vout=vout)
     write_meta(tmp_path / "release.meta", *RELEASE_META)
     figures, status, err = post("release", tmp_path)
-    assert status == 1 and "iout_overshoot_pct" not in figures and "not settled" in err
-    assert figures["iout_settle_us"] == pytest.approx(80.0, rel=1e-3)
-    assert figures["vout_settle_us"] == pytest.approx(80.0, rel=1e-3)
+    assert status == 1 and "iout_overshoot_low_pct" not in figures and "not settled" in err
+    assert figures["iout_overshoot_high_pct"] == pytest.approx(6.81, abs=0.02)
+    assert figures["iout_settle_low_us"] == pytest.approx(44.995, rel=1e-3)
 
 
-@pytest.mark.parametrize("segments", [RELEASE_META[:1], RELEASE_META[:2] + RELEASE_META[:1]])
-def test_release_needs_both_segments_once(tmp_path, segments):
-    write_table(tmp_path / "release.dat", time=RELEASE_T, iout=0 * RELEASE_T,
-                vout=0 * RELEASE_T)
-    write_meta(tmp_path / "release.meta", *segments, *RELEASE_META[2:])
+@pytest.mark.parametrize("segments", [
+    RELEASE_SEGMENTS[:3],
+    RELEASE_SEGMENTS + RELEASE_SEGMENTS[2:3],
+    RELEASE_SEGMENTS[:3] + ["segment middle vout 5.5005E-05 1E-04 0.2"],
+    RELEASE_SEGMENTS[:3] + ["segment low iout 5.5005E-05 1E-04"],
+])
+def test_release_needs_every_segment_once(tmp_path, segments):
+    iout, vout = two_releases()
+    write_table(tmp_path / "release.dat", time=RELEASE_T, iout=iout, vout=vout)
+    write_meta(tmp_path / "release.meta", *segments, *RELEASE_META[4:])
     figures, status, err = post("release", tmp_path)
     assert status == 1 and figures == {} and "segment" in err
+
+
+def test_release_missing_column(tmp_path):
+    iout, _ = two_releases()
+    write_table(tmp_path / "release.dat", time=RELEASE_T, iout=iout)
+    write_meta(tmp_path / "release.meta", *RELEASE_META)
+    figures, status, err = post("release", tmp_path)
+    assert status == 1 and figures == {} and "vout" in err
 
 
 # stability ---------------------------------------------------------------------------

@@ -10,7 +10,7 @@ Vsupply vdd 0 {supply}
 * inputs through 1 kOhm with 5 ns edges
 Vpd pd_drive 0 pwl(0 {supply} 1u {supply} 1.005u 0)
 Rpd pd_drive pd 1k
-Vrange range_drive 0 pwl(0 {supply} 0.5u {supply} 0.505u 0 2.5u 0 2.505u {supply} 5u {supply} 5.005u 0)
+Vrange range_drive 0 pwl(0 {supply} 0.5u {supply} 0.505u 0 6.5u 0 6.505u {supply} 9u {supply} 9.005u 0)
 Rrange range_drive range 1k
 
 X1 range pd vdd 0 ng vcn pg pgh vcp control
@@ -22,7 +22,7 @@ save v(vdd) v(range) v(pd) v(pg) v(pgh) v(vcp) v(ng) v(vcn)
 + @n.x1.xpass.nsg13_hv_pmos[ide] @n.x1.xpullup.nsg13_hv_pmos[ide]
 + @n.x1.xpg_pullup.nsg13_hv_pmos[ide] @n.x1.xvcp_pullup.nsg13_hv_pmos[ide]
 + @n.x1.xng_pulldown.nsg13_hv_nmos[ide] @n.x1.xvcn_pulldown.nsg13_hv_nmos[ide]
-tran 1n 7.5u 0 2n
+tran 1n 11.5u 0 2n
 * drain currents include junction leakage
 let pass_drain = @n.x1.xpass.nsg13_hv_pmos[ide]
 let pullup_drain = @n.x1.xpullup.nsg13_hv_pmos[ide]

@@ -119,7 +119,7 @@ Each unit is a mirror device with its cascode above it, both in rings of nwell t
 | `make range` | the range pin stepped into 10 kOhm parallel to 50 pF at every corner, recorded in results/range.txt |
 | `make match` | 200 fixed-seed mismatch samples at tt on the schematic, recorded in results/match.txt with the sigma of both ranges and of their ratio |
 | `make crossings` | each block's shortest bench where the specification's ranges cross (ss at 3.6 V and -40 C, ff at 3.0 V and 125 C, sf and fs at both temperature ends and both supplies), recorded in results/crossings.txt |
-| `make release` | power-down released in the high range into 10 kOhm parallel to 50 pF at every corner, with the overshoot and settling of the pin current and of the load voltage, recorded in results/release.txt |
+| `make release` | power-down released in the high range and then in the low range into 10 kOhm parallel to 50 pF at every corner, with the overshoot and settling of the pin current and of the load voltage in each range and the detector's margin on vcn, recorded in results/release.txt |
 | `make model` | the model bench at every corner with pcore extracted, recorded in results/model.txt with each corner's fitted parameters and its agreement with the transistors |
 | `make predict` | a Pt1000 on the high range and a Pt10000 on the low range from -50 C to 850 C, as the model that `make model` fitted predicts them at every corner, recorded in results/predictions.txt with the temperature error after a gain calibration at 0 C and the noise from 0.1 Hz to 10 Hz, and drawn in doc/application_error.png and doc/application_noise.png |
 | `make layout` | draws pcore into build/layout/pcore.gds and extracts the flattened cell into build/layout/pcore.ext |
