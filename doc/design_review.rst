@@ -100,7 +100,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - F7
      - On power-down release in the high range the output overshoots before it settles. The review put it near 7%.
      - open
-     - At release the reference charges iref, and with it ng, to about 1.66 V against its final 0.84 V, because vcn is still rising and the reference cascode can't yet take the current. When vcn comes up the sinks pull pg down to 1.87 V against its final 2.40 V, and the array sources up to 554 uA for about 0.3 us at tt. This is the order in which the two bias nets come up, not the small-signal loop, which has 68 degrees of phase margin there. Into 10 kOhm parallel to 50 pF the pin current overshoots 122% to 198% and settles to 0.1% within 1.8 us, and the load voltage overshoots at most 4% and settles within 3.5 us, over the five corners. A clamp on ng alone would starve the start-up follower, whose gate is iref. control now holds the pg pull-up on until a detector on vcn sees the NMOS side up, and lets it go about a microsecond later, when ng is back at its working value. The start-up is unchanged, and the detector acts only on the PMOS side, which the NMOS bias loop never sees, so it cannot hold that loop dead (Design failures, "Pin current overshoot at power-down release").
+     - At release the reference charges iref, and with it ng, to about 1.66 V against its final 0.84 V, because vcn is still rising and the reference cascode can't yet take the current. When vcn comes up the sinks pull pg down to 1.87 V against its final 2.40 V, and the array sources up to 554 uA for about 0.3 us at tt. This is the order in which the two bias nets come up, not the small-signal loop, which has 68 degrees of phase margin there. Into 10 kOhm parallel to 50 pF the pin current overshoots 122% to 198% and settles to 0.1% within 1.8 us, and the load voltage overshoots at most 4% and settles within 3.5 us, over the five corners. A clamp on ng alone would starve the start-up follower, whose gate is iref. control now holds the pg pull-up on until a detector on vcn sees the NMOS side up, and lets pg come down 1.7 us to 3.6 us later, when ng is back at its working value. The start-up is unchanged, and the detector acts only on the PMOS side, which the NMOS bias loop never sees, so it cannot hold that loop dead (Design failures, "Pin current overshoot at power-down release").
      - Our own rows release_high and release_low (pin current overshoot at most 10% in each range) and release_detector (vcn at least 0.2 V above the detector's trip) at every corner, the startup row, and the control test of the hold. results/release.txt (`make release`, extracted core) records both ranges.
    * - F8
      - A model that counts units must see a unit that the transistors lose, and not refit it away.

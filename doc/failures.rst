@@ -61,3 +61,12 @@ Model bench guard hid the planted fault
 ---------------------------------------
 
 We first voided a model bench run whenever the transistor sweep at 1.0 V lay outside the function window, as the operating-point benches do. With one H unit's gate on vdd the high range gives 190 uA, so the run was voided instead of missing model_high, and the faults check of CI failed because no row went from pass to fail. The model bench exists to see such a unit, so it now voids a run only when the source is dead or running away, in the live window of the bench fixture (10 uA to 30 uA and 100 uA to 300 uA), which the match bench already used. On the patched copy model_high then reads 5.0% at tt.
+
+Pin current overshoot at power-down release
+-------------------------------------------
+
+After power-down was released in the high range into 10 kOhm parallel to 50 pF, the pin current overshot by 122% to 198% over the five corners (`make release`, pcore extracted and the other blocks schematic). The release let go of every bias net at once. vcn can rise only through the start-up follower and the feed sink, so for almost a microsecond the reference cascode could not take the reference current, and the reference charged iref, and with it ng, to about 1.66 V against its final 0.84 V. When vcn came up, the diode sinks pulled pg down to 1.87 V against its final 2.40 V, and the array sourced up to 554 uA for about 0.3 us at tt. The small-signal loop was not at fault, with 68 degrees of phase margin.
+
+A clamp on ng would have starved the follower, whose gate is iref, so we left the start-up as it was and put the order into control instead. A detector on vcn keeps the pg pull-up on while vcn is low, and once vcn passes it the pull-up's gate is charged by a weak current, so pg comes down from the supply 1.7 us to 3.6 us later. The NMOS side settles within 0.35 us of vcn passing the detector at every corner, so by then ng is back at its working value. The detector acts on the PMOS side only, which the bias loop of nmirror and nbias never sees, so it cannot hold that loop in its dead state. Without the follower the loop stays dead and the detector keeps the output off, and the planted fault that leaves the follower out still fails the startup row.
+
+The release bench now releases both ranges. Run on the design before the fix, it gives 122% to 198% in the high range and 233% to 460% in the low range. With the fix the pin current no longer rises above its final value in the high range, and overshoots by at most 0.007% in the low range, at every corner. It settles to 0.1% within 6.7 us of the release, and the load voltage within 8.4 us. vcn stays 0.39 V (fast_cold) to 0.65 V (slow_hot) above the level at which the detector let go. These figures are from `signoff sim signoff/dayexcite.toml release` at the five corners, with pcore extracted and the other blocks schematic. At the crossings of the specification's ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 125 C, sf and fs at both supplies and both temperature ends) the same bench gives at most 0.006% and a margin of 0.41 V or more. The detector's load adds 1.8 uA to the supply current at tt, and the startup row reads 10.8 us to 14.6 us at the five corners and at most 14.8 us at the crossings.

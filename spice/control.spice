@@ -49,7 +49,7 @@ Xpullup pgh pullup_gate vdd vdd sg13_hv_pmos w=2u l=1u ng=1                     
 * vcn detector
 * The bias loop of nmirror and nbias starts through its own follower and never sees pg, so
 * holding pg off until vcn is up cannot keep that loop dead.
-Xvcn_sense vcn_low vcn vss vss sg13_hv_nmos w=2u l=1u ng=1                           ; trips at 0.55 V to 0.82 V against the load, at least 0.4 V below vcn when live
+Xvcn_sense vcn_low vcn vss vss sg13_hv_nmos w=2u l=1u ng=1                           ; trips at 0.55 V to 0.82 V against the load, 0.39 V or more below vcn when live
 Xvcn_load vcn_low vss vdd vdd sg13_hv_pmos w=0.15u l=10u ng=1                        ; about 2 uA, none in power-down with vcn held low
 
 * pg release
