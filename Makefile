@@ -1,7 +1,7 @@
 CONFIG := signoff/dayexcite.toml
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-BENCHES := function compliance match settle noise rout startup stability margin
+BENCHES := function compliance match settle noise rout startup stability margin supply release model
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 MODEL_RUN := build/signoff/dayexcite.sim.model/spec/model
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
