@@ -23,7 +23,7 @@ rtrim0 trim_drive trim0 1k
 * top level rebuilt from the leaf cells, each diode join opened by a probe
 xnmirror iref ng vcn pgd vcp feed 0 vdd steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 nmirror
 xnbias   vcn feed iref vdd 0 nbias
-xpcore   vdd pgd pg pgh vcp out pcore
+xpcore   vdd pgd pg pgh vcp out 0 pcore
 xcontrol range pd vdd 0 ng vcn pg pgh vcp trim5 trim4 trim3 trim2 trim1 trim0 steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 control
 
 * The non-overlap latch starts in the state that the pins force in each range (range low: pass

@@ -4,7 +4,7 @@
 * blocks, with both diode joins made here
 xnmirror iref iref vcn pg vcp feed vss vdd steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 nmirror
 xnbias   vcn feed iref vdd vss nbias
-xpcore   vdd pg pg pgh vcp out pcore
+xpcore   vdd pg pg pgh vcp out vss pcore
 xcontrol range pd vdd vss iref vcn pg pgh vcp trim5 trim4 trim3 trim2 trim1 trim0 steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 control
 
 * estimated wire loads between blocks

@@ -72,7 +72,7 @@ The model rows come from the model bench in the same run, where the model is fit
 
 The margin rows show the high-swing bias at work. The margin bench prints, for every mirror and cascode device in both ranges, its drain-source voltage less its saturation voltage at the output's 1.0 V point. On the extracted core a replica of each unit stack, driven to the extracted array's port voltages, stands in for the device. In the sign-off run the mirror devices sit 46 mV to 56 mV above saturation at tt, and 41 mV to 78 mV over the five corners.
 
-pcore is signed off on its own by `signoff run signoff/pcore.toml` in the same CI run, with zero DRC errors, an LVS match and its one row on the extracted array. Its drawn area is 16884 um2.
+pcore is signed off on its own by `signoff run signoff/pcore.toml` in the same CI run, with zero DRC errors, an LVS match and its one row on the extracted array. Its drawn area is 17193 um2.
 
 | Row | Limit | Unit | At tt | Worst | Corners | Netlist |
 |---|---|---|---|---|---|---|
@@ -103,11 +103,14 @@ pcore is drawn by layout/pcore.tcl with the kit's sg13_hv_pmos generator, unit b
 
 Each unit is a mirror device with its cascode above it, both in rings of nwell ties that they share with their neighbours. Every unit is drawn alike. Metal4 lines run along each unit row (pg, pgh and vdd under the mirror devices, vcp, vdd, out and pgd under the cascodes), and a unit's group only sets which line its gate and drain stubs tap. The lines meet Metal3 collectors beside the array, which carry the port labels. The mirror sources reach vdd through TopMetal1 straps, one over each unit column, joined by a bar below the array. The drop between live units, worked out by hand beside the straps in the script, stays far under 0.1 mV. MPB sits left of the collectors.
 
+A ring of substrate ties, the kit's thin-oxide guard ring of p+ diffusion, contacts and Metal1, runs around the array and MPB 1 um outside their nwells. It carries the vss port, which no device uses, so the capacitance of the gate lines to the substrate lands on vss in the extracted netlist. In the netlist of `signoff extract`, pg, pgd, pgh and vcp have 37 fF to vss in all. The ring adds 309 um2 to the drawn area.
+
 | port | layer | where |
 |---|---|---|
 | vdd | TopMetal1 | middle of the bar below the array |
 | pg, pgh, vcp | Metal3 | collectors left of the array |
 | out, pgd | Metal3 | collectors right of the array |
+| vss | Metal1 | substrate tie ring, left side beside MPB |
 
 ## Commands
 
@@ -119,7 +122,7 @@ Each unit is a mirror device with its cascode above it, both in rings of nwell t
 | `make range` | the range pin stepped into 10 kOhm parallel to 50 pF at every corner, recorded in results/range.txt |
 | `make match` | 200 fixed-seed mismatch samples at tt on the schematic, recorded in results/match.txt with the sigma of both ranges and of their ratio |
 | `make crossings` | each block's shortest bench where the specification's ranges cross (ss at 3.6 V and -40 C, ff at 3.0 V and 125 C, sf and fs at both temperature ends and both supplies), recorded in results/crossings.txt |
-| `make release` | power-down released in the high range into 10 kOhm parallel to 50 pF at every corner, with the overshoot and settling of the pin current and of the load voltage, recorded in results/release.txt |
+| `make release` | power-down released in the high range and then in the low range into 10 kOhm parallel to 50 pF at every corner, with the overshoot and settling of the pin current and of the load voltage in each range and the detector's margin on vcn, recorded in results/release.txt |
 | `make model` | the model bench at every corner with pcore extracted, recorded in results/model.txt with each corner's fitted parameters and its agreement with the transistors |
 | `make predict` | a Pt1000 on the high range and a Pt10000 on the low range from -50 C to 850 C, as the model that `make model` fitted predicts them at every corner, recorded in results/predictions.txt with the temperature error after a gain calibration at 0 C and the noise from 0.1 Hz to 10 Hz, and drawn in doc/application_error.png and doc/application_noise.png |
 | `make layout` | draws pcore into build/layout/pcore.gds and extracts the flattened cell into build/layout/pcore.ext |
