@@ -15,7 +15,8 @@ SAMPLES = [19.0, 20.0, 21.0]
 
 PARAMETERS = {
     "supply_v": 3.3, "temperature_c": 27.0, "window": [0.1, 2.5], "iref_current": 1e-05,
-    "nmos_gain": 1.0, "unit_ratio": [1.0, 0.0, 0.0, 0.0], "off_current": [0.0, 0.0, 0.0, 0.0],
+    "nmos_gain": 1.0, "trim_step": 0.001, "unit_ratio": [1.0, 0.0, 0.0, 0.0],
+    "off_current": [0.0, 0.0, 0.0, 0.0],
     "bias": {},
 }
 # white only at tt, 1/f only elsewhere
