@@ -69,10 +69,19 @@ let current_zero = 0
 let temperature_c = 0
 let supply_v = 0
 let temperature_trim_c = 0
-let trimmed_sweep = vector(8)
-let zero_sweep = vector(8)
-let sweep_temperature = vector(8)
+let trimmed_sweep = vector(4)
+let zero_sweep = vector(4)
+let sweep_temperature = vector(4)
 let sweep_points = 0
+let point = 0
+let drift_trimmed = vector(4)
+let drift_zero = vector(4)
+* points of the drift sweeps at 125 C and -40 C with 3.0 V, then with 3.6 V
+let ends = vector(4)
+let ends[0] = 1
+let ends[1] = 34
+let ends[2] = 36
+let ends[3] = 69
 
 * every code at the run's own temperature and supply
 option method=gear reltol=1e-3
@@ -155,51 +164,50 @@ echo "trim_code = $&code_best"
 echo "residual_pct = $&residual_pct"
 
 * the trimmed part and the same part at code 0, at both temperature ends and both supply ends
-* Each sweep steps down from 125 C to -40 C at 3.0 V and then at 3.6 V.
+* After a change of code the operating point can fail over to ngspice's transient fallback,
+* which ends up to 0.1% off. So each sweep starts one step early, from 130 C, and steps down in
+* 5 C to -40 C, first at 3.0 V and then at 3.6 V. Newton then lands every point we read on the
+* true solution from the one before.
 option reltol=1e-6
 alter vstairs_on dc = 0
 alter vcode dc = $&code_best
-dc temp 125 -40 -55 vdd 3.0 3.6 0.6
+dc temp 130 -40 -5 vdd 3.0 3.6 0.6
 let sweep_points = length(i(vout))
-if sweep_points ne 8
+if sweep_points ne 70
   echo "Error: the drift sweep of the trimmed part stopped early"
 end
 let index = 0
-while index lt 8
-  let trimmed_sweep[index] = i(vout)[index]
-  let sweep_temperature[index] = v(temperature)[index]
+while index lt 4
+  let point = ends[index]
+  let trimmed_sweep[index] = i(vout)[point]
+  let sweep_temperature[index] = v(temperature)[point]
   let index = index + 1
 end
 alter vcode dc = 0
-dc temp 125 -40 -55 vdd 3.0 3.6 0.6
+dc temp 130 -40 -5 vdd 3.0 3.6 0.6
 let sweep_points = length(i(vout))
-if sweep_points ne 8
+if sweep_points ne 70
   echo "Error: the drift sweep at code 0 stopped early"
 end
 let index = 0
-while index lt 8
-  let zero_sweep[index] = i(vout)[index]
+while index lt 4
+  let point = ends[index]
+  let zero_sweep[index] = i(vout)[point]
   let index = index + 1
 end
 if (vecmin(trimmed_sweep) lt live_low_min) | (vecmax(trimmed_sweep) gt live_low_max) | (vecmin(zero_sweep) lt live_low_min) | (vecmax(zero_sweep) gt live_low_max)
   echo "Error: low range output leaves the live window at a temperature or supply end"
 end
 let temperature_hot_c = sweep_temperature[0]
-let temperature_cold_c = sweep_temperature[3]
+let temperature_cold_c = sweep_temperature[1]
 echo "temperature_hot_c = $&temperature_hot_c"
 echo "temperature_cold_c = $&temperature_cold_c"
 
 * drift from the value at 27 C and 3.3 V, at 125 C and -40 C with 3.0 V, then with 3.6 V
-let ends = vector(4)
-let ends[1] = 3
-let ends[2] = 4
-let ends[3] = 7
-let drift_trimmed = vector(4)
-let drift_zero = vector(4)
 let index = 0
 while index lt 4
-  let drift_trimmed[index] = trimmed_sweep[ends[index]]/current_trimmed - 1
-  let drift_zero[index] = zero_sweep[ends[index]]/current_zero - 1
+  let drift_trimmed[index] = trimmed_sweep[index]/current_trimmed - 1
+  let drift_zero[index] = zero_sweep[index]/current_zero - 1
   let index = index + 1
 end
 let drift_pct = vecmax(abs(drift_trimmed))*100
@@ -210,7 +218,8 @@ echo "added_drift_pct = $&added_drift_pct"
 * the high range with the same code, for the datasheet
 * We step the range by parameter and reload, so the latch's nodeset follows the range pin. The
 * reload keeps the sample's mismatch and drops the options, the temperature and the altered
-* sources, so we set them again.
+* sources, so we set them again. Each reading is the second point of a short sweep, for the
+* reason given at the drift sweeps.
 alterparam high_range=1
 reset
 option reltol=1e-6 abstol=1e-14
@@ -219,13 +228,13 @@ alter vdd dc = 3.3
 alter vrange dc = 3.3
 alter vstairs_on dc = 0
 alter vcode dc = $&code_best
-op
-let iout_high = i(vout)
+dc vout 0.999 1.0 0.001
+let iout_high = i(vout)[1]
 if (iout_high lt live_high_min) | (iout_high gt live_high_max)
   echo "Error: high range output $&iout_high A at 1.0 V, the source is dead or running away"
 end
 let residual_high_pct = abs(iout_high - 200e-6)/200e-6*100
-let temperature_high_range_c = v(temperature)
+let temperature_high_range_c = v(temperature)[1]
 echo "temperature_high_range_c = $&temperature_high_range_c"
 echo "residual_high_pct = $&residual_high_pct"
 
@@ -237,9 +246,9 @@ option reltol=1e-6 abstol=1e-14
 option temp=27
 alter vdd dc = 3.3
 alter vstairs_on dc = 0
-op
-let reload_shift_pct = (i(vout)/current_zero - 1)*100
-let temperature_reload_c = v(temperature)
+dc vout 0.999 1.0 0.001
+let reload_shift_pct = (i(vout)[1]/current_zero - 1)*100
+let temperature_reload_c = v(temperature)[1]
 echo "temperature_reload_c = $&temperature_reload_c"
 echo "reload_shift_pct = $&reload_shift_pct"
 if abs(reload_shift_pct) gt 0.001

@@ -70,3 +70,13 @@ After power-down was released in the high range into 10 kOhm parallel to 50 pF, 
 A clamp on ng would have starved the follower, whose gate is iref, so we left the start-up as it was and put the order into control instead. A detector on vcn keeps the pg pull-up on while vcn is low, and once vcn passes it the pull-up's gate is charged by a weak current, so pg comes down from the supply 1.7 us to 3.6 us later. The NMOS side settles within 0.35 us of vcn passing the detector at every corner, so by then ng is back at its working value. The detector acts on the PMOS side only, which the bias loop of nmirror and nbias never sees, so it cannot hold that loop in its dead state. Without the follower the loop stays dead and the detector keeps the output off, and the planted fault that leaves the follower out still fails the startup row.
 
 The release bench now releases both ranges. Run on the design before the fix, it gives 122% to 198% in the high range and 233% to 460% in the low range. With the fix the pin current no longer rises above its final value in the high range, and overshoots by at most 0.007% in the low range, at every corner. It settles to 0.1% within 6.7 us of the release, and the load voltage within 8.4 us. vcn stays 0.39 V (fast_cold) to 0.65 V (slow_hot) above the level at which the detector let go. These figures are from `signoff sim signoff/dayexcite.toml release` at the five corners, with pcore extracted and the other blocks schematic. At the crossings of the specification's ranges (ss at 3.6 V and -40 C, ff at 3.0 V and 125 C, sf and fs at both supplies and both temperature ends) the same bench gives at most 0.006% and a margin of 0.41 V or more. The detector's load adds 1.8 uA to the supply current at tt, and the startup row reads 10.8 us to 14.6 us at the five corners and at most 14.8 us at the crossings.
+
+Trim codes that Newton could not follow
+---------------------------------------
+
+The first trim bench stepped the code with `alter` and read each code from a short DC sweep of the output. A change of code flips the trim logic in control from one rail to the other, and Newton's method could not follow it from the previous solution, so every code fell back to gmin and source stepping and often to ngspice's transient. A sweep of the code itself, with the changing bits ramped between whole codes, failed in the same way at every flip. Half the codes took 5 minutes at tt, far too long for 30 samples. The bench now climbs the codes in one transient, 6 us a code with a 20 ns ramp, with gear integration and a loose reltol. A held code settles to the DC solution within 1e-8 of 20 uA, which we checked against the same stairs at a reltol of 1e-6. The step from -1 to 0 flips every bit and settles last, with a time constant near 1.5 us, so the bench reads each code 0.3 us before the next one and voids the run when a code still moves by more than 0.001% of 20 uA in its last 0.9 us. A run at tt takes about a minute and a half.
+
+Trim readings from the transient fallback
+-----------------------------------------
+
+After a change of code an operating point can end in ngspice's transient fallback, which reports success but can land up to 0.1% off. In the trim bench with the trim-bits fault planted it made the low range at code 0 read 0.08% low after the two reloads, and at tt without the fault it gave a high range residual of 0.011% where the true one is 0.043%. Every DC reading of the trim bench is now the second point of a short sweep, which Newton reaches from the first, as the model bench already did.
