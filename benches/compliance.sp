@@ -51,7 +51,9 @@ set top = $&top
 set window_top = $&window_top
 
 * The sweep solves its own first point, so the guard reads the sweep itself at 1.0 V.
-dc vout 0.1 $top 0.005
+* Each sweep starts one step below the window. Its first point can end in ngspice's transient
+* fallback, which stops before the release delay ends and lands up to 0.05% off.
+dc vout 0.095 $top 0.005
 meas dc iout_low_reference find i(vout) at=1.0
 if (iout_low_reference < low_min) | (iout_low_reference > low_max)
   echo "Error: low range output $&iout_low_reference A at 1.0 V lies outside the function window"
@@ -65,7 +67,7 @@ alterparam high_range=1
 reset
 option numdgt=8
 option reltol=1e-6 abstol=1e-14
-dc vout 0.1 $top 0.005
+dc vout 0.095 $top 0.005
 meas dc iout_high_reference find i(vout) at=1.0
 if (iout_high_reference < high_min) | (iout_high_reference > high_max)
   echo "Error: high range output $&iout_high_reference A at 1.0 V lies outside the function window"

@@ -28,6 +28,12 @@ xdut vdd 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 dayexcite
 * -40 C, and its transient fallback leaves the low range output outside its window.
 .param high_range=0
 .nodeset v(xdut.xcontrol.pass_gate)={vdd*(1 - high_range)} v(xdut.xcontrol.pullup_gate)={vdd*high_range}
+* The release detector starts live and the trim logic at code 0. Without these hints the
+* operating point of some samples falls back to ngspice's transient, which stops before the
+* release delay ends, or fails.
+.nodeset v(xdut.xcontrol.vcn_low)=0 v(xdut.xcontrol.pg_release)={vdd}
+.nodeset v(xdut.dump5)={vdd} v(xdut.dump4)={vdd} v(xdut.dump3)={vdd} v(xdut.dump2)={vdd} v(xdut.dump1)={vdd} v(xdut.dump0)={vdd}
+.nodeset v(xdut.steer5)=0 v(xdut.steer4)=0 v(xdut.steer3)=0 v(xdut.steer2)=0 v(xdut.steer1)=0 v(xdut.steer0)=0
 
 vout out 0 1.0
 
@@ -36,12 +42,19 @@ btemperature temperature 0 v=temper
 .control
 set num_threads=1
 option reltol=1e-6 abstol=1e-14
-op
-echo "temperature_c = $&v(temperature)"
-echo "supply_v = $&v(vdd)"
+
+* Each reading is the second point of a short sweep of the output, which Newton reaches from the
+* first even where the first ended in ngspice's transient fallback.
+let iout = 0
+let reading = 0
+dc vout 0.999 1.0 0.001
+let reading = v(temperature)[1]
+echo "temperature_c = $&reading"
+let reading = v(vdd)[1]
+echo "supply_v = $&reading"
 
 * Only a dead or runaway state voids a sample, so mismatch tails stay in the sigma.
-let iout = i(vout)
+let iout = i(vout)[1]
 if (iout < live_low_min) | (iout > live_low_max)
   echo "Error: output $&iout A at 1.0 V, the source is dead or running away"
 end
@@ -54,13 +67,13 @@ echo "iout_low_ua = $&iout_low_ua"
 alterparam high_range=1
 reset
 option reltol=1e-6 abstol=1e-14
-op
-let iout_high = i(vout)
+dc vout 0.999 1.0 0.001
+let iout_high = i(vout)[1]
 if (iout_high < live_high_min) | (iout_high > live_high_max)
   echo "Error: high range output $&iout_high A at 1.0 V, the source is dead or running away"
 end
 let iout_high_ua = iout_high*1e6
-let ratio = iout_high/op1.vout#branch
+let ratio = iout_high/iout
 echo "iout_high_ua = $&iout_high_ua"
 echo "ratio = $&ratio"
 .endc

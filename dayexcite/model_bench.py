@@ -77,29 +77,38 @@ btemperature temperature 0 v=temper
 {control}
 let diode_zero = 0
 let diode_trimmed = 0
-op
+let reading = 0
+* An operating point can end in ngspice's transient fallback, which stops before the release
+* delay ends and lands up to 0.05% off, and after a change of code it can end 1% off. Each
+* reading is therefore the second point of a short sweep of the output, which Newton reaches
+* from the first.
+dc vout 0.999 1.0 0.001
 * A dead operating point would fit the model to a source that is off, so we void the run.
 * Only a dead or runaway state voids it, so a lost unit shows as a disagreement.
-let iout = i(vout)
+let iout = i(vout)[1]
 if (iout < live_low_min) | (iout > live_low_max)
   echo "Error: low range output $&iout A at 1.0 V, the source is dead or running away"
 end
-echo "temperature_c $&v(temperature)" > nmos.meta
-echo "supply_v $&v(vdd)" >> nmos.meta
-echo "iref_current $&i(vreference)" >> nmos.meta
-echo "diode_current $&i(vdiode)" >> nmos.meta
-echo "bias_current $&i(vbias)" >> nmos.meta
-echo "pg $&v(pg)" >> nmos.meta
-echo "vcp $&v(vcp)" >> nmos.meta
-echo "vcn $&v(vcn)" >> nmos.meta
-echo "iref $&v(iref)" >> nmos.meta
-
-* diode-stack current at code 0 and at the trim code
-* A change of code flips the trim logic, which Newton can't follow, so an operating point takes
-* gmin stepping and at -40 C can end in source stepping 1% off. Each reading is therefore the
-* second point of a short sweep of the output, which starts from the first.
-dc vout 0.999 1.0 0.001
+let reading = v(temperature)[1]
+echo "temperature_c $&reading" > nmos.meta
+let reading = v(vdd)[1]
+echo "supply_v $&reading" >> nmos.meta
+let reading = i(vreference)[1]
+echo "iref_current $&reading" >> nmos.meta
 let diode_zero = i(vdiode)[1]
+echo "diode_current $&diode_zero" >> nmos.meta
+let reading = i(vbias)[1]
+echo "bias_current $&reading" >> nmos.meta
+let reading = v(pg)[1]
+echo "pg $&reading" >> nmos.meta
+let reading = v(vcp)[1]
+echo "vcp $&reading" >> nmos.meta
+let reading = v(vcn)[1]
+echo "vcn $&reading" >> nmos.meta
+let reading = v(iref)[1]
+echo "iref $&reading" >> nmos.meta
+
+* diode-stack current at the trim code
 {trim_alter}
 dc vout 0.999 1.0 0.001
 let diode_trimmed = i(vdiode)[1]
@@ -176,7 +185,10 @@ alterparam high_range={level}
 reset
 option numdgt=8
 option reltol=1e-6 abstol=1e-14
-dc vout {low} {top:.6g} {step}
+* The sweep starts one step below the window. Its first point can end in ngspice's transient
+* fallback, which stops before the release delay ends and lands up to 0.05% off, and the
+* agreement reads the window only.
+dc vout {start:.6g} {top:.6g} {step}
 meas dc iout_reference find i(vout) at=1.0
 if (iout_reference < live_{range_name}_min) | (iout_reference > live_{range_name}_max)
   echo "Error: {range_name} range output $&iout_reference A at 1.0 V, the source is dead or running away"
@@ -246,7 +258,7 @@ def run(folder, header, netlist, supply):
     """Run the block simulations and the transistor sweep of one corner into folder."""
     top = supply - 0.8
     common = {"header": header, "netlist": netlist, "root": ROOT, "control": CONTROL_START,
-              "low": WINDOW_LOW, "top": top, "step": SWEEP_STEP}
+              "low": WINDOW_LOW, "start": WINDOW_LOW - SWEEP_STEP, "top": top, "step": SWEEP_STEP}
     common["preamble"] = PREAMBLE.format(**common)
     trim = trim_netlist(supply)
     common.update(trim_inputs=trim["trim_inputs"])

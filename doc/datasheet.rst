@@ -6,7 +6,7 @@ dayexcite is a two-range excitation current source for RTDs and resistive bridge
 Design
 ------
 
-An NMOS high-swing cascode mirror copies the reference into four sinks. Two feed the PMOS diode stack, one the PMOS cascode bias diode and one the feed of the NMOS cascode bias. The PMOS array mirrors the diode stack into 2 L units for the low range, and 18 H units more for the high range. A start-up follower leaves the self-biased loop's dead state, and the control block switches the H gates and powers the source down.
+An NMOS high-swing cascode mirror copies the reference into four sinks. Two feed the PMOS diode stack, one the PMOS cascode bias diode and one the feed of the NMOS cascode bias. The PMOS array mirrors the diode stack into 2 L units for the low range, and 18 H units more for the high range. A start-up follower leaves the self-biased loop's dead state, and the control block switches the H gates and powers the source down. A current-divider ladder in nmirror, fed from ng like a unit, steers a fraction of a unit into the diode stack or takes it off the reference, which trims both ranges together by one static code.
 
 .. code-block:: text
 
@@ -43,6 +43,9 @@ An NMOS high-swing cascode mirror copies the reference into four sinks. Two feed
    * - pd
      - input
      - 3.3 V CMOS, high turns the source off
+   * - trim5 to trim0
+     - input
+     - 3.3 V CMOS, static, a two's complement trim code with trim5 its sign, all low for the untrimmed source
 
 Absolute maximum ratings
 ------------------------
@@ -95,256 +98,27 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Min and max span the five corners of the sign-off run (tt at 3.3 V and 27 C, slow_cold at 3.0 V and -40 C, slow_hot at 3.0 V and 125 C, fast_cold at 3.6 V and -40 C, fast_hot at 3.6 V and 125 C), and typ is tt. The sources are these runs.
+Min and max span the five corners of the sign-off run (tt at 3.3 V and 27 C, slow_cold at 3.0 V and -40 C, slow_hot at 3.0 V and 125 C, fast_cold at 3.6 V and -40 C, fast_hot at 3.6 V and 125 C), and typ is tt, unless the conditions name mismatch samples, whose least and greatest value stand as min and max. Every line is at trim code 0 unless it says otherwise. The table and the runs it names are written by `make datasheet` from the sign-off run and the records in results/.
 
-.. list-table:: Runs
-   :header-rows: 1
+.. include:: electrical.rst
 
-   * - Name
-     - Run
-     - Netlist
-   * - sign-off
-     - `signoff run signoff/dayexcite.toml` as `make check` and CI make it
-     - pcore extracted, nmirror, nbias and control schematic
-   * - compliance
-     - `make compliance`, results/compliance.txt
-     - pcore extracted, the others schematic
-   * - release
-     - `make release`, results/release.txt
-     - pcore extracted, the others schematic
-   * - match
-     - `make match`, 200 samples at tt, results/match.txt
-     - schematic
-   * - model
-     - `make model`, results/model.txt
-     - model fitted to block simulations with pcore extracted
-   * - array
-     - `signoff run signoff/pcore.toml`
-     - extracted layout of pcore alone
+The supply sensitivity with the output at 0.2 V rises near 3.6 V because the L units' output cascodes then carry 3.1 V and their avalanche current grows. The flatness rows bound it. The blocks other than pcore are not drawn, so the area of the whole source is not known yet.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 26 8 8 8 10 10
+Trim
+----
 
-   * - Parameter
-     - Conditions
-     - Min
-     - Typ
-     - Max
-     - Unit
-     - Run
-   * - Output current, low range
-     - out at 1.0 V into 10 kOhm
-     - 19.98
-     - 19.99
-     - 20.01
-     - uA
-     - sign-off
-   * - Output current, high range
-     - out at 1.0 V into 10 kOhm
-     - 199.8
-     - 199.9
-     - 199.9
-     - uA
-     - sign-off
-   * - Range ratio
-     - out at 1.0 V
-     - 9.995
-     - 10.00
-     - 10.00
-     -
-     - sign-off
-   * - Flatness, low range
-     - out from 0.1 V to vdd - 0.8 V, spread in % of 20 uA
-     - 0.0089
-     - 0.0196
-     - 0.0706
-     - %
-     - sign-off
-   * - Flatness, high range
-     - as above, in % of 200 uA
-     - 0.0089
-     - 0.0196
-     - 0.0705
-     - %
-     - sign-off
-   * - Headroom of the output stack
-     - vdd less the highest output voltage within 0.1% of the 1.0 V value
-     - 0.336
-     - 0.394
-     - 0.488
-     - V
-     - compliance
-   * - Output resistance, low range
-     - out at 1.0 V
-     -
-     - 2.07
-     -
-     - GOhm
-     - sign-off
-   * - Off current
-     - pd high
-     - 0.0001
-     - 0.038
-     - 11.0
-     - nA
-     - sign-off
-   * - Supply current beyond the output
-     - both ranges
-     -
-     - 50.0
-     -
-     - uA
-     - sign-off
-   * - Output current noise, low range
-     - 1 kHz
-     -
-     - 12.1
-     -
-     - pA/rtHz
-     - sign-off
-   * - Output current noise, low range
-     - 0.1 Hz to 10 Hz, rms
-     - 1.07
-     - 1.10
-     - 1.11
-     - nA
-     - model
-   * - Output current noise, high range
-     - 0.1 Hz to 10 Hz, rms
-     - 8.63
-     - 8.99
-     - 9.08
-     - nA
-     - model
-   * - Range change settling, low to high
-     - into 10 kOhm parallel to 50 pF, to 0.1%
-     - 3.70
-     - 3.72
-     - 3.73
-     - us
-     - sign-off
-   * - Range change settling, high to low
-     - as above
-     - 4.60
-     - 4.64
-     - 4.64
-     - us
-     - sign-off
-   * - Start-up time
-     - supply ramp, late reference or power-down release, slowest of the three
-     - 11.1
-     - 11.2
-     - 11.3
-     - us
-     - sign-off
-   * - Phase margin of the diode loops
-     - both loops, both ranges
-     - 67.9
-     - 68.6
-     - 69.5
-     - deg
-     - sign-off
-   * - Supply sensitivity
-     - out at 1.0 V, vdd from 3.5 V to 3.6 V
-     - 205
-     - 205
-     - 240
-     - ppm/V
-     - sign-off
-   * - Supply sensitivity
-     - out at 1.0 V, vdd from 3.0 V to 3.1 V
-     - 270
-     - 285
-     - 350
-     - ppm/V
-     - sign-off
-   * - Supply sensitivity
-     - out at 0.2 V, vdd from 3.5 V to 3.6 V
-     - 1055
-     - 1411
-     - 1726
-     - ppm/V
-     - sign-off
-   * - Output current sigma, low range
-     - 30 fixed-seed samples at tt
-     -
-     - 0.117
-     -
-     - uA
-     - sign-off
-   * - Output current sigma, low range
-     - 200 fixed-seed samples at tt
-     -
-     - 0.120
-     -
-     - uA
-     - match
-   * - Output current sigma, high range
-     - 200 fixed-seed samples at tt
-     -
-     - 1.01
-     -
-     - uA
-     - match
-   * - Range ratio sigma
-     - 200 fixed-seed samples at tt
-     -
-     - 0.0236
-     -
-     -
-     - match
-   * - Pin current overshoot at power-down release
-     - high range into 10 kOhm parallel to 50 pF
-     - 122
-     - 177
-     - 198
-     - %
-     - release
-   * - Pin current settling after release
-     - as above, to 0.1%
-     - 1.48
-     - 1.58
-     - 1.80
-     - us
-     - release
-   * - Load voltage overshoot at power-down release
-     - as above
-     - 0
-     - 3.98
-     - 3.98
-     - %
-     - release
-   * - Load voltage settling after release
-     - as above, to 0.1%
-     - 3.13
-     - 3.34
-     - 3.43
-     - us
-     - release
-   * - Model against transistors, low range
-     - largest difference over the window, in % of 20 uA
-     - 0.0004
-     - 0.0032
-     - 0.0162
-     - %
-     - model
-   * - Model against transistors, high range
-     - as above, in % of 200 uA
-     - 0.0005
-     - 0.0032
-     - 0.0162
-     - %
-     - model
-   * - Area of the drawn array pcore
-     - with its dummy ring, the cascode bias diode and the substrate tie ring
-     -
-     - 17193
-     -
-     - um2
-     - array
+The six trim pins carry a code from -32 to 31 in two's complement, with trim5 as the sign. The code scales the current into the PMOS diode stack, so it moves both ranges by the same fraction, about 0.1% a code. A ladder in nmirror divides the current of one unit after Bult and Geelen. Every device in it is the same 5 um by 8 um finger with its gate on ng, at the unit's length and overdrive, so its fractions hold over temperature and supply. Bits 4 to 0 steer legs of 16, 8, 4, 2 and 1 steps into pgd, and the sign bit steers a leg of 16 steps into iref, where it takes them off the reference unit. A leg that is not steered goes to vdd through its own switch, behind a cascode that holds its drain alike in either state, so no switch sits in a unit mirror's current. The steps below code 0 come out about 3% smaller than those above it, because the reference unit then carries the sign leg as well. The ladder adds about 1 uA to the supply current at every code.
 
-The supply sensitivity with the output at 0.2 V rises near 3.6 V because the L units' output cascodes then carry 3.1 V and their avalanche current grows. The flatness rows bound it. The pin current's overshoot at power-down release is large because the bias nets come up in the wrong order, ng first and vcn after it, and the array briefly sources up to 554 uA at tt. The 50 pF load takes most of that charge, so the load voltage overshoots at most 4%. This is an open finding of our design review, with no fix yet. The blocks other than pcore are not drawn, so the area of the whole source is not known yet.
+We trim once, at 27 C and 3.3 V, to the code that brings the low range at 1.0 V nearest 20 uA. The trim bench (benches/trim.sp) climbs every code at the run's own corner, finds that code for each mismatch sample, and moves the trimmed part to -40 C and 125 C at 3.0 V and at 3.6 V. Its figures from the sign-off run stand in the electrical table above, from the step and the range of the trim to the drift that it adds.
+
+A trimmed part still drifts, because the error that the trim takes out is mostly threshold mismatch, whose effect on the current changes with temperature, and a fixed ratio cannot follow it. The trim itself adds almost nothing to that drift.
+
+Power-down and release
+----------------------
+
+A high level on pd turns the source off. control pulls ng and vcn to vss and pg and vcp to vdd, and the output then sources only the off current in the table above.
+
+On release the bias nets must come up in order. vcn can rise only through the feed sink and the start-up follower, so control holds the pg pull-up on until a detector on vcn sees the NMOS side up, and then lets pg come down over a few microseconds, by which time ng is back at its working value. Released into 10 kOhm parallel to 50 pF, the pin current overshoots its final value by at most 0.0097% in the high range and 0.062% in the low range, and settles to 0.1% within 3.4 us to 7.1 us of the release, and the load voltage within 6.5 us to 8.9 us, over the five corners. vcn then sits 0.39 V to 0.66 V above the level at which the detector let go. These figures are from `make release` (results/release.txt), with pcore extracted and the other blocks schematic. The start-up time in the table includes a release.
 
 Typical curves
 --------------

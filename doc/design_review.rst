@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn, by reviewers who had no part in it and who worked concrete cases through it by hand. A second set of cases came from a later reading of the plan and the specification, and a third (F) from a review of the first landing on the schematic and of the drawn core. This table carries every finding forward with the part of the project that now covers it. Severity is the reviewers' own.
+The plan was reviewed against the specification before any circuit was drawn, by reviewers who had no part in it and who worked concrete cases through it by hand. A second set of cases came from a later reading of the plan and the specification, a third (F) from a review of the first landing on the schematic and of the drawn core, and a fourth (T) from a review of the plan for the trim, the power-down release and the drawing of the other blocks. This table carries every finding forward with the part of the project that now covers it. Severity is the reviewers' own.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,28 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - note
      - The model's unit counts (2 L units, 18 H units more) are constants of its code. It takes one live unit's current from the L pair and one off unit's current from the whole array with every gate at vdd, so a lost H unit changes neither.
      - The planted fault that puts one H unit's gate on vdd in the schematic generator and the layout script alike. LVS still matches, and the faults check of the sign-off run shows model_high failing. In a run of the model bench at tt on a patched copy, outside the project's records, model_high read 5.0% against its 0.05% limit.
+   * - T1
+     - A sample about 1% off, trimmed at 27 C and read at -40 C. Its error is mostly threshold mismatch, which moves the current by gm/Id times the offset, and gm/Id changes with temperature. Any fixed current ratio leaves about a quarter of the trimmed-out error at each temperature end, so a limit on the absolute drift of a trimmed part fails the samples far out in the spread.
+     - serious
+     - The trim is judged by the drift that it adds, the trimmed part's drift less the same sample's drift at code 0. The absolute drift of a trimmed part is measured and stated in the datasheet with no row.
+     - Our own row trim_added_drift (at most 0.05% over 30 samples at tt) in the sign-off run. The trim bench prints drift_pct for each sample, and the datasheet's electrical table lists its spread.
+   * - T2
+     - Power-down release at slow_cold with a clamp on ng. vcn rises only through the feed sink and the start-up follower, whose gate is iref, so a clamp holding ng near its working value starves the follower and the loop takes far longer than the startup row allows.
+     - serious
+     - Keep the start-up as it is and bring the bias nets up in order. control holds the pg pull-up on until a detector on vcn sees the NMOS side up (F7).
+     - Our own rows release_high, release_low and release_detector, and the startup row, at every corner in the sign-off run.
+   * - T3
+     - Drawing nmirror and nbias. The margin and settle benches read NMOS devices by name, which extraction renumbers, a drawn top level closes both diode joins in metal, and a trim fault patched in the schematic only would not reach an extracted nmirror.
+     - serious
+     - Replicas at the port voltages, or nets of their own, before the layout keys go in. The main configuration keeps the top level as a netlist over the leaf blocks. A fault in a drawn block is patched in its netlist and its layout script alike.
+     - Open until nmirror, nbias and control are drawn. Today they are schematics, the margin bench reads pcore through replicas, and the trim-bits fault patches the top level where the bits reach nmirror.
+   * - T4
+     - Six bits in two's complement give 31 steps up, so a range of +3.1% needs a step of at least 0.1%. Fractional sinks built from series unit devices need 512 units for the smallest step and load ng with nearly 1 nF.
+     - serious
+     - A step between 0.05% and 0.12% and a range of at least 3.0% each way, from a current-divider ladder fed by one unit.
+     - The ladder in nmirror is a MOS current divider after Bult and Geelen with legs of 1/30 of a unit, all on ng and the unit's length. Our own rows trim_step_least, trim_step_most, trim_range_down and trim_range_up at every corner, and trim_monotonic over 30 samples at tt. The trim-bits fault fails trim_step_least.
+   * - T5
+     - The trim bench's end codes lie outside the function window, so the operating-point guard would void the run, and steps measured only at 27 C would print under slow_cold without ever seeing -40 C.
+     - minor
+     - The trim bench guards with the live window and steps the codes at the run's own temperature and supply before the trim at 27 C.
+     - The trim bench, which prints the temperature that each of its analyses saw (temperature_c, temperature_trim_c, temperature_hot_c, temperature_cold_c, temperature_high_range_c).

@@ -80,3 +80,10 @@ Trim readings from the transient fallback
 -----------------------------------------
 
 After a change of code an operating point can end in ngspice's transient fallback, which reports success but can land up to 0.1% off. In the trim bench with the trim-bits fault planted it made the low range at code 0 read 0.08% low after the two reloads, and at tt without the fault it gave a high range residual of 0.011% where the true one is 0.043%. Every DC reading of the trim bench is now the second point of a short sweep, which Newton reaches from the first, as the model bench already did.
+
+Operating points that ended in a transient, again
+-------------------------------------------------
+
+With the release detector and the trim ladder in place, many operating points of the DC benches again ended in ngspice's transient fallback, and in 10 of the 200 samples of `make match` it failed outright. Leaving out either the detector's delay or the ladder made those operating points converge by gmin stepping again. The fallback's transient stops before the release delay has run out, so the first point of a sweep came out off. In the compliance bench at tt the low range's first point at 0.1 V read 0.05% high and its span rose from 0.020% to 0.069% of 20 uA, and in the model bench the transistor sweep of the high range started 0.046% low, which moved model_high at tt from 0.003% to 0.043%.
+
+Node sets for the live state of the detector and of the trim logic at code 0 made the failed samples converge, but in the model bench they sent the NMOS stage into the fallback and made a sweep at slow_cold fail, so we use them only in the match bench, where they were tried over its samples. The match bench, the trim bench and the model bench's NMOS stage read the second point of a short sweep, which Newton reaches from the first. The compliance sweeps and the model bench's transistor sweeps start one step below the window, whose readings never use that point. The compliance bench at tt reads a span of 0.020% of 20 uA again, and model_high at most 0.016% over the five corners (`make model`).

@@ -20,10 +20,10 @@ Every mirror is a high-swing cascode. The cascode gates come from bias diodes si
 
 | block | file | contents |
 |---|---|---|
-| nmirror | spice/nmirror.spice | NMOS reference stack and four sink stacks (two to the PMOS diode, one to MPB, one to the nbias feed) |
+| nmirror | spice/nmirror.spice | NMOS reference stack, four sink stacks (two to the PMOS diode, one to MPB, one to the nbias feed) and the trim ladder |
 | nbias | spice/nbias.spice | NMOS cascode bias diode, its own PMOS feed pair, and the start-up follower |
 | pcore | spice/pcore.spice | PMOS array (diode stack, L and H groups, dummies) and the PMOS cascode bias diode MPB, written by spice/pcore.py from the floor plan spice/pcore.plan |
-| control | spice/control.spice | HV CMOS logic and the gate switches for range and power-down |
+| control | spice/control.spice | HV CMOS logic and the gate switches for range and power-down, the release detector on vcn, and the trim bit drivers |
 | dayexcite | spice/dayexcite.spice | top level, with both diode joins (iref to ng, pgd to pg) and the estimated wire loads |
 
 | pin | direction | description |
@@ -33,6 +33,15 @@ Every mirror is a high-swing cascode. The cascode gates come from bias diodes si
 | out | output | 20 uA or 200 uA sourced, compliance 0.1 V to vdd - 0.8 V |
 | range | input | 3.3 V CMOS, high selects 200 uA |
 | pd | input | 3.3 V CMOS, high turns the source off |
+| trim5 to trim0 | input | 3.3 V CMOS, static, a two's complement trim code with trim5 its sign, all low for the untrimmed source |
+
+## Trim
+
+The six trim pins carry a code from -32 to 31 in two's complement, with trim5 as the sign. The code scales the current into the PMOS diode stack, so it moves both ranges by the same fraction, about 0.1% a code. A ladder in nmirror divides the current of one unit after Bult and Geelen. Every device in it is the same 5 um by 8 um finger with its gate on ng, at the unit's length and overdrive, so its fractions hold over temperature and supply. Bits 4 to 0 steer legs of 16, 8, 4, 2 and 1 steps into pgd, and the sign bit steers a leg of 16 steps into iref, where it takes them off the reference unit. A leg that is not steered goes to vdd through its own switch, behind a cascode that holds its drain alike in either state, so no switch sits in a unit mirror's current. The ladder adds about 1 uA to the supply current at every code.
+
+We trim once, at 27 C and 3.3 V, to the code that brings the low range at 1.0 V nearest 20 uA. The trim bench (benches/trim.sp) climbs every code at the run's own corner, finds that code for each mismatch sample, and moves the trimmed part to -40 C and 125 C at 3.0 V and at 3.6 V. Its figures from the sign-off run, with pcore extracted and nmirror, nbias and control schematic, stand in the datasheet's electrical table (step, range, trim code, trimmed error in both ranges, drift and the drift that the trim adds). The rows trim_step_least, trim_step_most, trim_range_down and trim_range_up judge the step and range at every corner, and trim_monotonic, trim_residual and trim_added_drift the 30 samples at tt.
+
+A trimmed part still drifts, because the error that the trim takes out is mostly threshold mismatch, whose effect on the current changes with temperature, and a fixed ratio cannot follow it. So the absolute drift has no row, and the datasheet states it.
 
 ## Results
 
@@ -86,7 +95,7 @@ dayexcite/model.py composes the output current from block simulations at one cor
 
 | quantity | equation | block simulation |
 |---|---|---|
-| current of each diode-stack unit | I_D = A_n I_in | NMOS stage with its real loads, I_in measured at the iref pin |
+| current of each diode-stack unit | I_D = A_n I_in (1 + s c) at trim code c | NMOS stage with its real loads, I_in measured at the iref pin, s from its diode current at codes 0 and 16 |
 | live unit | I_on(V) = m(V) I_D, m(V) = m0 (1 + g1 x + g2 x^2 + g3 x^3), x = V - 1 V | pcore with the H gates at vdd, fed the NMOS stage's currents |
 | off unit | I_off(V) = k0 + k1 x + k2 x^2 + k3 x^3 | pcore with every gate at vdd |
 | low range | I_low = 2 I_on + 18 I_off | |
@@ -117,7 +126,8 @@ A ring of substrate ties, the kit's thin-oxide guard ring of p+ diffusion, conta
 | command | what it does |
 |---|---|
 | `make sim` | runs every bench once at tt and prints the table above for that corner |
-| `make check` | runs the tests: pytest, `make layout`, `make centroid`, then `signoff run` whole on signoff/pcore.toml and on signoff/dayexcite.toml, then prints signoff/pending |
+| `make check` | runs the tests: pytest, `make layout`, `make centroid`, then `signoff run` whole on signoff/pcore.toml and on signoff/dayexcite.toml, then writes the datasheet's electrical table from that run into build/electrical.rst and prints signoff/pending |
+| `make datasheet` | writes the datasheet's electrical table, doc/electrical.rst, from the sign-off runs that `make check` left in build/signoff and the records in results/ |
 | `make compliance` | the compliance sweep at every corner with pcore extracted, recorded in results/compliance.txt |
 | `make range` | the range pin stepped into 10 kOhm parallel to 50 pF at every corner, recorded in results/range.txt |
 | `make match` | 200 fixed-seed mismatch samples at tt on the schematic, recorded in results/match.txt with the sigma of both ranges and of their ratio |
