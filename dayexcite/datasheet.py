@@ -185,6 +185,23 @@ def sample_folders(run, bench):
     return names
 
 
+def live_samples(run, bench):
+    """The sample folders whose run gave figures, and how many samples were voided."""
+    names = sample_folders(run, bench)
+    live = []
+    for name in names:
+        try:
+            log_figures(run / "spec" / bench / name)
+        except DataError as error:
+            if "the run was voided" not in str(error):
+                raise
+            continue
+        live.append(name)
+    if not live:
+        raise DataError(f"{run / 'spec' / bench}: every mismatch sample was voided")
+    return live, len(names) - len(live)
+
+
 # records
 
 def record_lines(path):
@@ -275,11 +292,11 @@ def spread_of(line, run, core_run, records):
     if line.spread == "typical":
         return None, run_figure(run, line.figure, ["tt"])["tt"], None
     if line.spread == "samples":
-        values = run_figure(run, line.figure, sample_folders(run, line.figure.split(".")[0]))
+        values = run_figure(run, line.figure, live_samples(run, line.figure.split(".")[0])[0])
         return min(values.values()), None, max(values.values())
     if line.spread == "sigma" and line.run == "sign-off":
         values = list(run_figure(run, line.figure,
-                                 sample_folders(run, line.figure.split(".")[0])).values())
+                                 live_samples(run, line.figure.split(".")[0])[0]).values())
         if len(values) < 2:
             raise DataError(f"{line.figure}: a sigma needs two samples")
         return None, float(np.std(values, ddof=1)), None
@@ -321,7 +338,14 @@ def electrical(run, core_run, records, lines=LINES):
     rows = []
     for line in lines:
         low, typical, high = spread_of(line, run, core_run, records)
-        rows.append([line.parameter, line.conditions, text(low), text(typical), text(high),
+        conditions = line.conditions
+        # A voided sample is left out of the line and counted in its conditions.
+        if line.run == "sign-off" and line.spread in ("samples", "sigma"):
+            live, voided = live_samples(run, line.figure.split(".")[0])
+            if voided:
+                conditions += (f", {voided} of {len(live) + voided} samples voided "
+                               "(signoff/pending)")
+        rows.append([line.parameter, conditions, text(low), text(typical), text(high),
                      line.unit, line.run])
         if line.run not in used:
             used.append(line.run)

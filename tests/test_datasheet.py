@@ -125,3 +125,12 @@ def test_missing_run_stops_the_command(tmp_path):
 
 def test_every_line_names_a_listed_run():
     assert {line.run for line in datasheet.LINES} <= set(datasheet.RUNS)
+
+
+def test_voided_sample_is_left_out_and_counted(cases):
+    log = cases / "run" / "spec" / "match" / "tt_sample_3" / "run.log"
+    log.write_text("Error: Transient op failed, timestep too small\n")
+    line = Line("samples", "30 samples", "uA", "sign-off", "match.iout_low_ua", "samples")
+    assert spread(cases, line) == (19.0, None, 20.0)
+    table = electrical(cases / "run", cases / "core", cases / "results", [line])
+    assert "30 samples, 1 of 3 samples voided (signoff/pending)" in table

@@ -45,7 +45,7 @@ A trimmed part still drifts, because the error that the trim takes out is mostly
 
 ## Results
 
-The figures below come from the sign-off run `signoff run signoff/dayexcite.toml` that `make check` makes, as CI ran it on a clean clone. In that run every bench simulates pcore extracted from its drawn layout, with its capacitance, and nmirror, nbias and control from their schematics with junction areas and estimated wire loads. signoff labels such a mixed netlist "schematic" in its Netlist column. The table is printed by `python3 -m dayexcite.results build/signoff/dayexcite/spec/values.csv` after that run. The last six rows are our own, the others are the specification's.
+The figures below come from the sign-off run `signoff run signoff/dayexcite.toml` that `make check` makes, as CI ran it on a clean clone before the trim and the release order joined the design, so the trim rows, the release rows and the trim pins are not in it yet. In that run every bench simulates pcore extracted from its drawn layout, with its capacitance, and nmirror, nbias and control from their schematics with junction areas and estimated wire loads. signoff labels such a mixed netlist "schematic" in its Netlist column. The table is printed by `python3 -m dayexcite.results build/signoff/dayexcite/spec/values.csv` after that run. The last six rows are our own, the others are the specification's.
 
 | Row | Limit | Unit | At tt | Worst | Corners | Netlist |
 |---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ The figures below come from the sign-off run `signoff run signoff/dayexcite.toml
 | supply_top | at most 500 | ppm/V | 205.1 | 240.2 (slow_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
 | match_live | at least 10, at most 30 | uA | 19.75 to 20.22 (30 samples) | 20.22 (tt) | tt | schematic |
 
-The model rows come from the model bench in the same run, where the model is fitted to block simulations with pcore extracted and compared with a transistor sweep of the whole source. signoff/pending is empty, and CI prints it at the end of every run. The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners and the run that made it.
+The model rows come from the model bench in the same run, where the model is fitted to block simulations with pcore extracted and compared with a transistor sweep of the whole source. signoff/pending now lists the rows that the design with the trim does not meet yet, with their reasons, and CI prints it at the end of every run. The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners and the run that made it.
 
 The margin rows show the high-swing bias at work. The margin bench prints, for every mirror and cascode device in both ranges, its drain-source voltage less its saturation voltage at the output's 1.0 V point. On the extracted core a replica of each unit stack, driven to the extracted array's port voltages, stands in for the device. In the sign-off run the mirror devices sit 46 mV to 56 mV above saturation at tt, and 41 mV to 78 mV over the five corners.
 
