@@ -3,9 +3,12 @@ dayexcite trim bench
 .include $ROOT/benches/fixture.spice
 
 vdd vdd 0 {vdd}
-* the reference shares the supply, so one source moves both
-venable enable 0 1
-xreference vdd enable iref 0 reference
+* the reference from the same supply, with the fixture's shunt but not its compliance clamp
+* The clamp's diode stalls the code stairs' transient at some corners and samples, and it never
+* conducts here, where the source stays live.
+ireference vdd iref 10u
+rshunt iref 0 100meg noisy=0
+cshunt iref 0 2p
 
 vpd pd_drive 0 0
 rpd pd_drive pd 1k

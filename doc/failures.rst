@@ -84,6 +84,8 @@ After a change of code an operating point can end in ngspice's transient fallbac
 Operating points that ended in a transient, again
 -------------------------------------------------
 
-With the release detector and the trim ladder in place, many operating points of the DC benches again ended in ngspice's transient fallback, and in 10 of the 200 samples of `make match` it failed outright. Leaving out either the detector's delay or the ladder made those operating points converge by gmin stepping again. The fallback's transient stops before the release delay has run out, so the first point of a sweep came out off. In the compliance bench at tt the low range's first point at 0.1 V read 0.05% high and its span rose from 0.020% to 0.069% of 20 uA, and in the model bench the transistor sweep of the high range started 0.046% low, which moved model_high at tt from 0.003% to 0.043%.
+With the release detector and the trim ladder in place, many operating points of the DC benches again ended in ngspice's transient fallback, and some failed outright. In 10 of the 200 samples of `make match` the operating point failed, and the first CI run of the trimmed design lost the function and trim rows at fast_cold (time step too small at a series node of the ladder), the margin rows at tt and the stability row at slow_cold (the fallback left the low range at 20.44 uA and 22.3 uA). The fallback's transient stops before the release delay has run out, so even where it succeeded a reading could be off. In the compliance bench at tt the low range's first point at 0.1 V read 0.05% high and its span rose from 0.020% to 0.069% of 20 uA, and in the model bench the transistor sweep of the high range started 0.046% low.
 
-Node sets for the live state of the detector and of the trim logic at code 0 made the failed samples converge, but in the model bench they sent the NMOS stage into the fallback and made a sweep at slow_cold fail, so we use them only in the match bench, where they were tried over its samples. The match bench, the trim bench and the model bench's NMOS stage read the second point of a short sweep, which Newton reaches from the first. The compliance sweeps and the model bench's transistor sweeps start one step below the window, whose readings never use that point. The compliance bench at tt reads a span of 0.020% of 20 uA again, and model_high at most 0.016% over the five corners (`make model`).
+We took single failing runs apart. Tying the trim logic's outputs to the rails, or shorting the ladder legs' cascodes, made every one of them converge by gmin stepping again. The cascodes on vcn sat between the logic-driven switches and the series stacks, and they were not needed, because each switch already holds its leg's drain over 0.5 V above what the leg's top finger needs. We removed them. The trim bench's code stairs at fast_cold and in some samples then still stopped with the time step too small on the reference's compliance clamp, a diode far sharper than the source needs. The trim bench's source stays live, so the clamp never conducts there, and the bench now feeds iref from a plain 10 uA source with the fixture's shunt.
+
+Node sets for the live state of the detector and of the trim logic helped the match samples before the cascodes went, but sent the model bench's NMOS stage into the fallback, so only the match bench keeps them. The match bench, the trim bench and the model bench's NMOS stage read the second point of a short sweep, which Newton reaches from the first, and the compliance sweeps and the model bench's transistor sweeps start one step below the window, whose readings never use that point. The compliance bench at tt reads a span of 0.020% of 20 uA again.

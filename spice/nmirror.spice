@@ -23,9 +23,12 @@ xmf    nf ng vss vss sg13_hv_nmos w=25u l=8u ng=4 ; unit
 xcf    feed vcn nf vss sg13_hv_nmos w=12.5u l=4u ng=2 ; cascode
 * trim ladder
 * A MOS current divider after Bult and Geelen. Every device is the same 5/8 finger with its gate
-* on ng, so the network divides exactly in any region of operation, as long as every leg's drain
-* sits saturated behind its cascode. A leg is six fingers in series (W/L 1/30 of the unit's) and
-* a series element three, so the legs carry 16, 16, 8, 4, 2, 1 and 1 steps of 20.8 nA.
+* on ng, so the network divides exactly in any region of operation, as long as every leg's top
+* finger is saturated. Its switch holds the leg's drain a threshold below its gate at vdd, or near
+* iref or pgd, over 0.5 V above what the top finger needs, so a leg needs no cascode of its own.
+* Leg cascodes on vcn stalled Newton's method together with the trim logic. A leg is six fingers
+* in series (W/L 1/30 of the unit's) and a series element three, so the legs carry 16, 16, 8, 4,
+* 2, 1 and 1 steps of 20.8 nA.
 * A sink can only add current to pgd. Bits 4 to 0 therefore steer their legs into pgd, and the
 * sign bit steers its 16 steps into iref, where they take half the sign's weight off the reference
 * unit. Code 0 sends every leg to vdd and leaves the source as it was untrimmed, and the negative
@@ -38,9 +41,8 @@ xl5_3 l5c ng l5b vss sg13_hv_nmos w=5u l=8u ng=1 ; sign leg, 16 steps, its drain
 xl5_4 l5d ng l5c vss sg13_hv_nmos w=5u l=8u ng=1 ; sign leg, 16 steps, its drain end sets the major transition
 xl5_5 l5e ng l5d vss sg13_hv_nmos w=5u l=8u ng=1 ; sign leg, 16 steps, its drain end sets the major transition
 xl5_6 ld5 ng l5e vss sg13_hv_nmos w=5u l=8u ng=1 ; sign leg, 16 steps, its drain end sets the major transition
-xk5 lc5 vcn ld5 vss sg13_hv_nmos w=1u l=4u ng=1 ; cascode, holds the leg's drain alike in either state
-xsteer5 iref steer5 lc5 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch into the reference, passes at most 0.35 uA
-xdump5 vdd dump5 lc5 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch to vdd, where an unused leg goes
+xsteer5 iref steer5 ld5 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch into the reference, passes at most 0.35 uA
+xdump5 vdd dump5 ld5 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch to vdd, where an unused leg goes
 
 * ladder head on vss: bit 4 leg and the series element to tap3
 xl4_1 l4a ng vss vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 4 leg, 16 steps, the same size as the sign leg
@@ -49,9 +51,8 @@ xl4_3 l4c ng l4b vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 4 leg, 16 steps, the same
 xl4_4 l4d ng l4c vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 4 leg, 16 steps, the same size as the sign leg
 xl4_5 l4e ng l4d vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 4 leg, 16 steps, the same size as the sign leg
 xl4_6 ld4 ng l4e vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 4 leg, 16 steps, the same size as the sign leg
-xk4 lc4 vcn ld4 vss sg13_hv_nmos w=1u l=4u ng=1 ; cascode, holds the leg's drain alike in either state
-xsteer4 pgd steer4 lc4 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch into the diode, passes at most 0.35 uA
-xdump4 vdd dump4 lc4 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch to vdd, where an unused leg goes
+xsteer4 pgd steer4 ld4 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch into the diode, passes at most 0.35 uA
+xdump4 vdd dump4 ld4 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch to vdd, where an unused leg goes
 xs3_1 s3a ng vss vss sg13_hv_nmos w=5u l=8u ng=1 ; series element, W/L twice a leg's
 xs3_2 s3b ng s3a vss sg13_hv_nmos w=5u l=8u ng=1 ; series element, W/L twice a leg's
 xs3_3 tap3 ng s3b vss sg13_hv_nmos w=5u l=8u ng=1 ; series element, W/L twice a leg's
@@ -63,9 +64,8 @@ xl3_3 l3c ng l3b vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 3 leg, 8 steps
 xl3_4 l3d ng l3c vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 3 leg, 8 steps
 xl3_5 l3e ng l3d vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 3 leg, 8 steps
 xl3_6 ld3 ng l3e vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 3 leg, 8 steps
-xk3 lc3 vcn ld3 vss sg13_hv_nmos w=1u l=4u ng=1 ; cascode, holds the leg's drain alike in either state
-xsteer3 pgd steer3 lc3 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch into the diode
-xdump3 vdd dump3 lc3 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch to vdd, where an unused leg goes
+xsteer3 pgd steer3 ld3 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch into the diode
+xdump3 vdd dump3 ld3 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch to vdd, where an unused leg goes
 xs2_1 s2a ng tap3 vss sg13_hv_nmos w=5u l=8u ng=1 ; series element
 xs2_2 s2b ng s2a vss sg13_hv_nmos w=5u l=8u ng=1 ; series element
 xs2_3 tap2 ng s2b vss sg13_hv_nmos w=5u l=8u ng=1 ; series element
@@ -77,9 +77,8 @@ xl2_3 l2c ng l2b vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 2 leg, 4 steps
 xl2_4 l2d ng l2c vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 2 leg, 4 steps
 xl2_5 l2e ng l2d vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 2 leg, 4 steps
 xl2_6 ld2 ng l2e vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 2 leg, 4 steps
-xk2 lc2 vcn ld2 vss sg13_hv_nmos w=1u l=4u ng=1 ; cascode, holds the leg's drain alike in either state
-xsteer2 pgd steer2 lc2 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch into the diode
-xdump2 vdd dump2 lc2 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch to vdd, where an unused leg goes
+xsteer2 pgd steer2 ld2 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch into the diode
+xdump2 vdd dump2 ld2 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch to vdd, where an unused leg goes
 xs1_1 s1a ng tap2 vss sg13_hv_nmos w=5u l=8u ng=1 ; series element
 xs1_2 s1b ng s1a vss sg13_hv_nmos w=5u l=8u ng=1 ; series element
 xs1_3 tap1 ng s1b vss sg13_hv_nmos w=5u l=8u ng=1 ; series element
@@ -91,9 +90,8 @@ xl1_3 l1c ng l1b vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 1 leg, 2 steps
 xl1_4 l1d ng l1c vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 1 leg, 2 steps
 xl1_5 l1e ng l1d vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 1 leg, 2 steps
 xl1_6 ld1 ng l1e vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 1 leg, 2 steps
-xk1 lc1 vcn ld1 vss sg13_hv_nmos w=1u l=4u ng=1 ; cascode, holds the leg's drain alike in either state
-xsteer1 pgd steer1 lc1 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch into the diode
-xdump1 vdd dump1 lc1 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch to vdd, where an unused leg goes
+xsteer1 pgd steer1 ld1 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch into the diode
+xdump1 vdd dump1 ld1 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch to vdd, where an unused leg goes
 xs0_1 s0a ng tap1 vss sg13_hv_nmos w=5u l=8u ng=1 ; series element
 xs0_2 s0b ng s0a vss sg13_hv_nmos w=5u l=8u ng=1 ; series element
 xs0_3 tap0 ng s0b vss sg13_hv_nmos w=5u l=8u ng=1 ; series element
@@ -105,14 +103,12 @@ xl0_3 l0c ng l0b vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 0 leg, 1 step
 xl0_4 l0d ng l0c vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 0 leg, 1 step
 xl0_5 l0e ng l0d vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 0 leg, 1 step
 xl0_6 ld0 ng l0e vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 0 leg, 1 step
-xk0 lc0 vcn ld0 vss sg13_hv_nmos w=1u l=4u ng=1 ; cascode, holds the leg's drain alike in either state
-xsteer0 pgd steer0 lc0 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch into the diode
-xdump0 vdd dump0 lc0 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch to vdd, where an unused leg goes
+xsteer0 pgd steer0 ld0 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch into the diode
+xdump0 vdd dump0 ld0 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch to vdd, where an unused leg goes
 xlt_1 lta ng tap0 vss sg13_hv_nmos w=5u l=8u ng=1 ; termination, 1 step
 xlt_2 ltb ng lta vss sg13_hv_nmos w=5u l=8u ng=1 ; termination, 1 step
 xlt_3 ltc ng ltb vss sg13_hv_nmos w=5u l=8u ng=1 ; termination, 1 step
 xlt_4 ltd ng ltc vss sg13_hv_nmos w=5u l=8u ng=1 ; termination, 1 step
 xlt_5 lte ng ltd vss sg13_hv_nmos w=5u l=8u ng=1 ; termination, 1 step
-xlt_6 ldt ng lte vss sg13_hv_nmos w=5u l=8u ng=1 ; termination, 1 step
-xkt vdd vcn ldt vss sg13_hv_nmos w=1u l=4u ng=1 ; cascode, drain on vdd like a dumped leg
+xlt_6 vdd ng lte vss sg13_hv_nmos w=5u l=8u ng=1 ; termination, 1 step, drain on vdd like a dumped leg
 .ends nmirror
