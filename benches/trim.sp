@@ -17,14 +17,14 @@ rrange range_drive range 1k
 
 * trim code from -32 to 31, each pin through 1 kOhm from its own source at the supply's level
 * A change of code flips the trim logic, which Newton can't follow in a DC sweep, so the code
-* steps in a transient, one code every 6 us with a 20 ns ramp. In the DC analyses stairs_on is
+* steps in a transient, one code every 6 us with a 200 ns ramp. In the DC analyses stairs_on is
 * 0 and vcode alone sets the code. Between two whole codes the bits that change ramp over the
 * middle half, so every whole code sees clean rails.
 vstairs_on stairs_on 0 1
-bstair stair 0 v = v(stairs_on)*max(-32, floor(time/6u) - 33 + min((time - 6u*floor(time/6u))/20n, 1))
+bstair stair 0 v = v(stairs_on)*max(-32, floor(time/6u) - 33 + min((time - 6u*floor(time/6u))/200n, 1))
 vcode code stair 0
 * A breakpoint at each end of every ramp, so the timestep can't stride across one
-vtick tick 0 pulse(0 1 6u 20n 20n 1u 6u)
+vtick tick 0 pulse(0 1 6u 200n 200n 1u 6u)
 rtick tick 0 1meg
 .func bit(n, d) {floor((n + 64)/d) - 2*floor((n + 64)/(2*d))}
 .func level(u, d) {bit(floor(u), d) + (bit(floor(u) + 1, d) - bit(floor(u), d))*min(max(2*(u - floor(u)) - 0.5, 0), 1)}
@@ -57,6 +57,9 @@ btemperature temperature 0 v=temper
 set num_threads=1
 option reltol=1e-6 abstol=1e-14
 
+* The stairs hold the time step to 20 ns, a tenth of a ramp. With a step that could span a whole
+* ramp, ngspice's step control gave up at the start of some code changes, at fast_cold and in
+* some samples.
 * The stairs run with gear and a loose reltol. A held code settles to the DC solution to within
 * 1e-8 of 20 uA either way, and the trapezoidal rule rings on the flat parts at a tight reltol.
 * Vectors made before the first analysis live in the constant plot, where every later plot
@@ -88,7 +91,7 @@ let ends[3] = 69
 
 * every code at the run's own temperature and supply
 option method=gear reltol=1e-3
-tran 0.3u 384u
+tran 0.3u 384u 0 0.02u
 let temperature_c = v(temperature)[0]
 let supply_v = v(vdd)[0]
 linearize i(vout) v(code)
@@ -136,7 +139,7 @@ let temperature_trim_c = temperature_c
 if (abs(temperature_c - 27) gt 1e-3) | (abs(supply_v - 3.3) gt 1e-6)
   option temp=27
   alter vdd dc = 3.3
-  tran 0.3u 384u
+  tran 0.3u 384u 0 0.02u
   let temperature_trim_c = v(temperature)[0]
   linearize i(vout)
   if length(i(vout)) ne 1281
