@@ -86,6 +86,6 @@ Operating points that ended in a transient, again
 
 With the release detector and the trim ladder in place, many operating points of the DC benches again ended in ngspice's transient fallback, and some failed outright. In 10 of the 200 samples of `make match` the operating point failed, and the first CI run of the trimmed design lost the function and trim rows at fast_cold (time step too small at a series node of the ladder), the margin rows at tt and the stability row at slow_cold (the fallback left the low range at 20.44 uA and 22.3 uA). The fallback's transient stops before the release delay has run out, so even where it succeeded a reading could be off. In the compliance bench at tt the low range's first point at 0.1 V read 0.05% high and its span rose from 0.020% to 0.069% of 20 uA, and in the model bench the transistor sweep of the high range started 0.046% low.
 
-We took single failing runs apart. Tying the trim logic's outputs to the rails, or shorting the ladder legs' cascodes, made every one of them converge by gmin stepping again. The cascodes on vcn sat between the logic-driven switches and the series stacks, and they were not needed, because each switch already holds its leg's drain over 0.5 V above what the leg's top finger needs. We removed them. The trim bench's code stairs at fast_cold and in some samples then still stopped with the time step too small on the reference's compliance clamp, a diode far sharper than the source needs. The trim bench's source stays live, so the clamp never conducts there, and the bench now feeds iref from a plain 10 uA source with the fixture's shunt. Even then the stairs stopped at the start of some code changes, at fast_cold and in 6 of the 30 samples at tt, with ngspice naming iref or a node inside the ladder. A step could span a whole 20 ns ramp, so every bit flipped within one Newton solve. Holding the step to 20 ns still left one of the 30 samples stopping, and the stairs now ramp over 200 ns with the step held to 20 ns, which took the failing runs through.
+We took single failing runs apart. Tying the trim logic's outputs to the rails, or shorting the ladder legs' cascodes, made every one of them converge by gmin stepping again. The cascodes on vcn sat between the logic-driven switches and the series stacks, and they were not needed, because each switch already holds its leg's drain over 0.5 V above what the leg's top finger needs. We removed them. The trim bench's code stairs at fast_cold and in some samples then still stopped with the time step too small on the reference's compliance clamp, a diode far sharper than the source needs. The trim bench's source stays live, so the clamp never conducts there, and the bench now feeds iref from a plain 10 uA source with the fixture's shunt. Even then the stairs stopped at the start of some code changes, at fast_cold and in 6 of the 30 samples at tt, with ngspice naming iref or a node inside the ladder. A step could span a whole 20 ns ramp, so every bit flipped within one Newton solve. Holding the step to 20 ns still left one of the 30 samples stopping, and with a 200 ns ramp and the step held to 20 ns five other samples stop in the middle of a ramp, again at iref. This is still open, and the three trim rows over the samples stand in signoff/pending.
 
 Node sets for the live state of the detector and of the trim logic helped the match samples before the cascodes went, but sent the model bench's NMOS stage into the fallback, so only the match bench keeps them. The match bench, the trim bench and the model bench's NMOS stage read the second point of a short sweep, which Newton reaches from the first, and the compliance sweeps and the model bench's transistor sweeps start one step below the window, whose readings never use that point. The compliance bench at tt reads a span of 0.020% of 20 uA again.
