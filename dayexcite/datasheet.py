@@ -145,8 +145,9 @@ def number(word, where):
 
 def log_figures(folder):
     """Figures printed as "name = number" in a run's run.log and, where it ran, post.log."""
-    logs = [folder / "run.log"] + ([folder / "post.log"] if (folder / "post.log").exists()
-                                   else [])
+    # a command bench prints into command.log, a deck into run.log and its post into post.log
+    first = folder / "command.log" if (folder / "command.log").exists() else folder / "run.log"
+    logs = [first] + ([folder / "post.log"] if (folder / "post.log").exists() else [])
     if not logs[0].is_file():
         raise DataError(f"{logs[0]}: no such file")
     figures = {}

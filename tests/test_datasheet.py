@@ -134,3 +134,12 @@ def test_voided_sample_is_left_out_and_counted(cases):
     assert spread(cases, line) == (19.0, None, 20.0)
     table = electrical(cases / "run", cases / "core", cases / "results", [line])
     assert "30 samples, 1 of 3 samples voided (signoff/pending)" in table
+
+
+def test_command_bench_figures_come_from_its_command_log(cases):
+    for corner in ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"):
+        folder = cases / "run" / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("agree_low_pct = 0.01\n")
+    line = Line("agreement", "", "%", "sign-off", "model.agree_low_pct")
+    assert spread(cases, line) == (0.01, 0.01, 0.01)

@@ -45,37 +45,47 @@ A trimmed part still drifts, because the error that the trim takes out is mostly
 
 ## Results
 
-The figures below come from the sign-off run `signoff run signoff/dayexcite.toml` that `make check` makes, as CI ran it on a clean clone before the trim and the release order joined the design, so the trim rows, the release rows and the trim pins are not in it yet. In that run every bench simulates pcore extracted from its drawn layout, with its capacitance, and nmirror, nbias and control from their schematics with junction areas and estimated wire loads. signoff labels such a mixed netlist "schematic" in its Netlist column. The table is printed by `python3 -m dayexcite.results build/signoff/dayexcite/spec/values.csv` after that run. The last six rows are our own, the others are the specification's.
+The figures below come from the sign-off run `signoff run signoff/dayexcite.toml` that `make check` makes, as CI ran it on a clean clone of the design with the trim. In that run every bench simulates pcore extracted from its drawn layout, with its capacitance, and nmirror, nbias and control from their schematics with junction areas and estimated wire loads. signoff labels such a mixed netlist "schematic" in its Netlist column. The table is printed by `python3 -m dayexcite.results build/signoff/dayexcite/spec/values.csv` after that run. The rows from margin_mirror_least on are our own, the others are the specification's. The three trim rows over the mismatch samples have no value, because five of the 30 samples stop in the trim bench's code stairs, and they stand in signoff/pending.
 
 | Row | Limit | Unit | At tt | Worst | Corners | Netlist |
 |---|---|---|---|---|---|---|
-| flatness_low | at most 0.2 | % of 20 uA | 0.01959 | 0.07063 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
-| flatness_high | at most 0.2 | % of 200 uA | 0.01959 | 0.07053 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| flatness_low | at most 0.2 | % of 20 uA | 0.01959 | 0.07061 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| flatness_high | at most 0.2 | % of 200 uA | 0.01959 | 0.07051 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
 | headroom_low | at most 0.6 | V | not run | 0.3431 (slow_cold) | slow_cold | schematic |
 | headroom_high | at most 0.6 | V | not run | 0.3431 (slow_cold) | slow_cold | schematic |
 | ratio | at least 9.9, at most 10.1 |  | 10 | 9.995 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
-| sigma_low | at most 0.2 | uA | 0.1166 | 0.1166 (tt) | tt | schematic |
+| sigma_low | at most 0.2 | uA | 0.1199 | 0.1199 (tt) | tt | schematic |
 | settle_up | at most 20 | us | 3.715 | 3.734 (slow_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
-| settle_down | at most 20 | us | 4.642 | 4.642 (tt) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| settle_down | at most 20 | us | 4.641 | 4.641 (tt) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
 | noise | at most 30 | pA/rtHz | 12.06 | 12.06 (tt) | tt | schematic |
-| overhead_low | at most 70 | uA | 49.99 | 49.99 (tt) | tt | schematic |
-| overhead_high | at most 70 | uA | 49.99 | 49.99 (tt) | tt | schematic |
-| model_low | at most 0.05 | % of 20 uA | 0.003181 | 0.01618 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
-| model_high | at most 0.05 | % of 200 uA | 0.003181 | 0.01616 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| overhead_low | at most 70 | uA | 52.85 | 52.85 (tt) | tt | schematic |
+| overhead_high | at most 70 | uA | 52.85 | 52.85 (tt) | tt | schematic |
+| model_low | at most 0.05 | % of 20 uA | 0.003166 | 0.01618 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| model_high | at most 0.05 | % of 200 uA | 0.003167 | 0.01611 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
 | function_low_tt | at least 19.8, at most 20.2 | uA | 19.99 | 19.99 (tt) | tt | schematic |
 | function_high_tt | at least 198, at most 202 | uA | 199.9 | 199.9 (tt) | tt | schematic |
 | function_low | at least 19.6, at most 20.4 | uA | 19.99 | 20.01 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
 | function_high | at least 196, at most 204 | uA | 199.9 | 199.8 (slow_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
 | function_off | at most 200 | nA | 0.03838 | 10.99 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
-| startup | at most 50 | us | 11.25 | 11.27 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
-| stability | at least 45 | deg | 68.64 | 67.91 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| startup | at most 50 | us | 12.72 | 14.63 (slow_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| stability | at least 45 | deg | 68.67 | 67.94 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
 | rout_low (stretch) | at least 1 | GOhm | 2.072 | 2.072 (tt) | tt | schematic |
 | margin_mirror_least | at least 30 | mV | 45.71 | 40.83 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
 | margin_mirror_most | at most 80 | mV | 56.36 | 77.95 (slow_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
 | margin_cascode | at least 30 | mV | 302.2 | 100.9 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
-| startup_quiet | at most 10 | nA | 5.661e-16 | 5.629e-11 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| startup_quiet | at most 10 | nA | 5.657e-16 | 5.629e-11 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| release_high | at most 10 | % | 0.000726 | 0.006046 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| release_low | at most 10 | % | 0.00534 | 0.03839 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| release_detector | at least 0.2 | V | 0.4881 | 0.394 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
 | supply_top | at most 500 | ppm/V | 205.1 | 240.2 (slow_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
-| match_live | at least 10, at most 30 | uA | 19.75 to 20.22 (30 samples) | 20.22 (tt) | tt | schematic |
+| match_live | at least 10, at most 30 | uA | 19.76 to 20.27 (30 samples) | 20.27 (tt) | tt | schematic |
+| trim_step_least | at least 0.05 | % | 0.0925 | 0.08832 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| trim_step_most | at most 0.12 | % | 0.1091 | 0.1113 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| trim_range_down | at least 3 | % | 3.329 | 3.301 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| trim_range_up | at least 3 | % | 3.349 | 3.315 (slow_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| trim_monotonic | at least 0 | % | not run | not measured | none | none |
+| trim_residual | at most 0.06 | % | not run | not measured | none | none |
+| trim_added_drift | at most 0.05 | % | not run | not measured | none | none |
 
 The model rows come from the model bench in the same run, where the model is fitted to block simulations with pcore extracted and compared with a transistor sweep of the whole source. signoff/pending now lists the rows that the design with the trim does not meet yet, with their reasons, and CI prints it at the end of every run. The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners and the run that made it.
 
