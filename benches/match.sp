@@ -28,9 +28,9 @@ xdut vdd 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 dayexcite
 * -40 C, and its transient fallback leaves the low range output outside its window.
 .param high_range=0
 .nodeset v(xdut.xcontrol.pass_gate)={vdd*(1 - high_range)} v(xdut.xcontrol.pullup_gate)={vdd*high_range}
-* The release detector starts live and the trim logic at code 0. Without these hints the
-* operating point of some samples falls back to ngspice's transient, which stops before the
-* release delay ends, or fails.
+* The release detector starts live and the trim logic at code 0. Before the trim ladder lost its
+* leg cascodes, the operating point of some samples fell back to ngspice's transient without
+* these hints, or failed, and they cost nothing now.
 .nodeset v(xdut.xcontrol.vcn_low)=0 v(xdut.xcontrol.pg_release)={vdd}
 .nodeset v(xdut.dump5)={vdd} v(xdut.dump4)={vdd} v(xdut.dump3)={vdd} v(xdut.dump2)={vdd} v(xdut.dump1)={vdd} v(xdut.dump0)={vdd}
 .nodeset v(xdut.steer5)=0 v(xdut.steer4)=0 v(xdut.steer3)=0 v(xdut.steer2)=0 v(xdut.steer1)=0 v(xdut.steer0)=0

@@ -89,24 +89,8 @@ let iout = i(vout)[1]
 if (iout < live_low_min) | (iout > live_low_max)
   echo "Error: low range output $&iout A at 1.0 V, the source is dead or running away"
 end
-let reading = v(temperature)[1]
-echo "temperature_c $&reading" > nmos.meta
-let reading = v(vdd)[1]
-echo "supply_v $&reading" >> nmos.meta
-let reading = i(vreference)[1]
-echo "iref_current $&reading" >> nmos.meta
+{readings}
 let diode_zero = i(vdiode)[1]
-echo "diode_current $&diode_zero" >> nmos.meta
-let reading = i(vbias)[1]
-echo "bias_current $&reading" >> nmos.meta
-let reading = v(pg)[1]
-echo "pg $&reading" >> nmos.meta
-let reading = v(vcp)[1]
-echo "vcp $&reading" >> nmos.meta
-let reading = v(vcn)[1]
-echo "vcn $&reading" >> nmos.meta
-let reading = v(iref)[1]
-echo "iref $&reading" >> nmos.meta
 
 * diode-stack current at the trim code
 {trim_alter}
@@ -235,6 +219,20 @@ def simulate(folder, name, text):
     return run.stdout
 
 
+# what the NMOS stage writes into nmos.meta, each from the second point of its sweep
+NMOS_READINGS = [("temperature_c", "v(temperature)"), ("supply_v", "v(vdd)"),
+                 ("iref_current", "i(vreference)"), ("diode_current", "i(vdiode)"),
+                 ("bias_current", "i(vbias)"), ("pg", "v(pg)"), ("vcp", "v(vcp)"),
+                 ("vcn", "v(vcn)"), ("iref", "v(iref)")]
+
+
+def nmos_readings():
+    """The first reading starts nmos.meta afresh, the others append to it."""
+    return "\n".join(f"let reading = {vector}[1]\n"
+                     f"echo \"{key} $&reading\" {'>' if n == 0 else '>>'} nmos.meta"
+                     for n, (key, vector) in enumerate(NMOS_READINGS))
+
+
 def trim_netlist(supply):
     """Pin sources at code 0, the nets between control and nmirror, and the alter lines that
     set TRIM_CODE."""
@@ -265,7 +263,8 @@ def run(folder, header, netlist, supply):
     pins = PINS.replace("{trim_pins}", trim["trim_pins"])
 
     # NMOS stage
-    simulate(folder, "nmos", NMOS_DECK.format(pins=pins, trim_gates=trim["trim_gates"],
+    simulate(folder, "nmos", NMOS_DECK.format(pins=pins, readings=nmos_readings(),
+                                              trim_gates=trim["trim_gates"],
                                               trim_alter=trim["trim_alter"],
                                               trim_code=trim["trim_code"], **common))
     nmos = read_meta(folder / "nmos.meta")

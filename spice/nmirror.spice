@@ -64,11 +64,11 @@ xl3_3 l3c ng l3b vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 3 leg, 8 steps
 xl3_4 l3d ng l3c vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 3 leg, 8 steps
 xl3_5 l3e ng l3d vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 3 leg, 8 steps
 xl3_6 ld3 ng l3e vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 3 leg, 8 steps
-xsteer3 pgd steer3 ld3 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch into the diode
+xsteer3 pgd steer3 ld3 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch into the diode, smallest size, passes 0.17 uA
 xdump3 vdd dump3 ld3 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch to vdd, where an unused leg goes
-xs2_1 s2a ng tap3 vss sg13_hv_nmos w=5u l=8u ng=1 ; series element
-xs2_2 s2b ng s2a vss sg13_hv_nmos w=5u l=8u ng=1 ; series element
-xs2_3 tap2 ng s2b vss sg13_hv_nmos w=5u l=8u ng=1 ; series element
+xs2_1 s2a ng tap3 vss sg13_hv_nmos w=5u l=8u ng=1 ; series element, W/L twice a leg's
+xs2_2 s2b ng s2a vss sg13_hv_nmos w=5u l=8u ng=1 ; series element, W/L twice a leg's
+xs2_3 tap2 ng s2b vss sg13_hv_nmos w=5u l=8u ng=1 ; series element, W/L twice a leg's
 
 * tap2: bit 2 leg and the series element to tap1
 xl2_1 l2a ng tap2 vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 2 leg, 4 steps
@@ -77,11 +77,11 @@ xl2_3 l2c ng l2b vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 2 leg, 4 steps
 xl2_4 l2d ng l2c vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 2 leg, 4 steps
 xl2_5 l2e ng l2d vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 2 leg, 4 steps
 xl2_6 ld2 ng l2e vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 2 leg, 4 steps
-xsteer2 pgd steer2 ld2 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch into the diode
+xsteer2 pgd steer2 ld2 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch into the diode, smallest size, passes 0.08 uA
 xdump2 vdd dump2 ld2 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch to vdd, where an unused leg goes
-xs1_1 s1a ng tap2 vss sg13_hv_nmos w=5u l=8u ng=1 ; series element
-xs1_2 s1b ng s1a vss sg13_hv_nmos w=5u l=8u ng=1 ; series element
-xs1_3 tap1 ng s1b vss sg13_hv_nmos w=5u l=8u ng=1 ; series element
+xs1_1 s1a ng tap2 vss sg13_hv_nmos w=5u l=8u ng=1 ; series element, W/L twice a leg's
+xs1_2 s1b ng s1a vss sg13_hv_nmos w=5u l=8u ng=1 ; series element, W/L twice a leg's
+xs1_3 tap1 ng s1b vss sg13_hv_nmos w=5u l=8u ng=1 ; series element, W/L twice a leg's
 
 * tap1: bit 1 leg and the series element to tap0
 xl1_1 l1a ng tap1 vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 1 leg, 2 steps
@@ -90,11 +90,11 @@ xl1_3 l1c ng l1b vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 1 leg, 2 steps
 xl1_4 l1d ng l1c vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 1 leg, 2 steps
 xl1_5 l1e ng l1d vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 1 leg, 2 steps
 xl1_6 ld1 ng l1e vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 1 leg, 2 steps
-xsteer1 pgd steer1 ld1 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch into the diode
+xsteer1 pgd steer1 ld1 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch into the diode, smallest size, passes 0.04 uA
 xdump1 vdd dump1 ld1 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch to vdd, where an unused leg goes
-xs0_1 s0a ng tap1 vss sg13_hv_nmos w=5u l=8u ng=1 ; series element
-xs0_2 s0b ng s0a vss sg13_hv_nmos w=5u l=8u ng=1 ; series element
-xs0_3 tap0 ng s0b vss sg13_hv_nmos w=5u l=8u ng=1 ; series element
+xs0_1 s0a ng tap1 vss sg13_hv_nmos w=5u l=8u ng=1 ; series element, W/L twice a leg's
+xs0_2 s0b ng s0a vss sg13_hv_nmos w=5u l=8u ng=1 ; series element, W/L twice a leg's
+xs0_3 tap0 ng s0b vss sg13_hv_nmos w=5u l=8u ng=1 ; series element, W/L twice a leg's
 
 * tap0: bit 0 leg and the termination, which always goes to vdd
 xl0_1 l0a ng tap0 vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 0 leg, 1 step
@@ -103,7 +103,7 @@ xl0_3 l0c ng l0b vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 0 leg, 1 step
 xl0_4 l0d ng l0c vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 0 leg, 1 step
 xl0_5 l0e ng l0d vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 0 leg, 1 step
 xl0_6 ld0 ng l0e vss sg13_hv_nmos w=5u l=8u ng=1 ; bit 0 leg, 1 step
-xsteer0 pgd steer0 ld0 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch into the diode
+xsteer0 pgd steer0 ld0 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch into the diode, smallest size, passes 0.02 uA
 xdump0 vdd dump0 ld0 vss sg13_hv_nmos w=1u l=1u ng=1 ; switch to vdd, where an unused leg goes
 xlt_1 lta ng tap0 vss sg13_hv_nmos w=5u l=8u ng=1 ; termination, 1 step
 xlt_2 ltb ng lta vss sg13_hv_nmos w=5u l=8u ng=1 ; termination, 1 step
