@@ -4,8 +4,8 @@ dayexcite trim bench
 
 vdd vdd 0 {vdd}
 * the reference from the same supply, with the fixture's shunt but not its compliance clamp
-* The clamp's diode stalls the code stairs' transient at some corners and samples, and it never
-* conducts here, where the source stays live.
+* The source stays live here, so the clamp never conducts, and its sharp diode only slows Newton's
+* method at every code.
 ireference vdd iref 10u
 rshunt iref 0 100meg noisy=0
 cshunt iref 0 2p
@@ -15,25 +15,15 @@ rpd pd_drive pd 1k
 vrange range_drive 0 {vdd*high_range}
 rrange range_drive range 1k
 
-* trim code from -32 to 31, each pin through 1 kOhm from its own source at the supply's level
-* A change of code flips the trim logic, which Newton can't follow in a DC sweep, so the code
-* steps in a transient, one code every 6 us with a 200 ns ramp. In the DC analyses stairs_on is
-* 0 and vcode alone sets the code. Between two whole codes the bits that change ramp over the
-* middle half, so every whole code sees clean rails.
-vstairs_on stairs_on 0 1
-bstair stair 0 v = v(stairs_on)*max(-32, floor(time/6u) - 33 + min((time - 6u*floor(time/6u))/200n, 1))
-vcode code stair 0
-* A breakpoint at each end of every ramp, so the timestep can't stride across one
-vtick tick 0 pulse(0 1 6u 200n 200n 1u 6u)
-rtick tick 0 1meg
+* trim code, each pin through 1 kOhm from its own source at the supply's level
+.param code=0
 .func bit(n, d) {floor((n + 64)/d) - 2*floor((n + 64)/(2*d))}
-.func level(u, d) {bit(floor(u), d) + (bit(floor(u) + 1, d) - bit(floor(u), d))*min(max(2*(u - floor(u)) - 0.5, 0), 1)}
-btrim5 trim5_drive 0 v = v(vdd)*level(v(code), 32)
-btrim4 trim4_drive 0 v = v(vdd)*level(v(code), 16)
-btrim3 trim3_drive 0 v = v(vdd)*level(v(code), 8)
-btrim2 trim2_drive 0 v = v(vdd)*level(v(code), 4)
-btrim1 trim1_drive 0 v = v(vdd)*level(v(code), 2)
-btrim0 trim0_drive 0 v = v(vdd)*level(v(code), 1)
+btrim5 trim5_drive 0 v = v(vdd)*bit(code, 32)
+btrim4 trim4_drive 0 v = v(vdd)*bit(code, 16)
+btrim3 trim3_drive 0 v = v(vdd)*bit(code, 8)
+btrim2 trim2_drive 0 v = v(vdd)*bit(code, 4)
+btrim1 trim1_drive 0 v = v(vdd)*bit(code, 2)
+btrim0 trim0_drive 0 v = v(vdd)*bit(code, 1)
 rtrim5 trim5_drive trim5 1k
 rtrim4 trim4_drive trim4 1k
 rtrim3 trim3_drive trim3 1k
@@ -48,6 +38,14 @@ xdut vdd 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 dayexcite
 * -40 C, and its transient fallback leaves the low range output outside its window.
 .param high_range=0
 .nodeset v(xdut.xcontrol.pass_gate)={vdd*(1 - high_range)} v(xdut.xcontrol.pullup_gate)={vdd*high_range}
+* The trim logic starts in the state of the code. A change of code flips it from rail to rail,
+* which Newton's method can't follow from the last code's solution.
+.nodeset v(xdut.dump5)={vdd*(1 - bit(code, 32))} v(xdut.steer5)={vdd*bit(code, 32)}
+.nodeset v(xdut.dump4)={vdd*(1 - bit(code, 16))} v(xdut.steer4)={vdd*bit(code, 16)}
+.nodeset v(xdut.dump3)={vdd*(1 - bit(code, 8))} v(xdut.steer3)={vdd*bit(code, 8)}
+.nodeset v(xdut.dump2)={vdd*(1 - bit(code, 4))} v(xdut.steer2)={vdd*bit(code, 4)}
+.nodeset v(xdut.dump1)={vdd*(1 - bit(code, 2))} v(xdut.steer1)={vdd*bit(code, 2)}
+.nodeset v(xdut.dump0)={vdd*(1 - bit(code, 1))} v(xdut.steer0)={vdd*bit(code, 1)}
 
 vout out 0 1.0
 
@@ -55,25 +53,26 @@ btemperature temperature 0 v=temper
 
 .control
 set num_threads=1
-option reltol=1e-6 abstol=1e-14
 
-* The stairs hold the time step to 20 ns, a tenth of a ramp. With a step that could span a whole
-* ramp, ngspice's step control gave up at the start of some code changes, at fast_cold and in
-* some samples.
-* The stairs run with gear and a loose reltol. A held code settles to the DC solution to within
-* 1e-8 of 20 uA either way, and the trapezoidal rule rings on the flat parts at a tight reltol.
+* Every code is a fresh operating point after a reload, which keeps the sample's mismatch but drops
+* the options, the temperature and the altered sources, so we set them again each time. Each
+* reading is the second point of a short sweep, which Newton reaches from the first, so a first
+* point that ended in ngspice's transient fallback can't move it.
 * Vectors made before the first analysis live in the constant plot, where every later plot
 * still sees them.
-let stair_points = 0
 let currents = vector(64)
-let settled = vector(64)
 let index = 0
+let code_now = 0
+let temperature_c = 0
+let supply_v = 0
+let current_now = 0
+let searched = 0
+let direction = 0
+let searching = 1
 let code_best = 0
 let nearest = 1
 let current_trimmed = 0
 let current_zero = 0
-let temperature_c = 0
-let supply_v = 0
 let temperature_trim_c = 0
 let trimmed_sweep = vector(4)
 let zero_sweep = vector(4)
@@ -90,34 +89,22 @@ let ends[2] = 36
 let ends[3] = 69
 
 * every code at the run's own temperature and supply
-option method=gear reltol=1e-3
-tran 0.3u 384u 0 0.02u
-let temperature_c = v(temperature)[0]
-let supply_v = v(vdd)[0]
-linearize i(vout) v(code)
-let stair_points = length(i(vout))
-if stair_points ne 1281
-  echo "Error: the code stairs stopped early"
-end
-* Each code is read 0.3 us before the next one, and again 0.9 us earlier to show it has settled.
-* The change from -1 to 0 flips every bit and settles last, with a time constant near 1.5 us.
-let index = 0
 while index lt 64
-  if abs(v(code)[20*index + 19] - index + 32) gt 1e-9
-    echo "Error: stair $&index is not a whole code"
-  end
-  let currents[index] = i(vout)[20*index + 19]
-  let settled[index] = abs(i(vout)[20*index + 19] - i(vout)[20*index + 16])
+  let code_now = index - 32
+  alterparam code = $&code_now
+  reset
+  option reltol=1e-6 abstol=1e-14
+  dc vout 0.999 1.0 0.001
+  let currents[index] = i(vout)[1]
+  let temperature_c = v(temperature)[1]
+  let supply_v = v(vdd)[1]
+  destroy all
   let index = index + 1
 end
 * A dead or runaway source voids the run. The end codes lie outside the function window, so the
 * guard is the live window.
 if (vecmin(currents) lt live_low_min) | (vecmax(currents) gt live_low_max)
   echo "Error: low range output leaves the live window on the code stairs, the source is dead or running away"
-end
-let unsettled_pct = vecmax(settled)/20e-6*100
-if unsettled_pct gt 1e-3
-  echo "Error: a code moved by $&unsettled_pct % of 20 uA in its last 0.9 us, the stairs are too short"
 end
 echo "temperature_c = $&temperature_c"
 echo "supply_v = $&supply_v"
@@ -134,25 +121,49 @@ echo "range_down_pct = $&range_down_pct"
 echo "range_up_pct = $&range_up_pct"
 
 * trim at 27 C and 3.3 V, the code nearest 20 uA
-* A run at any other temperature or supply climbs the stairs again at 27 C and 3.3 V.
+* A run at any other temperature or supply walks from code 0 at 27 C and 3.3 V, one code at a time
+* towards 20 uA, until the current crosses it or the code reaches an end. The codes it passed
+* replace the stairs' currents, so the nearest is taken from them alone.
 let temperature_trim_c = temperature_c
 if (abs(temperature_c - 27) gt 1e-3) | (abs(supply_v - 3.3) gt 1e-6)
-  option temp=27
-  alter vdd dc = 3.3
-  tran 0.3u 384u 0 0.02u
-  let temperature_trim_c = v(temperature)[0]
-  linearize i(vout)
-  if length(i(vout)) ne 1281
-    echo "Error: the code stairs at 27 C stopped early"
+  let currents = vector(64)*0 + 1
+  let code_now = 0
+  while searching
+    alterparam code = $&code_now
+    reset
+    option reltol=1e-6 abstol=1e-14
+    option temp=27
+    alter vdd dc = 3.3
+    dc vout 0.999 1.0 0.001
+    let current_now = i(vout)[1]
+    let temperature_trim_c = v(temperature)[1]
+    let supply_v = v(vdd)[1]
+    destroy all
+    let currents[code_now + 32] = current_now
+    let searched = searched + 1
+    if (current_now lt live_low_min) | (current_now gt live_low_max)
+      echo "Error: low range output leaves the live window at code $&code_now at 27 C, the source is dead or running away"
+      let searching = 0
+    end
+    if direction eq 0
+      let direction = 1
+      if current_now gt 20e-6
+        let direction = -1
+      end
+    else
+      if direction*(current_now - 20e-6) ge 0
+        let searching = 0
+      end
+    end
+    let code_now = code_now + direction
+    if (code_now lt -32) | (code_now gt 31)
+      let searching = 0
+    end
   end
-  let index = 0
-  while index lt 64
-    let currents[index] = i(vout)[20*index + 19]
-    let index = index + 1
+  if abs(supply_v - 3.3) gt 1e-6
+    echo "Error: the supply of the code search is $&supply_v V, not 3.3 V"
   end
-  if (vecmin(currents) lt live_low_min) | (vecmax(currents) gt live_low_max)
-    echo "Error: low range output leaves the live window on the code stairs at 27 C, the source is dead or running away"
-  end
+  echo "searched_codes = $&searched"
 end
 let index = 0
 while index lt 64
@@ -170,13 +181,11 @@ echo "trim_code = $&code_best"
 echo "residual_pct = $&residual_pct"
 
 * the trimmed part and the same part at code 0, at both temperature ends and both supply ends
-* After a change of code the operating point can fail over to ngspice's transient fallback,
-* which ends up to 0.1% off. So each sweep starts one step early, from 130 C, and steps down in
-* 5 C to -40 C, first at 3.0 V and then at 3.6 V. Newton then lands every point we read on the
-* true solution from the one before.
-option reltol=1e-6
-alter vstairs_on dc = 0
-alter vcode dc = $&code_best
+* Each sweep starts one step early, from 130 C, and steps down in 5 C to -40 C, first at 3.0 V
+* and then at 3.6 V, so Newton lands every point we read from the one before.
+alterparam code = $&code_best
+reset
+option reltol=1e-6 abstol=1e-14
 dc temp 130 -40 -5 vdd 3.0 3.6 0.6
 let sweep_points = length(i(vout))
 if sweep_points ne 70
@@ -189,7 +198,10 @@ while index lt 4
   let sweep_temperature[index] = v(temperature)[point]
   let index = index + 1
 end
-alter vcode dc = 0
+destroy all
+alterparam code = 0
+reset
+option reltol=1e-6 abstol=1e-14
 dc temp 130 -40 -5 vdd 3.0 3.6 0.6
 let sweep_points = length(i(vout))
 if sweep_points ne 70
@@ -201,6 +213,7 @@ while index lt 4
   let zero_sweep[index] = i(vout)[point]
   let index = index + 1
 end
+destroy all
 if (vecmin(trimmed_sweep) lt live_low_min) | (vecmax(trimmed_sweep) gt live_low_max) | (vecmin(zero_sweep) lt live_low_min) | (vecmax(zero_sweep) gt live_low_max)
   echo "Error: low range output leaves the live window at a temperature or supply end"
 end
@@ -222,18 +235,14 @@ echo "drift_pct = $&drift_pct"
 echo "added_drift_pct = $&added_drift_pct"
 
 * the high range with the same code, for the datasheet
-* We step the range by parameter and reload, so the latch's nodeset follows the range pin. The
-* reload keeps the sample's mismatch and drops the options, the temperature and the altered
-* sources, so we set them again. Each reading is the second point of a short sweep, for the
-* reason given at the drift sweeps.
-alterparam high_range=1
+* The range steps by parameter and reload, so the latch's node set follows the range pin.
+alterparam high_range = 1
+alterparam code = $&code_best
 reset
 option reltol=1e-6 abstol=1e-14
 option temp=27
 alter vdd dc = 3.3
 alter vrange dc = 3.3
-alter vstairs_on dc = 0
-alter vcode dc = $&code_best
 dc vout 0.999 1.0 0.001
 let iout_high = i(vout)[1]
 if (iout_high lt live_high_min) | (iout_high gt live_high_max)
@@ -243,15 +252,16 @@ let residual_high_pct = abs(iout_high - 200e-6)/200e-6*100
 let temperature_high_range_c = v(temperature)[1]
 echo "temperature_high_range_c = $&temperature_high_range_c"
 echo "residual_high_pct = $&residual_high_pct"
+destroy all
 
-* The low range at code 0 once more, after two reloads. A new mismatch draw would move it by
+* The low range at code 0 once more, after all the reloads. A new mismatch draw would move it by
 * tenths of a percent, so a shift beyond solver noise voids the run.
-alterparam high_range=0
+alterparam high_range = 0
+alterparam code = 0
 reset
 option reltol=1e-6 abstol=1e-14
 option temp=27
 alter vdd dc = 3.3
-alter vstairs_on dc = 0
 dc vout 0.999 1.0 0.001
 let reload_shift_pct = (i(vout)[1]/current_zero - 1)*100
 let temperature_reload_c = v(temperature)[1]

@@ -118,7 +118,7 @@ Power-down and release
 
 A high level on pd turns the source off. control pulls ng and vcn to vss and pg and vcp to vdd, and the output then sources only the off current in the table above.
 
-On release the bias nets must come up in order. vcn can rise only through the feed sink and the start-up follower, so control holds the pg pull-up on until a detector on vcn sees the NMOS side up, and then lets pg come down over a few microseconds, by which time ng is back at its working value. Released into 10 kOhm parallel to 50 pF, the pin current overshoots its final value by at most 0.0097% in the high range and 0.062% in the low range, and settles to 0.1% within 3.4 us to 7.1 us of the release, and the load voltage within 6.5 us to 8.9 us, over the five corners. vcn then sits 0.39 V to 0.66 V above the level at which the detector let go. These figures are from `make release` (results/release.txt), with pcore extracted and the other blocks schematic. The start-up time in the table includes a release.
+On release the bias nets must come up in order. vcn can rise only through the feed sink and the start-up follower, so control holds the pg pull-up on until a detector on vcn sees the NMOS side up, and then lets pg come down over a few microseconds, by which time ng is back at its working value. Released into 10 kOhm parallel to 50 pF, the pin current overshoots its final value by at most 0.0060% in the high range and 0.038% in the low range, and settles to 0.1% within 3.5 us to 7.1 us of the release, and the load voltage within 6.4 us to 8.8 us, over the five corners. vcn then sits 0.39 V to 0.65 V above the level at which the detector let go. These figures are from `make release` (results/release.txt), with pcore extracted and the other blocks schematic. The start-up time in the table includes a release.
 
 Typical curves
 --------------

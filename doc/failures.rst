@@ -74,7 +74,11 @@ The release bench now releases both ranges. Run on the design before the fix, it
 Trim codes that Newton could not follow
 ---------------------------------------
 
-The first trim bench stepped the code with `alter` and read each code from a short DC sweep of the output. A change of code flips the trim logic in control from one rail to the other, and Newton's method could not follow it from the previous solution, so every code fell back to gmin and source stepping and often to ngspice's transient. A sweep of the code itself, with the changing bits ramped between whole codes, failed in the same way at every flip. Half the codes took 5 minutes at tt, far too long for 30 samples. The bench now climbs the codes in one transient, 6 us a code, with gear integration and a loose reltol. A held code settles to the DC solution within 1e-8 of 20 uA, which we checked against the same stairs at a reltol of 1e-6. The step from -1 to 0 flips every bit and settles last, with a time constant near 1.5 us, so the bench reads each code 0.3 us before the next one and voids the run when a code still moves by more than 0.001% of 20 uA in its last 0.9 us.
+The first trim bench stepped the code with `alter` and read each code from a short DC sweep of the output. A change of code flips the trim logic in control from one rail to the other, and Newton's method could not follow it from the previous solution, so every code fell back to gmin and source stepping and often to ngspice's transient. A sweep of the code itself, with the changing bits ramped between whole codes, failed in the same way at every flip. Half the codes took 5 minutes at tt, far too long for 30 samples.
+
+We then climbed the codes in one transient, 6 us a code, with gear integration and a loose reltol. A held code settled to the DC solution within 1e-8 of 20 uA. But the stairs stopped with the time step too small in the middle of some code changes, at fast_cold and in 5 of the 30 samples at tt, with ngspice naming iref or a node inside the ladder (Operating points that ended in a transient, again). Where they stopped moved with the ramp and the step limit, and a short transient over the same code change from two codes earlier went through, so we found nothing in the circuit behind it.
+
+The bench now reloads the circuit for every code with `alterparam` and `reset`, which keeps the sample's mismatch, and node sets put the trim logic in the state of that code. Every operating point then converges by gmin stepping, in about 3 s a code at tt, and the reading is the second point of a short sweep. The 64 codes take about 4 minutes at tt, as the transient did. A run at another temperature or supply no longer climbs the codes a second time at 27 C and 3.3 V, but walks from code 0 one code at a time until the current crosses 20 uA.
 
 Trim readings from the transient fallback
 -----------------------------------------
@@ -86,6 +90,6 @@ Operating points that ended in a transient, again
 
 With the release detector and the trim ladder in place, many operating points of the DC benches again ended in ngspice's transient fallback, and some failed outright. In 10 of the 200 samples of `make match` the operating point failed, and the first CI run of the trimmed design lost the function and trim rows at fast_cold (time step too small at a series node of the ladder), the margin rows at tt and the stability row at slow_cold (the fallback left the low range at 20.44 uA and 22.3 uA). The fallback's transient stops before the release delay has run out, so even where it succeeded a reading could be off. In the compliance bench at tt the low range's first point at 0.1 V read 0.05% high and its span rose from 0.020% to 0.069% of 20 uA, and in the model bench the transistor sweep of the high range started 0.046% low.
 
-We took single failing runs apart. Tying the trim logic's outputs to the rails, or shorting the ladder legs' cascodes, made every one of them converge by gmin stepping again. The cascodes on vcn sat between the logic-driven switches and the series stacks, and they were not needed, because each switch already holds its leg's drain over 0.5 V above what the leg's top finger needs. We removed them. The trim bench's code stairs at fast_cold and in some samples then still stopped with the time step too small on the reference's compliance clamp, a diode far sharper than the source needs. The trim bench's source stays live, so the clamp never conducts there, and the bench now feeds iref from a plain 10 uA source with the fixture's shunt. Even then the stairs stopped at the start of some code changes, at fast_cold and in 6 of the 30 samples at tt, with ngspice naming iref or a node inside the ladder. A step could span a whole 20 ns ramp, so every bit flipped within one Newton solve. Holding the step to 20 ns still left one of the 30 samples stopping, and with a 200 ns ramp and the step held to 20 ns five other samples stop in the middle of a ramp, again at iref. This is still open, and the three trim rows over the samples stand in signoff/pending.
+We took single failing runs apart. Tying the trim logic's outputs to the rails, or shorting the ladder legs' cascodes, made every one of them converge by gmin stepping again. The cascodes on vcn sat between the logic-driven switches and the series stacks, and they were not needed, because each switch already holds its leg's drain over 0.5 V above what the leg's top finger needs. We removed them. The trim bench's code stairs at fast_cold and in some samples then still stopped with the time step too small on the reference's compliance clamp, a diode far sharper than the source needs. The trim bench's source stays live, so the clamp never conducts there, and the bench now feeds iref from a plain 10 uA source with the fixture's shunt. Even then the stairs stopped at the start of some code changes, at fast_cold and in 6 of the 30 samples at tt, with ngspice naming iref or a node inside the ladder. A step could span a whole 20 ns ramp, so every bit flipped within one Newton solve. Holding the step to 20 ns still left one of the 30 samples stopping, and with a 200 ns ramp and the step held to 20 ns five other samples stopped in the middle of a ramp, again at iref. The trim bench now solves every code as an operating point of its own (Trim codes that Newton could not follow).
 
 Node sets for the live state of the detector and of the trim logic helped the match samples before the cascodes went, but sent the model bench's NMOS stage into the fallback, so only the match bench keeps them. The match bench, the trim bench and the model bench's NMOS stage read the second point of a short sweep, which Newton reaches from the first, and the compliance sweeps and the model bench's transistor sweeps start one step below the window, whose readings never use that point. The compliance bench at tt reads a span of 0.020% of 20 uA again.
