@@ -16,14 +16,15 @@ vrange range_drive 0 {vdd*high_range}
 rrange range_drive range 1k
 
 * trim code, each pin through 1 kOhm from its own source at the supply's level
-.param code=0
-.func bit(n, d) {floor((n + 64)/d) - 2*floor((n + 64)/(2*d))}
-btrim5 trim5_drive 0 v = v(vdd)*bit(code, 32)
-btrim4 trim4_drive 0 v = v(vdd)*bit(code, 16)
-btrim3 trim3_drive 0 v = v(vdd)*bit(code, 8)
-btrim2 trim2_drive 0 v = v(vdd)*bit(code, 4)
-btrim1 trim1_drive 0 v = v(vdd)*bit(code, 2)
-btrim0 trim0_drive 0 v = v(vdd)*bit(code, 1)
+* The half in bit() keeps a code set by vcode from landing on the edge of a floor.
+vcode code 0 0
+.func bit(n, d) {floor((n + 64.5)/d) - 2*floor((n + 64.5)/(2*d))}
+btrim5 trim5_drive 0 v = v(vdd)*bit(v(code), 32)
+btrim4 trim4_drive 0 v = v(vdd)*bit(v(code), 16)
+btrim3 trim3_drive 0 v = v(vdd)*bit(v(code), 8)
+btrim2 trim2_drive 0 v = v(vdd)*bit(v(code), 4)
+btrim1 trim1_drive 0 v = v(vdd)*bit(v(code), 2)
+btrim0 trim0_drive 0 v = v(vdd)*bit(v(code), 1)
 rtrim5 trim5_drive trim5 1k
 rtrim4 trim4_drive trim4 1k
 rtrim3 trim3_drive trim3 1k
@@ -38,14 +39,6 @@ xdut vdd 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 dayexcite
 * -40 C, and its transient fallback leaves the low range output outside its window.
 .param high_range=0
 .nodeset v(xdut.xcontrol.pass_gate)={vdd*(1 - high_range)} v(xdut.xcontrol.pullup_gate)={vdd*high_range}
-* The trim logic starts in the state of the code. A change of code flips it from rail to rail,
-* which Newton's method can't follow from the last code's solution.
-.nodeset v(xdut.dump5)={vdd*(1 - bit(code, 32))} v(xdut.steer5)={vdd*bit(code, 32)}
-.nodeset v(xdut.dump4)={vdd*(1 - bit(code, 16))} v(xdut.steer4)={vdd*bit(code, 16)}
-.nodeset v(xdut.dump3)={vdd*(1 - bit(code, 8))} v(xdut.steer3)={vdd*bit(code, 8)}
-.nodeset v(xdut.dump2)={vdd*(1 - bit(code, 4))} v(xdut.steer2)={vdd*bit(code, 4)}
-.nodeset v(xdut.dump1)={vdd*(1 - bit(code, 2))} v(xdut.steer1)={vdd*bit(code, 2)}
-.nodeset v(xdut.dump0)={vdd*(1 - bit(code, 1))} v(xdut.steer0)={vdd*bit(code, 1)}
 
 vout out 0 1.0
 
@@ -54,10 +47,7 @@ btemperature temperature 0 v=temper
 .control
 set num_threads=1
 
-* Every code is a fresh operating point after a reload, which keeps the sample's mismatch but drops
-* the options, the temperature and the altered sources, so we set them again each time. Each
-* reading is the second point of a short sweep, which Newton reaches from the first, so a first
-* point that ended in ngspice's transient fallback can't move it.
+option reltol=1e-6 abstol=1e-14
 * Vectors made before the first analysis live in the constant plot, where every later plot
 * still sees them.
 let currents = vector(64)
@@ -89,11 +79,16 @@ let ends[2] = 36
 let ends[3] = 69
 
 * every code at the run's own temperature and supply
+* A change of code flips the trim logic from rail to rail, which Newton's method can't follow from
+* the last code's solution. So after a first operating point at code 0 from the node sets, noopiter
+* skips that attempt and every code goes straight to gmin stepping. Each reading is the second point
+* of a short sweep, which Newton reaches from the first.
+dc vout 0.999 1.0 0.001
+destroy all
+option noopiter
 while index lt 64
   let code_now = index - 32
-  alterparam code = $&code_now
-  reset
-  option reltol=1e-6 abstol=1e-14
+  alter vcode dc = $&code_now
   dc vout 0.999 1.0 0.001
   let currents[index] = i(vout)[1]
   let temperature_c = v(temperature)[1]
@@ -128,12 +123,10 @@ let temperature_trim_c = temperature_c
 if (abs(temperature_c - 27) gt 1e-3) | (abs(supply_v - 3.3) gt 1e-6)
   let currents = vector(64)*0 + 1
   let code_now = 0
+  option temp=27
+  alter vdd dc = 3.3
   while searching
-    alterparam code = $&code_now
-    reset
-    option reltol=1e-6 abstol=1e-14
-    option temp=27
-    alter vdd dc = 3.3
+    alter vcode dc = $&code_now
     dc vout 0.999 1.0 0.001
     let current_now = i(vout)[1]
     let temperature_trim_c = v(temperature)[1]
@@ -183,9 +176,7 @@ echo "residual_pct = $&residual_pct"
 * the trimmed part and the same part at code 0, at both temperature ends and both supply ends
 * Each sweep starts one step early, from 130 C, and steps down in 5 C to -40 C, first at 3.0 V
 * and then at 3.6 V, so Newton lands every point we read from the one before.
-alterparam code = $&code_best
-reset
-option reltol=1e-6 abstol=1e-14
+alter vcode dc = $&code_best
 dc temp 130 -40 -5 vdd 3.0 3.6 0.6
 let sweep_points = length(i(vout))
 if sweep_points ne 70
@@ -199,9 +190,7 @@ while index lt 4
   let index = index + 1
 end
 destroy all
-alterparam code = 0
-reset
-option reltol=1e-6 abstol=1e-14
+alter vcode dc = 0
 dc temp 130 -40 -5 vdd 3.0 3.6 0.6
 let sweep_points = length(i(vout))
 if sweep_points ne 70
@@ -235,14 +224,16 @@ echo "drift_pct = $&drift_pct"
 echo "added_drift_pct = $&added_drift_pct"
 
 * the high range with the same code, for the datasheet
-* The range steps by parameter and reload, so the latch's node set follows the range pin.
+* The range steps by parameter and reload, so the latch's node set follows the range pin. The
+* reload keeps the sample's mismatch and drops the options, the temperature and the altered
+* sources, so we set them again.
 alterparam high_range = 1
-alterparam code = $&code_best
 reset
 option reltol=1e-6 abstol=1e-14
 option temp=27
 alter vdd dc = 3.3
 alter vrange dc = 3.3
+alter vcode dc = $&code_best
 dc vout 0.999 1.0 0.001
 let iout_high = i(vout)[1]
 if (iout_high lt live_high_min) | (iout_high gt live_high_max)
@@ -257,7 +248,6 @@ destroy all
 * The low range at code 0 once more, after all the reloads. A new mismatch draw would move it by
 * tenths of a percent, so a shift beyond solver noise voids the run.
 alterparam high_range = 0
-alterparam code = 0
 reset
 option reltol=1e-6 abstol=1e-14
 option temp=27

@@ -78,7 +78,9 @@ The first trim bench stepped the code with `alter` and read each code from a sho
 
 We then climbed the codes in one transient, 6 us a code, with gear integration and a loose reltol. A held code settled to the DC solution within 1e-8 of 20 uA. But the stairs stopped with the time step too small in the middle of some code changes, at fast_cold and in 5 of the 30 samples at tt, with ngspice naming iref or a node inside the ladder (Operating points that ended in a transient, again). Where they stopped moved with the ramp and the step limit, and a short transient over the same code change from two codes earlier went through, so we found nothing in the circuit behind it.
 
-The bench now reloads the circuit for every code with `alterparam` and `reset`, which keeps the sample's mismatch, and node sets put the trim logic in the state of that code. Every operating point then converges by gmin stepping, in about 3 s a code at tt, and the reading is the second point of a short sweep. The 64 codes take about 4 minutes at tt, as the transient did. A run at another temperature or supply no longer climbs the codes a second time at 27 C and 3.3 V, but walks from code 0 one code at a time until the current crosses 20 uA.
+We then reloaded the circuit for every code with `alterparam` and `reset`, which keeps the sample's mismatch, with node sets that put the trim logic in the state of that code. Every code converged by gmin stepping, but at about 4 s a code `make check` on a clean clone took 39 minutes. A reload costs almost a second, and ngspice first tries Newton's method from the node sets for 100 iterations, which fails at every code.
+
+The bench now changes the code with `alter` on a source and skips that first attempt (`option noopiter`), so every code goes straight to gmin stepping. Newton's method fails from the last code's solution as well, even with the trim logic first forced to its new state, so that solution buys nothing, and gmin stepping takes about 700 iterations a code. A code's reading is the second point of a short sweep, which Newton reaches from the first. The readings agree with those of the reloaded codes to ten digits, and the 64 codes take about 3 minutes at tt. A run at another temperature or supply no longer climbs the codes a second time at 27 C and 3.3 V, but walks from code 0 one code at a time until the current crosses 20 uA.
 
 Trim readings from the transient fallback
 -----------------------------------------

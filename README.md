@@ -45,7 +45,7 @@ A trimmed part still drifts, because the error that the trim takes out is mostly
 
 ## Results
 
-The figures below come from the sign-off run `signoff run signoff/dayexcite.toml` that `make check` makes, as CI ran it on a clean clone of the design with the trim. In that run every bench simulates pcore extracted from its drawn layout, with its capacitance, and nmirror, nbias and control from their schematics with junction areas and estimated wire loads. signoff labels such a mixed netlist "schematic" in its Netlist column. The table is printed by `python3 -m dayexcite.results build/signoff/dayexcite/spec/values.csv` after that run. The rows from margin_mirror_least on are our own, the others are the specification's. The three trim rows over the mismatch samples have no value, because five of the 30 samples stop in the trim bench's code stairs, and they stand in signoff/pending.
+The figures below come from the sign-off run `signoff run signoff/dayexcite.toml` that `make check` makes, as it ran on a clean clone of the design with the trim. In that run every bench simulates pcore extracted from its drawn layout, with its capacitance, and nmirror, nbias and control from their schematics with junction areas and estimated wire loads. signoff labels such a mixed netlist "schematic" in its Netlist column. The table is printed by `python3 -m dayexcite.results build/signoff/dayexcite/spec/values.csv` after that run. The rows from margin_mirror_least on are our own, the others are the specification's.
 
 | Row | Limit | Unit | At tt | Worst | Corners | Netlist |
 |---|---|---|---|---|---|---|
@@ -87,7 +87,7 @@ The figures below come from the sign-off run `signoff run signoff/dayexcite.toml
 | trim_residual | at most 0.06 | % | not run | not measured | none | none |
 | trim_added_drift | at most 0.05 | % | not run | not measured | none | none |
 
-The model rows come from the model bench in the same run, where the model is fitted to block simulations with pcore extracted and compared with a transistor sweep of the whole source. signoff/pending now lists the rows that the design with the trim does not meet yet, with their reasons, and CI prints it at the end of every run. The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners and the run that made it.
+The model rows come from the model bench in the same run, where the model is fitted to block simulations with pcore extracted and compared with a transistor sweep of the whole source. signoff/pending lists what is not met yet, with its reason, and CI prints it at the end of every run. The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners and the run that made it.
 
 The margin rows show the high-swing bias at work. The margin bench prints, for every mirror and cascode device in both ranges, its drain-source voltage less its saturation voltage at the output's 1.0 V point. On the extracted core a replica of each unit stack, driven to the extracted array's port voltages, stands in for the device. In the sign-off run the mirror devices sit 46 mV to 56 mV above saturation at tt, and 41 mV to 78 mV over the five corners.
 
