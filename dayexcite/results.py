@@ -26,12 +26,16 @@ def limit_text(row):
 
 
 def room(row, value):
-    """Distance to the nearer limit, as a fraction of that limit."""
+    """Distance to the nearer limit, as a fraction of that limit.
+
+    A limit of zero has no scale, so its distance stays in the row's unit. Only values of one row
+    are ever compared, so the two measures never meet.
+    """
     gaps = []
-    if "min" in row:
-        gaps.append((value - row["min"]) / abs(row["min"]))
-    if "max" in row:
-        gaps.append((row["max"] - value) / abs(row["max"]))
+    for key, sign in (("min", 1), ("max", -1)):
+        if key in row:
+            gap = sign*(value - row[key])
+            gaps.append(gap/abs(row[key]) if row[key] else gap)
     return min(gaps)
 
 

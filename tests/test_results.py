@@ -25,3 +25,10 @@ def test_whole_source_rows_by_default(capsys):
 def test_missing_values_fail(tmp_path):
     with pytest.raises(SystemExit, match="missing"):
         main([str(tmp_path / "values.csv")])
+
+
+def test_a_zero_limit_picks_the_nearest_sample(capsys):
+    main([str(CASES / "results_trim_samples.csv")])
+    out = capsys.readouterr().out
+    assert ("| trim_monotonic | at least 0 | % | 0.0496 to 0.0891 (3 samples) | 0.0496 (tt) | tt "
+            "| schematic |") in out

@@ -79,13 +79,13 @@ The figures below come from the sign-off run `signoff run signoff/dayexcite.toml
 | release_detector | at least 0.2 | V | 0.4881 | 0.394 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
 | supply_top | at most 500 | ppm/V | 205.1 | 240.2 (slow_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
 | match_live | at least 10, at most 30 | uA | 19.76 to 20.27 (30 samples) | 20.27 (tt) | tt | schematic |
-| trim_step_least | at least 0.05 | % | 0.0925 | 0.08832 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| trim_step_least | at least 0.05 | % | 0.0926 | 0.08841 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
 | trim_step_most | at most 0.12 | % | 0.1091 | 0.1113 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
-| trim_range_down | at least 3 | % | 3.329 | 3.301 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
-| trim_range_up | at least 3 | % | 3.349 | 3.315 (slow_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
-| trim_monotonic | at least 0 | % | not run | not measured | none | none |
-| trim_residual | at most 0.06 | % | not run | not measured | none | none |
-| trim_added_drift | at most 0.05 | % | not run | not measured | none | none |
+| trim_range_down | at least 3 | % | 3.33 | 3.301 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| trim_range_up | at least 3 | % | 3.349 | 3.316 (slow_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| trim_monotonic | at least 0 | % | 0.04965 to 0.1043 (30 samples) | 0.04965 (tt) | tt | schematic |
+| trim_residual | at most 0.06 | % | 0.004763 to 0.05505 (30 samples) | 0.05505 (tt) | tt | schematic |
+| trim_added_drift | at most 0.05 | % | 0 to 0.01702 (30 samples) | 0.01702 (tt) | tt | schematic |
 
 The model rows come from the model bench in the same run, where the model is fitted to block simulations with pcore extracted and compared with a transistor sweep of the whole source. signoff/pending lists what is not met yet, with its reason, and CI prints it at the end of every run. The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners and the run that made it.
 
