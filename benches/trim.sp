@@ -4,8 +4,8 @@ dayexcite trim bench
 
 vdd vdd 0 {vdd}
 * the reference from the same supply, with the fixture's shunt but not its compliance clamp
-* The source stays live here, so the clamp never conducts, and its sharp diode only slows Newton's
-* method at every code.
+* The source stays live here, so the clamp would never conduct, and we leave its sharp diode out of
+* the 64 operating points.
 ireference vdd iref 10u
 rshunt iref 0 100meg noisy=0
 cshunt iref 0 2p
@@ -127,6 +127,8 @@ if (abs(temperature_c - 27) gt 1e-3) | (abs(supply_v - 3.3) gt 1e-6)
   alter vdd dc = 3.3
   while searching
     alter vcode dc = $&code_now
+    * cleared first, so a sweep that fails reads as a dead source and not as the last code
+    let current_now = 0
     dc vout 0.999 1.0 0.001
     let current_now = i(vout)[1]
     let temperature_trim_c = v(temperature)[1]

@@ -95,3 +95,8 @@ With the release detector and the trim ladder in place, many operating points of
 We took single failing runs apart. Tying the trim logic's outputs to the rails, or shorting the ladder legs' cascodes, made every one of them converge by gmin stepping again. The cascodes on vcn sat between the logic-driven switches and the series stacks, and they were not needed, because each switch already holds its leg's drain over 0.5 V above what the leg's top finger needs. We removed them. The trim bench's code stairs at fast_cold and in some samples then still stopped with the time step too small on the reference's compliance clamp, a diode far sharper than the source needs. The trim bench's source stays live, so the clamp never conducts there, and the bench now feeds iref from a plain 10 uA source with the fixture's shunt. Even then the stairs stopped at the start of some code changes, at fast_cold and in 6 of the 30 samples at tt, with ngspice naming iref or a node inside the ladder. A step could span a whole 20 ns ramp, so every bit flipped within one Newton solve. Holding the step to 20 ns still left one of the 30 samples stopping, and with a 200 ns ramp and the step held to 20 ns five other samples stopped in the middle of a ramp, again at iref. The trim bench now solves every code as an operating point of its own (Trim codes that Newton could not follow).
 
 Node sets for the live state of the detector and of the trim logic helped the match samples before the cascodes went, but sent the model bench's NMOS stage into the fallback, so only the match bench keeps them. The match bench, the trim bench and the model bench's NMOS stage read the second point of a short sweep, which Newton reaches from the first, and the compliance sweeps and the model bench's transistor sweeps start one step below the window, whose readings never use that point. The compliance bench at tt reads a span of 0.020% of 20 uA again.
+
+Function bench stopping at one crossing
+---------------------------------------
+
+`make crossings` on the design with the trim ran every bench at the ten crossings, and the function bench at fs, 3.6 V and -40 C stopped with the time step too small at the reference's compliance clamp, 0.15 us after the change to the high range. With gear integration it stops at the change itself. The same deck with its time step held to 5 ns goes through and reads 19.9958 uA and 199.872 uA, which are inside the function window, but it takes 6.5 minutes instead of 30 s. The run before the trim went through at every crossing. We have not found the cause, and the crossing stands in signoff/pending until we have.

@@ -45,7 +45,7 @@ A trimmed part still drifts, because the error that the trim takes out is mostly
 
 ## Results
 
-The figures below come from the sign-off run `signoff run signoff/dayexcite.toml` that `make check` makes, as it ran on a clean clone of the design with the trim. In that run every bench simulates pcore extracted from its drawn layout, with its capacitance, and nmirror, nbias and control from their schematics with junction areas and estimated wire loads. signoff labels such a mixed netlist "schematic" in its Netlist column. The table is printed by `python3 -m dayexcite.results build/signoff/dayexcite/spec/values.csv` after that run. The rows from margin_mirror_least on are our own, the others are the specification's.
+The figures below come from the sign-off run `signoff run signoff/dayexcite.toml` that `make check` makes, as it ran on a clean clone of the design with the trim. CI's own run of the same design printed the same values. In that run every bench simulates pcore extracted from its drawn layout, with its capacitance, and nmirror, nbias and control from their schematics with junction areas and estimated wire loads. signoff labels such a mixed netlist "schematic" in its Netlist column. The table is printed by `python3 -m dayexcite.results build/signoff/dayexcite/spec/values.csv` after that run. The rows from margin_mirror_least on are our own, the others are the specification's.
 
 | Row | Limit | Unit | At tt | Worst | Corners | Netlist |
 |---|---|---|---|---|---|---|
