@@ -1,16 +1,17 @@
 * bench fixtures
 
 * reference current source, 100 MOhm parallel to 2 pF, compliance ending 0.3 V below its supply
-* The compliance is a sharp diode clamp, held at one saturation current over temperature. A
-* min and max limit on the source itself kept the operating point from converging and left
-* it to ngspice's transient fallback.
+* The compliance ends softly, as a bench source's does. Its current falls along a quintic smooth
+* step from 10 uA at 0.5 V below the supply to zero at 0.3 V below, at every temperature, so value,
+* slope and curvature stay continuous for Newton's method and the time step. A sharp diode clamp
+* stopped the time step where it never conducted. The 0.2 V knee holds the slope under 94 uA/V
+* and still gives the full 10 uA up to 2.5 V at a 3.0 V supply.
 .subckt reference supply enable iref vss
-bsource supply iref i = 10u*v(enable)
-bceiling ceiling vss v = v(supply) - 0.3
-dclamp iref ceiling compliance
+.param ceiling=0.3 knee=0.2
+.func fraction(x) {x <= 0 ? 0 : (x >= 1 ? 1 : x*x*x*(10 - x*(15 - 6*x)))}
+bsource supply iref i = 10u*v(enable)*fraction((v(supply, iref) - ceiling)/knee)
 rshunt iref vss 100meg noisy=0
 cshunt iref vss 2p
-.model compliance d is=1e-14 n=0.05 eg=0 xti=0
 .ends reference
 
 * load switch for sensor faults
