@@ -100,3 +100,48 @@ Function bench stopping at one crossing
 ---------------------------------------
 
 `make crossings` on the design with the trim ran every bench at the ten crossings, and the function bench at fs, 3.6 V and -40 C stopped with the time step too small at the reference's compliance clamp, 0.15 us after the change to the high range. With gear integration it stops at the change itself. The same deck with its time step held to 5 ns goes through and reads 19.9958 uA and 199.872 uA, which are inside the function window, but it takes 6.5 minutes instead of 30 s. The run before the trim went through at every crossing. We have not found the cause, and the crossing stands in signoff/pending until we have.
+
+Reference clamp stopping the time step
+--------------------------------------
+
+The function bench's stop at fs, 3.6 V and -40 C came from the reference fixture's compliance clamp. We ran that crossing's deck from `signoff sim crossings/dayexcite.toml function --corner fast_slow_cold --at vdd=3.6` by hand. ngspice gave up at 30.15 us with a time step of 2.5e-20 s and named the clamp diode, although iref stayed below 1.58 V for the whole run, 1.7 V under the clamp's 3.3 V. With an emission coefficient of 0.05 the clamp's voltage scale is about 1 mV at -40 C. We did not trace the iterations, but a Newton iterate that overshoots past so steep a junction comes back in steps of that size, and ngspice keeps cutting the time step.
+
+The fixture now ends its compliance softly, as a bench source does. The source current falls along a quintic smooth step from 10 uA at 0.5 V below the supply to zero at 0.3 V below. Its value, slope and curvature are continuous, and nothing in it changes with temperature. The same deck with only the fixture changed ran through in 128 s, and signoff's own run of the crossing took 120 s. Both read 19.9958 uA and 199.872 uA, the values of the earlier run with the time step held to 5 ns. At tt the function bench takes 11697 time points and about 78 s with either fixture. The crossing stays pending until `make crossings` runs again.
+
+The change moves the DC operating points by a few picoamperes. The table gives the low range at 1.0 V from the match bench with reltol 1e-6 and no mismatch (`signoff sim signoff/dayexcite.toml match --samples 0`), once with the clamp and once with the soft compliance. We repeated each run's deck by hand with a line added to print ten digits, and it gave the same six digits as the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Clamp (uA)
+     - Soft compliance (uA)
+     - Change (pA)
+     - Change (% of 20 uA)
+   * - tt
+     - 19.9868263
+     - 19.9868220
+     - -4.3
+     - -0.00002
+   * - slow_cold
+     - 19.9815429
+     - 19.9815393
+     - -3.6
+     - -0.00002
+   * - slow_hot
+     - 19.9913803
+     - 19.9913766
+     - -3.7
+     - -0.00002
+   * - fast_cold
+     - 19.9891594
+     - 19.9891544
+     - -5.0
+     - -0.00002
+   * - fast_hot
+     - 20.0017154
+     - 20.0017102
+     - -5.2
+     - -0.00003
+
+The clamp read higher by twice the current that ngspice's gmin of 1e-12 S drew through the clamp diode at its 1.8 V to 2.6 V of reverse bias. The startup bench at slow_cold reads 12.49 us against 12.19 us with the clamp, because during the supply ramp the clamp let iref rise to 0.28 V below the reference's supply, while the soft compliance holds it 0.30 V below. All these runs have pcore extracted and nmirror, nbias and control schematic.
