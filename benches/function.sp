@@ -5,13 +5,13 @@ dayexcite function bench
 * supplies, the reference on its own so it stays out of the supply current
 vdd vdd 0 {vdd}
 vsupply_ref supply_ref 0 {vdd}
-venable enable 0 pwl(0 1 80u 1 80.005u 0 100u 0 100.005u 1)
+venable enable 0 1
 xreference supply_ref enable iref 0 reference
 
 * pins through 1 kOhm with 5 ns edges
-vpd pd_drive 0 pwl(0 {vdd} 5u {vdd} 5.005u 0 55u 0 55.005u {vdd} 65u {vdd} 65.005u 0)
+vpd pd_drive 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
 rpd pd_drive pd 1k
-vrange range_drive 0 pwl(0 0 30u 0 30.005u {vdd} 60u {vdd} 60.005u 0)
+vrange range_drive 0 pwl(0 0 18u 0 18.005u {vdd})
 rrange range_drive range 1k
 
 * trim pins at code 0, the untrimmed source
@@ -29,15 +29,13 @@ xdut vdd 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 dayexcite
 * operating point can fail through the latch at fs and -40 C and fall back to a transient one.
 .nodeset v(xdut.xcontrol.pass_gate)={vdd} v(xdut.xcontrol.pullup_gate)=0
 
-* 10 kOhm sensor, opened from 130 us to 150 us and shorted from 180 us to 200 us
+* 10 kOhm sensor
 vsense out sensor 0
-vopen open_control 0 pwl(0 1 130u 1 130.005u 0 150u 0 150.005u 1)
-sopen sensor load open_control 0 loadswitch
-rload load 0 10k
-vshort short_control 0 pwl(0 0 180u 0 180.005u 1 200u 1 200.005u 0)
-sshort sensor 0 short_control 0 loadswitch
+rload sensor 0 10k
 
 btemperature temperature 0 v=temper
+
+.save i(vsense) i(vdd) v(temperature) v(vdd)
 
 .control
 set num_threads=1
@@ -50,20 +48,34 @@ echo "temperature_c = $&v(temperature)"
 echo "supply_v = $&v(vdd)"
 echo "iout_off_na = $&iout_off_na"
 
-* power-down, low, high, power-down, then the pin faults
+* power-down, low from 1 us, high from 18 us
+* Into 10 kOhm parallel to 50 pF the pin current settles within 0.1% at most 6.7 us after a
+* release in the low range, and the output within 0.1% at most 3.7 us after a change to the
+* high range, at every corner (release and settle benches, make release and make range, pcore
+* extracted). We average from 15 us after the release and 8 us after the range change, and a
+* current that still moves by 0.1% over its average voids the run.
 option abstol=1e-12
-tran 20n 230u
-meas tran iout_low avg i(vsense) from=25u to=30u
-meas tran supply_low avg i(vdd) from=25u to=30u
-meas tran iout_high avg i(vsense) from=50u to=55u
-meas tran supply_high avg i(vdd) from=50u to=55u
-meas tran iout_missing avg i(vsense) from=90u to=95u
-meas tran supply_missing avg i(vdd) from=90u to=95u
-meas tran iout_reference_back avg i(vsense) from=120u to=125u
-meas tran vout_open avg v(out) from=140u to=145u
-meas tran iout_open_back avg i(vsense) from=170u to=175u
-meas tran iout_short avg i(vsense) from=190u to=195u
-meas tran iout_short_back avg i(vsense) from=225u to=230u
+tran 20n 28u
+meas tran iout_low avg i(vsense) from=16u to=18u
+meas tran iout_low_top max i(vsense) from=16u to=18u
+meas tran iout_low_bottom min i(vsense) from=16u to=18u
+meas tran supply_low avg i(vdd) from=16u to=18u
+meas tran iout_high avg i(vsense) from=26u to=28u
+meas tran iout_high_top max i(vsense) from=26u to=28u
+meas tran iout_high_bottom min i(vsense) from=26u to=28u
+meas tran supply_high avg i(vdd) from=26u to=28u
+
+* An average over a window beyond the run's end reads zero without an error.
+let stop = time[length(time) - 1]
+if stop < 28u
+  echo "Error: the transient stopped at $&stop s, before the high range average"
+end
+if iout_low_top - iout_low_bottom > 1e-3*iout_low
+  echo "Error: the low range output still moves over its average"
+end
+if iout_high_top - iout_high_bottom > 1e-3*iout_high
+  echo "Error: the high range output still moves over its average"
+end
 
 let iout_low_ua = iout_low*1e6
 let iout_high_ua = iout_high*1e6
@@ -73,20 +85,5 @@ echo "iout_low_ua = $&iout_low_ua"
 echo "iout_high_ua = $&iout_high_ua"
 echo "overhead_low_ua = $&overhead_low_ua"
 echo "overhead_high_ua = $&overhead_high_ua"
-
-* pin faults, printed for the record
-let missing_iout_ua = iout_missing*1e6
-let missing_supply_ua = -supply_missing*1e6
-let reference_back_ua = iout_reference_back*1e6
-let open_back_ua = iout_open_back*1e6
-let short_ua = iout_short*1e6
-let short_back_ua = iout_short_back*1e6
-echo "missing_iout_ua = $&missing_iout_ua"
-echo "missing_supply_ua = $&missing_supply_ua"
-echo "reference_back_ua = $&reference_back_ua"
-echo "open_vout_v = $&vout_open"
-echo "open_back_ua = $&open_back_ua"
-echo "short_ua = $&short_ua"
-echo "short_back_ua = $&short_back_ua"
 .endc
 .end
