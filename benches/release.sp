@@ -7,11 +7,11 @@ vsupply_ref supply_ref 0 {vdd}
 venable enable 0 1
 xreference supply_ref enable iref 0 reference
 
-* power-down released in the high range at 5 us, asserted again at 45 us and released in the
-* low range at 55 us
-vpd pd_drive 0 pwl(0 {vdd} 5u {vdd} 5.005u 0 45u 0 45.005u {vdd} 55u {vdd} 55.005u 0)
+* power-down released in the high range at 1 us, asserted again at 21 us and released in the
+* low range at 31 us
+vpd pd_drive 0 pwl(0 {vdd} 1u {vdd} 1.005u 0 21u 0 21.005u {vdd} 31u {vdd} 31.005u 0)
 rpd pd_drive pd 1k
-vrange range_drive 0 pwl(0 {vdd} 50u {vdd} 50.005u 0)
+vrange range_drive 0 pwl(0 {vdd} 26u {vdd} 26.005u 0)
 rrange range_drive range 1k
 
 * trim pins at code 0, the untrimmed source
@@ -44,9 +44,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 
-* The 0.2 uA band sits near the default tolerance, so we tighten it and bound the step.
+* The 0.2 uA band sits near the default tolerance, so we tighten it and bound the step. A bound
+* of 50 ns keeps a run under a minute, and reads every settle time within 0.01 us of 20 ns.
 option reltol=1e-5 abstol=1e-13 method=gear
-tran 10n 100u 0 20n
+tran 10n 51u 0 50n
 let temperature_c = v(temperature)[0]
 echo "temperature_c = $&temperature_c"
 let supply_v = v(vdd)[0]
@@ -55,15 +56,18 @@ let iout = i(vsense)
 let vout = v(out)
 wrdata release.dat iout vout
 * the pin current, and the load voltage that the sensor sees
-echo "segment high iout 5.005e-6 45e-6 200e-6" > release.meta
-echo "segment high vout 5.005e-6 45e-6 2.0" >> release.meta
-echo "segment low iout 55.005e-6 100e-6 20e-6" >> release.meta
-echo "segment low vout 55.005e-6 100e-6 0.2" >> release.meta
+* Each segment runs 20 us, and its last fifth, which gives the final value, starts 16 us after
+* the release, well past the slowest settling of 8.8 us (vout at slow_hot, make release, pcore
+* extracted).
+echo "segment high iout 1.005e-6 21e-6 200e-6" > release.meta
+echo "segment high vout 1.005e-6 21e-6 2.0" >> release.meta
+echo "segment low iout 31.005e-6 51e-6 20e-6" >> release.meta
+echo "segment low vout 31.005e-6 51e-6 0.2" >> release.meta
 echo "band 1e-3" >> release.meta
 echo "window 0.02" >> release.meta
 
 * vcn live, and where the detector in control let go at each release
-meas tran vcn_live find v(xdut.vcn) at=44u
+meas tran vcn_live find v(xdut.vcn) at=20u
 let half = supply_v/2
 meas tran vcn_trip_high find v(xdut.vcn) when v(xdut.xcontrol.vcn_low)=half fall=1
 meas tran vcn_trip_low find v(xdut.vcn) when v(xdut.xcontrol.vcn_low)=half fall=2
