@@ -1,0 +1,84 @@
+dayexcite pins bench
+.include $ROOT/spice/dayexcite.spice
+.include $ROOT/benches/fixture.spice
+
+* supplies, the reference on its own so it stays out of the supply current
+* reference missing from 16 us to 36 us
+vdd vdd 0 {vdd}
+vsupply_ref supply_ref 0 {vdd}
+venable enable 0 pwl(0 1 16u 1 16.005u 0 36u 0 36.005u 1)
+xreference supply_ref enable iref 0 reference
+
+* pins through 1 kOhm with 5 ns edges, the low range released at 1 us
+vpd pd_drive 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
+rpd pd_drive pd 1k
+vrange range_drive 0 0
+rrange range_drive range 1k
+
+* trim pins at code 0, the untrimmed source
+vtrim trim_drive 0 0
+rtrim5 trim_drive trim5 1k
+rtrim4 trim_drive trim4 1k
+rtrim3 trim_drive trim3 1k
+rtrim2 trim_drive trim2 1k
+rtrim1 trim_drive trim1 1k
+rtrim0 trim_drive trim0 1k
+
+xdut vdd 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 dayexcite
+
+* The non-overlap latch starts as the pins set it (pass switch off, pull-up on). From zero the
+* operating point can fail through the latch at fs and -40 C and fall back to a transient one.
+.nodeset v(xdut.xcontrol.pass_gate)={vdd} v(xdut.xcontrol.pullup_gate)=0
+
+* 10 kOhm sensor, opened from 61 us to 81 us and shorted from 106 us to 126 us
+vsense out sensor 0
+vopen open_control 0 pwl(0 1 61u 1 61.005u 0 81u 0 81.005u 1)
+sopen sensor load open_control 0 loadswitch
+rload load 0 10k
+vshort short_control 0 pwl(0 0 106u 0 106.005u 1 126u 1 126.005u 0)
+sshort sensor 0 short_control 0 loadswitch
+
+btemperature temperature 0 v=temper
+
+.save i(vsense) i(vdd) v(out) v(temperature) v(vdd)
+
+.control
+set num_threads=1
+
+* Each average sits as far from its event as when the function bench carried these faults,
+* 10 us to 15 us into a fault and 20 us to 25 us after it ends (25 us to 30 us after the short).
+* Each fault begins 15 us after the release or 25 us after the last one ends.
+tran 20n 156u
+let temperature_c = v(temperature)[0]
+echo "temperature_c = $&temperature_c"
+let supply_v = v(vdd)[0]
+echo "supply_v = $&supply_v"
+meas tran iout_missing avg i(vsense) from=26u to=31u
+meas tran supply_missing avg i(vdd) from=26u to=31u
+meas tran iout_reference_back avg i(vsense) from=56u to=61u
+meas tran vout_open avg v(out) from=71u to=76u
+meas tran iout_open_back avg i(vsense) from=101u to=106u
+meas tran iout_short avg i(vsense) from=116u to=121u
+meas tran iout_short_back avg i(vsense) from=151u to=156u
+
+* An average over a window beyond the run's end reads zero without an error.
+let stop = time[length(time) - 1]
+if stop < 156u
+  echo "Error: the transient stopped at $&stop s, before the last average"
+end
+
+let missing_iout_ua = iout_missing*1e6
+let missing_supply_ua = -supply_missing*1e6
+let reference_back_ua = iout_reference_back*1e6
+let open_back_ua = iout_open_back*1e6
+let short_ua = iout_short*1e6
+let short_back_ua = iout_short_back*1e6
+echo "missing_iout_ua = $&missing_iout_ua"
+echo "missing_supply_ua = $&missing_supply_ua"
+echo "reference_back_ua = $&reference_back_ua"
+echo "open_vout_v = $&vout_open"
+echo "open_back_ua = $&open_back_ua"
+echo "short_ua = $&short_ua"
+echo "short_back_ua = $&short_back_ua"
+.endc
+.end
