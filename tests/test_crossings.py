@@ -1,13 +1,17 @@
+import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from dayexcite.crossings import (deck_printout, describe, operating_points, schematic_cells)
+from dayexcite.crossings import (BENCHES, deck_printout, describe, operating_points,
+                                 schematic_cells)
 from dayexcite.data import DataError
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
 
 
 def ngspice_log(name, tmp_path):
@@ -96,3 +100,15 @@ def test_schematic_cells_read_from_the_closing_line():
 def test_schematic_cells_fail_without_the_closing_line():
     with pytest.raises(DataError):
         schematic_cells(["row ratio, met on the schematic: 10 (at least 9.9) at tt"])
+
+
+# benches ----------------------------------------------------------------------------
+
+def test_each_bench_is_a_deck_that_prints_what_it_saw():
+    decks = {bench["name"]: bench.get("deck") for bench in
+             tomllib.loads((ROOT / "signoff" / "dayexcite.toml").read_text())["bench"]}
+    for name in BENCHES:
+        assert decks.get(name), f"{name} is no deck bench"
+        text = (ROOT / decks[name]).read_text()
+        for figure in ("temperature_c", "supply_v"):
+            assert re.search(rf'^echo "{figure} = ', text, re.M), f"{name} prints no {figure}"

@@ -1,15 +1,18 @@
 import importlib.util
 import json
 import math
+import re
 from pathlib import Path
 
 import pytest
 
-from dayexcite import datasheet
+from dayexcite import datasheet, post
 from dayexcite.data import DataError
 from dayexcite.datasheet import Line, electrical, main, spread_of
 
 GENERATOR = Path(__file__).parent / "cases" / "datasheet_cases.py"
+ROOT = Path(__file__).parent.parent
+ECHOED = re.compile(r'^echo "(\w+) = ', re.M)
 
 
 @pytest.fixture
@@ -125,6 +128,30 @@ def test_missing_run_stops_the_command(tmp_path):
 
 def test_every_line_names_a_listed_run():
     assert {line.run for line in datasheet.LINES} <= set(datasheet.RUNS)
+
+
+def printed_by(bench):
+    """Names that a deck bench prints, from its echo lines and its post."""
+    names = set(ECHOED.findall((ROOT / "benches" / f"{bench}.sp").read_text()))
+    if bench in post.BENCHES:
+        names |= set(post.BENCHES[bench](ROOT))
+    return names
+
+
+def test_every_deck_figure_of_the_table_is_printed_by_its_bench():
+    figures = [line.figure.split(".") for line in datasheet.LINES if line.run == "sign-off"]
+    decks = [(bench, name) for bench, name in figures
+             if (ROOT / "benches" / f"{bench}.sp").is_file()]
+    assert {bench for bench, _ in decks} >= {"function", "compliance", "release", "startup"}
+    assert [f"{bench}.{name}" for bench, name in decks if name not in printed_by(bench)] == []
+
+
+def test_pin_faults_are_printed_by_the_pins_bench_alone():
+    faults = {"missing_iout_ua", "missing_supply_ua", "reference_back_ua", "open_vout_v",
+              "open_back_ua", "short_ua", "short_back_ua"}
+    assert faults <= printed_by("pins")
+    assert faults.isdisjoint(printed_by("function"))
+    assert {"iout_low_ua", "iout_high_ua", "iout_off_na"} <= printed_by("function")
 
 
 def test_voided_sample_is_left_out_and_counted(cases):
