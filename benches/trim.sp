@@ -2,13 +2,10 @@ dayexcite trim bench
 .include $ROOT/spice/dayexcite.spice
 .include $ROOT/benches/fixture.spice
 
+* the reference on the swept supply, so its compliance follows the supply ends
 vdd vdd 0 {vdd}
-* the reference from the same supply, with the fixture's shunt but not its compliance clamp
-* The source stays live here, so the clamp would never conduct, and we leave its sharp diode out of
-* the 64 operating points.
-ireference vdd iref 10u
-rshunt iref 0 100meg noisy=0
-cshunt iref 0 2p
+venable enable 0 1
+xreference vdd enable iref 0 reference
 
 vpd pd_drive 0 0
 rpd pd_drive pd 1k
@@ -34,11 +31,32 @@ rtrim0 trim0_drive trim0 1k
 
 xdut vdd 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 dayexcite
 
-* The non-overlap latch starts in the state that the pins force in each range (range low: pass
-* switch off, pull-up on). From zero the operating point fails through the latch at fs and
-* -40 C, and its transient fallback leaves the low range output outside its window.
+* node sets, from which every code's operating point converges by Newton's method
+* Every dc and op starts from the devices' initial values, whatever the last analysis found, and
+* from there Newton's method cannot reach the live state. Dynamic gmin stepping then took 700 to
+* 1100 iterations at every code. The bias nets start from the run's own solution at code 0,
+* learned by a first operating point, those on the PMOS side as their drop from vdd so that they
+* follow a change of supply. The logic starts in the state that the pins force, and one node of
+* each ladder leg is held at vss until the rest has converged.
 .param high_range=0
+.param start_iref=0.84 start_vcn=1.23 start_pg_drop=0.9 start_vcp_drop=1.26 start_feed_drop=1.26
+.nodeset v(iref)={start_iref} v(xdut.vcn)={start_vcn} v(xdut.pg)={vdd - start_pg_drop}
+.nodeset v(xdut.vcp)={vdd - start_vcp_drop} v(xdut.feed)={vdd - start_feed_drop}
+.nodeset v(xdut.pgh)={vdd - start_pg_drop*high_range}
+.nodeset v(xdut.xcontrol.enable)={vdd} v(xdut.xcontrol.disable)=0
+.nodeset v(xdut.xcontrol.vcn_low)=0 v(xdut.xcontrol.pg_release)={vdd}
+.nodeset v(xdut.xcontrol.range_inverted)={vdd*(1 - high_range)} v(xdut.xcontrol.high_stack)={vdd}
+.nodeset v(xdut.xcontrol.high)={vdd*high_range} v(xdut.xcontrol.low)={vdd*(1 - high_range)}
 .nodeset v(xdut.xcontrol.pass_gate)={vdd*(1 - high_range)} v(xdut.xcontrol.pullup_gate)={vdd*high_range}
+.nodeset v(xdut.xcontrol.pass_sensed)={vdd*high_range} v(xdut.xcontrol.pullup_sensed)={vdd*(1 - high_range)}
+.nodeset v(xdut.xcontrol.pass_delayed)={vdd*(1 - high_range)} v(xdut.xcontrol.pullup_delayed)={vdd*high_range}
+.nodeset v(xdut.xcontrol.pass_stack)=0 v(xdut.xcontrol.pullup_stack)=0
+.nodeset v(xdut.xnmirror.l5e)=0 v(xdut.xnmirror.l4e)=0 v(xdut.xnmirror.l3e)=0 v(xdut.xnmirror.l2e)=0
+.nodeset v(xdut.xnmirror.l1e)=0 v(xdut.xnmirror.l0e)=0 v(xdut.xnmirror.lte)=0
+
+* KLU factors this matrix in about half the time of the default solver. No noise analysis here.
+.options klu
+.save i(vout) v(temperature) v(vdd) v(iref) v(xdut.vcn) v(xdut.pg) v(xdut.vcp) v(xdut.feed)
 
 vout out 0 1.0
 
@@ -47,12 +65,13 @@ btemperature temperature 0 v=temper
 .control
 set num_threads=1
 
-option reltol=1e-6 abstol=1e-14
+option reltol=1e-6 abstol=1e-14 nodedamping
 * Vectors made before the first analysis live in the constant plot, where every later plot
 * still sees them.
 let currents = vector(64)
 let index = 0
 let code_now = 0
+let codes_solved = 0
 let temperature_c = 0
 let supply_v = 0
 let current_now = 0
@@ -64,41 +83,52 @@ let nearest = 1
 let current_trimmed = 0
 let current_zero = 0
 let temperature_trim_c = 0
-let trimmed_sweep = vector(4)
-let zero_sweep = vector(4)
-let sweep_temperature = vector(4)
-let sweep_points = 0
-let point = 0
+let trimmed_ends = vector(4)
+let zero_ends = vector(4)
+let ends_seen_temperature = vector(4)
+let ends_seen_supply = vector(4)
 let drift_trimmed = vector(4)
 let drift_zero = vector(4)
-* points of the drift sweeps at 125 C and -40 C with 3.0 V, then with 3.6 V
-let ends = vector(4)
-let ends[0] = 1
-let ends[1] = 34
-let ends[2] = 36
-let ends[3] = 69
+
+* node sets learned at code 0
+* nodedamping scales down any Newton step of more than 10 V. Without it some codes in some
+* samples still fell to gmin stepping from the learned node sets.
+op
+let start = v(iref)
+alterparam start_iref = $&start
+let start = v(xdut.vcn)
+alterparam start_vcn = $&start
+let start = v(vdd) - v(xdut.pg)
+alterparam start_pg_drop = $&start
+let start = v(vdd) - v(xdut.vcp)
+alterparam start_vcp_drop = $&start
+let start = v(vdd) - v(xdut.feed)
+alterparam start_feed_drop = $&start
+destroy all
+reset
+option reltol=1e-6 abstol=1e-14 nodedamping
 
 * every code at the run's own temperature and supply
-* A change of code flips the trim logic from rail to rail, which Newton's method can't follow from
-* the last code's solution. So after a first operating point at code 0 from the node sets, noopiter
-* skips that attempt and every code goes straight to gmin stepping. Each reading is the second point
-* of a short sweep, which Newton reaches from the first.
-dc vout 0.999 1.0 0.001
-destroy all
-option noopiter
+* Each code is an operating point of its own from the node sets, so no code depends on the one
+* before. An operating point damps Newton's steps, where a sweep does not.
 while index lt 64
   let code_now = index - 32
   alter vcode dc = $&code_now
-  dc vout 0.999 1.0 0.001
-  let currents[index] = i(vout)[1]
-  let temperature_c = v(temperature)[1]
-  let supply_v = v(vdd)[1]
+  op
+  let current_now = i(vout)
+  let currents[index] = current_now
+  if (current_now ge live_low_min) & (current_now le live_low_max)
+    let codes_solved = codes_solved + 1
+  end
+  let temperature_c = v(temperature)
+  let supply_v = v(vdd)
   destroy all
   let index = index + 1
 end
+echo "codes_solved = $&codes_solved"
 * A dead or runaway source voids the run. The end codes lie outside the function window, so the
 * guard is the live window.
-if (vecmin(currents) lt live_low_min) | (vecmax(currents) gt live_low_max)
+if codes_solved ne 64
   echo "Error: low range output leaves the live window on the code stairs, the source is dead or running away"
 end
 echo "temperature_c = $&temperature_c"
@@ -116,23 +146,26 @@ echo "range_down_pct = $&range_down_pct"
 echo "range_up_pct = $&range_up_pct"
 
 * trim at 27 C and 3.3 V, the code nearest 20 uA
-* A run at any other temperature or supply walks from code 0 at 27 C and 3.3 V, one code at a time
-* towards 20 uA, until the current crosses it or the code reaches an end. The codes it passed
-* replace the stairs' currents, so the nearest is taken from them alone.
+* A run at any other temperature or supply reloads at 3.3 V, so that the node sets follow the
+* supply, and walks from code 0 at 27 C one code at a time towards 20 uA, until the current
+* crosses it or the code reaches an end. The codes it passed replace the stairs' currents, so
+* the nearest is taken from them alone.
 let temperature_trim_c = temperature_c
 if (abs(temperature_c - 27) gt 1e-3) | (abs(supply_v - 3.3) gt 1e-6)
   let currents = vector(64)*0 + 1
   let code_now = 0
+  alterparam vdd = 3.3
+  reset
+  option reltol=1e-6 abstol=1e-14 nodedamping
   option temp=27
-  alter vdd dc = 3.3
   while searching
     alter vcode dc = $&code_now
-    * cleared first, so a sweep that fails reads as a dead source and not as the last code
+    * cleared first, so an operating point that fails reads as a dead source and not as the last code
     let current_now = 0
-    dc vout 0.999 1.0 0.001
-    let current_now = i(vout)[1]
-    let temperature_trim_c = v(temperature)[1]
-    let supply_v = v(vdd)[1]
+    op
+    let current_now = i(vout)
+    let temperature_trim_c = v(temperature)
+    let supply_v = v(vdd)
     destroy all
     let currents[code_now + 32] = current_now
     let searched = searched + 1
@@ -178,6 +211,13 @@ echo "residual_pct = $&residual_pct"
 * the trimmed part and the same part at code 0, at both temperature ends and both supply ends
 * Each sweep starts one step early, from 130 C, and steps down in 5 C to -40 C, first at 3.0 V
 * and then at 3.6 V, so Newton lands every point we read from the one before.
+let sweep_points = 0
+let point = 0
+let ends = vector(4)
+let ends[0] = 1
+let ends[1] = 34
+let ends[2] = 36
+let ends[3] = 69
 alter vcode dc = $&code_best
 dc temp 130 -40 -5 vdd 3.0 3.6 0.6
 let sweep_points = length(i(vout))
@@ -187,8 +227,9 @@ end
 let index = 0
 while index lt 4
   let point = ends[index]
-  let trimmed_sweep[index] = i(vout)[point]
-  let sweep_temperature[index] = v(temperature)[point]
+  let trimmed_ends[index] = i(vout)[point]
+  let ends_seen_temperature[index] = v(temperature)[point]
+  let ends_seen_supply[index] = v(vdd)[point]
   let index = index + 1
 end
 destroy all
@@ -201,23 +242,27 @@ end
 let index = 0
 while index lt 4
   let point = ends[index]
-  let zero_sweep[index] = i(vout)[point]
+  let zero_ends[index] = i(vout)[point]
   let index = index + 1
 end
 destroy all
-if (vecmin(trimmed_sweep) lt live_low_min) | (vecmax(trimmed_sweep) gt live_low_max) | (vecmin(zero_sweep) lt live_low_min) | (vecmax(zero_sweep) gt live_low_max)
+if (vecmin(trimmed_ends) lt live_low_min) | (vecmax(trimmed_ends) gt live_low_max) | (vecmin(zero_ends) lt live_low_min) | (vecmax(zero_ends) gt live_low_max)
   echo "Error: low range output leaves the live window at a temperature or supply end"
 end
-let temperature_hot_c = sweep_temperature[0]
-let temperature_cold_c = sweep_temperature[1]
+let temperature_hot_c = ends_seen_temperature[0]
+let temperature_cold_c = ends_seen_temperature[1]
+let supply_low_v = ends_seen_supply[0]
+let supply_high_v = ends_seen_supply[2]
 echo "temperature_hot_c = $&temperature_hot_c"
 echo "temperature_cold_c = $&temperature_cold_c"
+echo "supply_low_v = $&supply_low_v"
+echo "supply_high_v = $&supply_high_v"
 
 * drift from the value at 27 C and 3.3 V, at 125 C and -40 C with 3.0 V, then with 3.6 V
 let index = 0
 while index lt 4
-  let drift_trimmed[index] = trimmed_sweep[index]/current_trimmed - 1
-  let drift_zero[index] = zero_sweep[index]/current_zero - 1
+  let drift_trimmed[index] = trimmed_ends[index]/current_trimmed - 1
+  let drift_zero[index] = zero_ends[index]/current_zero - 1
   let index = index + 1
 end
 let drift_pct = vecmax(abs(drift_trimmed))*100
@@ -226,23 +271,22 @@ echo "drift_pct = $&drift_pct"
 echo "added_drift_pct = $&added_drift_pct"
 
 * the high range with the same code, for the datasheet
-* The range steps by parameter and reload, so the latch's node set follows the range pin. The
-* reload keeps the sample's mismatch and drops the options, the temperature and the altered
-* sources, so we set them again.
+* The range steps by parameter and reload, so the node sets follow the range pin. The reload
+* keeps the sample's mismatch and drops the options, the temperature and the altered sources,
+* so we set them again.
+alterparam vdd = 3.3
 alterparam high_range = 1
 reset
-option reltol=1e-6 abstol=1e-14
+option reltol=1e-6 abstol=1e-14 nodedamping
 option temp=27
-alter vdd dc = 3.3
-alter vrange dc = 3.3
 alter vcode dc = $&code_best
-dc vout 0.999 1.0 0.001
-let iout_high = i(vout)[1]
+op
+let iout_high = i(vout)
 if (iout_high lt live_high_min) | (iout_high gt live_high_max)
   echo "Error: high range output $&iout_high A at 1.0 V, the source is dead or running away"
 end
 let residual_high_pct = abs(iout_high - 200e-6)/200e-6*100
-let temperature_high_range_c = v(temperature)[1]
+let temperature_high_range_c = v(temperature)
 echo "temperature_high_range_c = $&temperature_high_range_c"
 echo "residual_high_pct = $&residual_high_pct"
 destroy all
@@ -251,12 +295,11 @@ destroy all
 * tenths of a percent, so a shift beyond solver noise voids the run.
 alterparam high_range = 0
 reset
-option reltol=1e-6 abstol=1e-14
+option reltol=1e-6 abstol=1e-14 nodedamping
 option temp=27
-alter vdd dc = 3.3
-dc vout 0.999 1.0 0.001
-let reload_shift_pct = (i(vout)[1]/current_zero - 1)*100
-let temperature_reload_c = v(temperature)[1]
+op
+let reload_shift_pct = (i(vout)/current_zero - 1)*100
+let temperature_reload_c = v(temperature)
 echo "temperature_reload_c = $&temperature_reload_c"
 echo "reload_shift_pct = $&reload_shift_pct"
 if abs(reload_shift_pct) gt 0.001

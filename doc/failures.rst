@@ -80,7 +80,7 @@ We then climbed the codes in one transient, 6 us a code, with gear integration a
 
 We then reloaded the circuit for every code with `alterparam` and `reset`, which keeps the sample's mismatch, with node sets that put the trim logic in the state of that code. Every code converged by gmin stepping, but at about 4 s a code `make check` on a clean clone took 39 minutes. A reload costs almost a second, and ngspice first tries Newton's method from the node sets for 100 iterations, which fails at every code.
 
-The bench now changes the code with `alter` on a source and skips that first attempt (`option noopiter`), so every code goes straight to gmin stepping. Newton's method fails from the last code's solution as well, even with the trim logic first forced to its new state, so that solution buys nothing, and gmin stepping takes about 700 iterations a code. A code's reading is the second point of a short sweep, which Newton reaches from the first. The readings agree with those of the reloaded codes to ten digits, and the 64 codes take about 3 minutes at tt. A run at another temperature or supply no longer climbs the codes a second time at 27 C and 3.3 V, but walks from code 0 one code at a time until the current crosses 20 uA.
+The bench then changed the code with `alter` on a source and skipped that first attempt (`option noopiter`), so every code went straight to gmin stepping. Newton's method fails from the last code's solution as well, even with the trim logic first forced to its new state, so that solution buys nothing, and gmin stepping takes about 700 iterations a code. A code's reading was the second point of a short sweep, which Newton reaches from the first. The readings agreed with those of the reloaded codes to ten digits, and the 64 codes took about 3 minutes at tt. A run at another temperature or supply no longer climbs the codes a second time at 27 C and 3.3 V, but walks from code 0 one code at a time until the current crosses 20 uA. The cause was found later (Trim codes from a cold start).
 
 Trim readings from the transient fallback
 -----------------------------------------
@@ -145,3 +145,21 @@ The change moves the DC operating points by a few picoamperes. The table gives t
      - -0.00003
 
 The clamp read higher by twice the current that ngspice's gmin of 1e-12 S drew through the clamp diode at its 1.8 V to 2.6 V of reverse bias. The startup bench at slow_cold reads 12.49 us against 12.19 us with the clamp, because during the supply ramp the clamp let iref rise to 0.28 V below the reference's supply, while the soft compliance holds it 0.30 V below. All these runs have pcore extracted and nmirror, nbias and control schematic.
+
+Trim codes from a cold start
+----------------------------
+
+The trim bench of 46aa10e took 3 to 7 minutes a run, almost all of it in dynamic gmin stepping at every code. We cut its deck down at tt and found that the code change was not the cost. Every `dc` and `op` starts from the devices' initial values, whatever the last analysis found, and the same code solved twice in a row took the same 1123 iterations of gmin stepping both times. A sweep point that Newton's method fails from the last point restarts from those initial values too, so a code that jumps inside a sweep costs as much.
+
+Newton's method could not reach the live state from the initial values because of the trim ladder in nmirror. We took the blocks apart at tt, with vcn, pg, vcp and feed from ideal sources at their working values and the 10 uA reference into iref:
+
+- control alone found its first operating point in 65 iterations and followed a jump of a trim pin within one sweep in about 10,
+- nmirror with its switch gates from ideal sources failed both, and failed the jump even with 2000 iterations allowed,
+- one ladder leg with its two switches followed the jump in 30 to 50 iterations,
+- the whole ladder with ng, pgd and iref from ideal sources failed both.
+
+Each ladder node sits 20 mV to 250 mV above vss between devices in weak inversion, and the iterates that leave it do not come back. With node sets on the six bias nets and one node of each leg held at vss, an operating point from the initial values converged in 62 to 91 iterations at every corner and every code. Holding the legs anywhere from 0 V to 0.1 V worked, at 0.2 V or 0.3 V some corners fell back to gmin stepping, and without the leg holds every code did. The unit stacks of nmirror and the nets of pcore needed no node sets.
+
+Fixed node sets were not enough in every sample. In sample 3 at tt every odd code still fell back to gmin stepping, and node sets on bit 0's logic in the right state fixed only the codes of that state. Operating points with `option nodedamping`, which scales down any Newton step of more than 10 V, solved sample 3 but lost the negative codes at fast_hot, where iref sits near 0.73 V and not at the 0.84 V of the node set. The bench now learns its node sets from a first operating point at code 0 of its own corner and sample, reloads with them, and solves every code as an operating point with node damping. Over the five corners and the 30 samples at tt, no code fell back to the transient, and the worst run, sample 24, used gmin stepping at 4 codes. The readings agree with those of the sign-off run on 46aa10e within 0.00003% of 20 uA, the shift of the new reference fixture (Reference clamp stopping the time step).
+
+We also tried to make the ladder converge from a jump in the circuit. With PMOS switches, which hold each leg's drain at pgd or vdd in triode, a jump that steers a leg into pgd converged in 9 iterations, but one that sends it back to vdd did not, and with the node sets above the PMOS switches still fell back to gmin stepping in 4 of the 30 samples at tt and lowered the smallest step over those samples from 0.0496% to 0.0480%. We kept the NMOS switches.
