@@ -1,7 +1,7 @@
 CONFIG := signoff/dayexcite.toml
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-BENCHES := function compliance match settle noise rout startup stability margin supply release trim model
+BENCHES := function pins compliance match settle noise rout startup stability margin supply release trim model
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 MODEL_RUN := build/signoff/dayexcite.sim.model/spec/model
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -32,7 +32,7 @@ $(PYTHON): requirements.txt
 
 sim: $(PYTHON) layout
 	for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 	$(PYTHON) -m dayexcite.results $(foreach bench,$(BENCHES),build/signoff/dayexcite.sim.$(bench)/spec/values.csv)
 
@@ -42,6 +42,7 @@ check: $(PYTHON)
 	$(MAKE) centroid
 	signoff run signoff/pcore.toml
 	signoff run $(CONFIG)
+	$(PYTHON) -m dayexcite.convergence build/signoff/pcore build/signoff/dayexcite --no-transient trim
 	$(PYTHON) -m dayexcite.datasheet --output build/electrical.rst
 	@echo "signoff/pending:"
 	@cat signoff/pending
