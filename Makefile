@@ -31,9 +31,7 @@ $(PYTHON): requirements.txt
 	touch $@
 
 sim: $(PYTHON) layout
-	for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
-	done
+	printf '%s\n' $(BENCHES) | xargs -P 4 -I {} signoff sim $(CONFIG) {} --corner tt --samples 0
 	$(PYTHON) -m dayexcite.results $(foreach bench,$(BENCHES),build/signoff/dayexcite.sim.$(bench)/spec/values.csv)
 
 check: $(PYTHON)

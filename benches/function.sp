@@ -54,7 +54,10 @@ echo "iout_off_na = $&iout_off_na"
 * high range, at every corner (release and settle benches, make release and make range, pcore
 * extracted). We average from 15 us after the release and 8 us after the range change, and a
 * current that still moves by 0.1% over its average voids the run.
-option abstol=1e-12
+* Trapezoidal integration stopped with the time step too small at fs and -40 C, at the release
+* and at the range change. Gear integration, as in the settle, release and startup benches, goes
+* through and reads the same currents as a step held to 10 ns.
+option abstol=1e-12 method=gear
 tran 20n 28u
 meas tran iout_low avg i(vsense) from=16u to=18u
 meas tran iout_low_top max i(vsense) from=16u to=18u

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn, by reviewers who had no part in it and who worked concrete cases through it by hand. A second set of cases came from a later reading of the plan and the specification, a third (F) from a review of the first landing on the schematic and of the drawn core, and a fourth (T) from a review of the plan for the trim, the power-down release and the drawing of the other blocks. This table carries every finding forward with the part of the project that now covers it. Severity is the reviewers' own.
+The plan was reviewed against the specification before any circuit was drawn, by reviewers who had no part in it and who worked concrete cases through it by hand. A second set of cases came from a later reading of the plan and the specification, a third (F) from a review of the first landing on the schematic and of the drawn core, a fourth (T) from a review of the plan for the trim, the power-down release and the drawing of the other blocks, and a fifth (V) from a review of the plan for the cost of verification and the assembled top level. This table carries every finding forward with the part of the project that now covers it. Severity is the reviewers' own.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,18 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - minor
      - The trim bench guards with the live window and steps the codes at the run's own temperature and supply before the trim at 27 C.
      - The trim bench, which prints the temperature that each of its analyses saw (temperature_c, temperature_trim_c, temperature_hot_c, temperature_cold_c, temperature_high_range_c).
+   * - V3
+     - The cost of CI. In the sign-off run of 46aa10e the benches took about 12,600 CPU seconds, of which the trim bench took 9396 (35 runs, the longest 402 s), the function bench 780, release 517 and startup 473, and its trim-bits fault ran the trim bench at every corner again. CI took 25 to 42 minutes, and every block drawn later adds to it.
+     - serious
+     - The trim bench's cost had a cause, Newton's method starting every code from the devices' initial values (Trim codes from a cold start, in the failures notes). Each code is now an operating point from node sets that the run learns at code 0, with node damping. The function bench keeps only what its rows read, and the faults at the pins moved to a pins bench of their own. Release and startup run shorter windows with a bounded time step.
+     - The CPU seconds of each bench, from the run folders of make check, in the README's section on CI, and the wall time of CI on a clean clone. Our own rows trim_codes and trim_codes_sampled hold every run of the trim bench to all 64 codes, and make check fails when a trim run used the transient fallback.
+   * - V6
+     - The trim bench fed iref from an ideal 10 uA source with a 100 MOhm shunt, so a Newton iterate in which the reference cascode stops conducting could put iref at hundreds of volts.
+     - minor
+     - Every bench, the trim bench included, takes the reference from the bench fixture, with its soft compliance (V7).
+     - The trim bench at every corner and in every mismatch sample, with the rows trim_codes and trim_codes_sampled.
+   * - V7
+     - A junction clamp at 0.3 V below the supply with its saturation current held over temperature takes the whole 10 uA only 0.42 V to 0.71 V above its ceiling, up to 0.41 V above the supply, which gives the start-up follower more drive than a real source and makes the startup row optimistic.
+     - minor
+     - The fixture's current falls along a smooth step to zero at 0.3 V below its supply, at every temperature, with no junction (Reference clamp stopping the time step, in the failures notes).
+     - The startup row at every corner, and the comparison of both fixtures at a DC point with reltol 1e-6 at every corner, within 0.00003% of 20 uA, in the failures notes.

@@ -39,7 +39,7 @@ Every mirror is a high-swing cascode. The cascode gates come from bias diodes si
 
 The six trim pins carry a code from -32 to 31 in two's complement, with trim5 as the sign. The code scales the current into the PMOS diode stack, so it moves both ranges by the same fraction, about 0.1% a code. A ladder in nmirror divides the current of one unit after Bult and Geelen. Every device in it is the same 5 um by 8 um finger with its gate on ng, at the unit's length and overdrive, so its fractions hold over temperature and supply. Bits 4 to 0 steer legs of 16, 8, 4, 2 and 1 steps into pgd, and the sign bit steers a leg of 16 steps into iref, where it takes them off the reference unit. A leg that is not steered goes to vdd through its own switch. Either switch holds the leg's drain well above what its top finger needs, so the division stays exact, and no switch sits in a unit mirror's current. The ladder adds about 1 uA to the supply current at every code.
 
-We trim once, at 27 C and 3.3 V, to the code that brings the low range at 1.0 V nearest 20 uA. The trim bench (benches/trim.sp) climbs every code at the run's own corner, finds that code for each mismatch sample, and moves the trimmed part to -40 C and 125 C at 3.0 V and at 3.6 V. Its figures from the sign-off run, with pcore extracted and nmirror, nbias and control schematic, stand in the datasheet's electrical table (step, range, trim code, trimmed error in both ranges, drift and the drift that the trim adds). The rows trim_step_least, trim_step_most, trim_range_down and trim_range_up judge the step and range at every corner, and trim_monotonic, trim_residual and trim_added_drift the 30 samples at tt.
+We trim once, at 27 C and 3.3 V, to the code that brings the low range at 1.0 V nearest 20 uA. The trim bench (benches/trim.sp) climbs every code at the run's own corner, finds that code for each mismatch sample, and moves the trimmed part to -40 C and 125 C at 3.0 V and at 3.6 V. Its figures from the sign-off run, with pcore extracted and nmirror, nbias and control schematic, stand in the datasheet's electrical table (step, range, trim code, trimmed error in both ranges, drift and the drift that the trim adds). The rows trim_step_least, trim_step_most, trim_range_down and trim_range_up judge the step and range at every corner, and trim_monotonic, trim_residual and trim_added_drift the 30 samples at tt. Each code is an operating point of its own, started from node sets that the run learns at code 0, and trim_codes and trim_codes_sampled hold every run to all 64 codes. A run takes under 40 s on one thread at any corner.
 
 A trimmed part still drifts, because the error that the trim takes out is mostly threshold mismatch, whose effect on the current changes with temperature, and a fixed ratio cannot follow it. So the absolute drift has no row, and the datasheet states it.
 
@@ -135,8 +135,8 @@ A ring of substrate ties, the kit's thin-oxide guard ring of p+ diffusion, conta
 
 | command | what it does |
 |---|---|
-| `make sim` | runs every bench once at tt and prints the table above for that corner |
-| `make check` | runs the tests: pytest, `make layout`, `make centroid`, then `signoff run` whole on signoff/pcore.toml and on signoff/dayexcite.toml, then writes the datasheet's electrical table from that run into build/electrical.rst and prints signoff/pending |
+| `make sim` | runs every bench once at tt without mismatch samples, four at a time, and prints the table above for that corner. The rows over mismatch samples read "not run" there, and `make match` and `make check` run them |
+| `make check` | runs the tests: pytest, `make layout`, `make centroid`, then `signoff run` whole on signoff/pcore.toml and on signoff/dayexcite.toml, then counts how the operating points of those runs converged (`python3 -m dayexcite.convergence`, which fails when a run of the trim bench used ngspice's transient fallback), writes the datasheet's electrical table from that run into build/electrical.rst and prints signoff/pending |
 | `make datasheet` | writes the datasheet's electrical table, doc/electrical.rst, from the sign-off runs that `make check` left in build/signoff and the records in results/ |
 | `make compliance` | the compliance sweep at every corner with pcore extracted, recorded in results/compliance.txt |
 | `make range` | the range pin stepped into 10 kOhm parallel to 50 pF at every corner, recorded in results/range.txt |
