@@ -99,14 +99,16 @@ Node sets for the live state of the detector and of the trim logic helped the ma
 Function bench stopping at one crossing
 ---------------------------------------
 
-`make crossings` on the design with the trim ran every bench at the ten crossings, and the function bench at fs, 3.6 V and -40 C stopped with the time step too small at the reference's compliance clamp, 0.15 us after the change to the high range. With gear integration it stops at the change itself. The same deck with its time step held to 5 ns goes through and reads 19.9958 uA and 199.872 uA, which are inside the function window, but it takes 6.5 minutes instead of 30 s. The run before the trim went through at every crossing. We have not found the cause, and the crossing stands in signoff/pending until we have.
+`make crossings` on the design with the trim ran every bench at the ten crossings, and the function bench at fs, 3.6 V and -40 C stopped with the time step too small at the reference's compliance clamp, 0.15 us after the change to the high range. With gear integration it stops at the change itself. The same deck with its time step held to 5 ns goes through and reads 19.9958 uA and 199.872 uA, which are inside the function window, but it takes 6.5 minutes instead of 30 s. The run before the trim went through at every crossing. The cause was the fixture's clamp (Reference clamp stopping the time step).
 
 Reference clamp stopping the time step
 --------------------------------------
 
 The function bench's stop at fs, 3.6 V and -40 C came from the reference fixture's compliance clamp. We ran that crossing's deck from `signoff sim crossings/dayexcite.toml function --corner fast_slow_cold --at vdd=3.6` by hand. ngspice gave up at 30.15 us with a time step of 2.5e-20 s and named the clamp diode, although iref stayed below 1.58 V for the whole run, 1.7 V under the clamp's 3.3 V. With an emission coefficient of 0.05 the clamp's voltage scale is about 1 mV at -40 C. We did not trace the iterations, but a Newton iterate that overshoots past so steep a junction comes back in steps of that size, and ngspice keeps cutting the time step.
 
-The fixture now ends its compliance softly, as a bench source does. The source current falls along a quintic smooth step from 10 uA at 0.5 V below the supply to zero at 0.3 V below. Its value, slope and curvature are continuous, and nothing in it changes with temperature. The same deck with only the fixture changed ran through in 128 s, and signoff's own run of the crossing took 120 s. Both read 19.9958 uA and 199.872 uA, the values of the earlier run with the time step held to 5 ns. At tt the function bench takes 11697 time points and about 78 s with either fixture. The crossing stays pending until `make crossings` runs again.
+The fixture now ends its compliance softly, as a bench source does. The source current falls along a quintic smooth step from 10 uA at 0.5 V below the supply to zero at 0.3 V below. Its value, slope and curvature are continuous, and nothing in it changes with temperature. The same deck with only the fixture changed ran through in 128 s, and signoff's own run of the crossing took 120 s. Both read 19.9958 uA and 199.872 uA, the values of the earlier run with the time step held to 5 ns. At tt the function bench takes 11697 time points and about 78 s with either fixture.
+
+`make crossings` with the soft fixture and the shorter function bench (Verification cost in the design review) stopped again at fs and -40 C, now at both supplies. At 3.0 V the time step ran out 1.66 us into the run, just after the release of power-down, with ngspice naming iref, and at 3.6 V at 18.0 us, the range change, naming a series node of the trim ladder. We reran both decks by hand. With gear integration, which the settle, release and startup benches already use, both went through in 29 s and read 19.9851 uA and 199.839 uA at 3.0 V and 19.9958 uA and 199.872 uA at 3.6 V, the same as with trapezoidal integration and the step held to 10 ns (44 s). The function bench now integrates with gear, and `make crossings` meets every row at the ten crossings.
 
 The change moves the DC operating points by a few picoamperes. The table gives the low range at 1.0 V from the match bench with reltol 1e-6 and no mismatch (`signoff sim signoff/dayexcite.toml match --samples 0`), once with the clamp and once with the soft compliance. We repeated each run's deck by hand with a line added to print ten digits, and it gave the same six digits as the run.
 

@@ -97,7 +97,7 @@ pcore is signed off on its own by `signoff run signoff/pcore.toml` in the same C
 |---|---|---|---|---|---|---|
 | flatness | at most 0.2 | % of 20 uA | 0.01955 | 0.07057 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | layout |
 
-The records that are too long for CI were made once by their make targets and are committed in results/. make model, make release, make match, make compliance, make range and make crossings ran on the design with the trim, at code 0. At the crossing of fs, 3.6 V and -40 C the function bench's transient stopped, so its rows there stand in signoff/pending, and every other row is met at the ten crossings. The compliance sweep, the crossings and the power-down release ran with pcore extracted. The 200-sample mismatch set of `make match` ran on the schematic at tt and gives a sigma of 0.109 uA on the low range, 1.02 uA on the high range and 0.0218 on their ratio.
+The records that are too long for CI were made once by their make targets and are committed in results/. All ran on the design with the trim, at code 0. make crossings and make release ran last, with the reference fixture's soft compliance and the shortened function and release benches, and every row is met at the ten crossings. make model, make match, make compliance and make range ran before, with the fixture's diode clamp, which moved the output at a DC point by at most 0.00003% of 20 uA against the soft compliance (doc/failures.rst). The compliance sweep, the crossings and the power-down release ran with pcore extracted. The 200-sample mismatch set of `make match` ran on the schematic at tt and gives a sigma of 0.109 uA on the low range, 1.02 uA on the high range and 0.0218 on their ratio.
 
 ## Model
 
