@@ -33,13 +33,28 @@ def group(path, folder):
     return "/".join(parts[:where] + (parts[where + 1],))
 
 
+def seconds(run):
+    """Time that one run took, from the first file written in its folder to the last.
+
+    Each run is one single-threaded simulator or command, so this is also its CPU time while
+    the machine has a core for every run.
+    """
+    times = [path.stat().st_mtime for path in run.iterdir() if path.is_file()]
+    return max(times) - min(times)
+
+
 def tally(folder):
-    """Count, for each bench, its logs and those that needed each helper of an operating point."""
-    counts = {}
+    """Count, for each bench, its logs and those that needed each helper of an operating point,
+    with the seconds its runs took."""
+    counts, timed = {}, set()
     for path in ngspice_logs(folder):
         found = operating_points(path.read_text(errors="replace"), path)
         row = counts.setdefault(group(path, folder),
-                                {"logs": 0, "gmin": 0, "source": 0, "transient": 0, "failed": 0})
+                                {"logs": 0, "gmin": 0, "source": 0, "transient": 0, "failed": 0,
+                                 "seconds": 0})
+        if path.parent not in timed:
+            timed.add(path.parent)
+            row["seconds"] += round(seconds(path.parent))
         row["logs"] += 1
         row["gmin"] += found["gmin"] > 0
         row["source"] += found["source"][0] > 0
@@ -49,7 +64,7 @@ def tally(folder):
 
 
 def table(counts):
-    names = ["logs", "gmin", "source", "transient", "failed"]
+    names = ["logs", "gmin", "source", "transient", "failed", "seconds"]
     width = max(len("bench"), *(len(bench) for bench in counts))
     lines = [f"{'bench':<{width}}  " + "  ".join(f"{name:>9}" for name in names)]
     total = {name: 0 for name in names}
@@ -77,7 +92,8 @@ def main(argv=None):
             sys.exit(f"convergence: {error}")
         text, _ = table(counts)
         print(f"{folder}: logs, and of them those that used gmin stepping, source stepping, "
-              "the transient fallback, or gave up an operating point")
+              "the transient fallback, or gave up an operating point, and the seconds that "
+              "the runs took")
         print(text, end="")
         fell_back += [f"{folder}: {bench}" for bench in arguments.no_transient
                       if counts.get(bench, {}).get("transient")]

@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from dayexcite.convergence import group, main, table, tally
@@ -13,30 +15,38 @@ def logs(tmp_path_factory):
             for name in ("clean", "source", "transient")}
 
 
-def place(root, where, text):
+def place(root, where, text, took=0):
     path = root / where
     path.parent.mkdir(parents=True, exist_ok=True)
+    deck = path.parent / "run.sp"
+    deck.write_text("* deck\n")
     path.write_text(text)
+    os.utime(deck, (1000, 1000))
+    os.utime(path, (1000 + took, 1000 + took))
 
 
 def test_counts_each_bench_and_fault(tmp_path, logs):
-    place(tmp_path, "spec/match/tt_sample_1/run.log", logs["clean"])
-    place(tmp_path, "spec/match/tt_sample_2/run.log", logs["transient"])
-    place(tmp_path, "spec/trim/tt/run.log", logs["source"])
-    place(tmp_path, "spec/model/tt/transistor_sweep.log", logs["transient"])
-    place(tmp_path, "spec/model/tt/command.log", "fitted 9 parameters\n")
-    place(tmp_path, "faults/trim_bits/spec/trim/tt/run.log", logs["clean"])
+    place(tmp_path, "spec/match/tt_sample_1/run.log", logs["clean"], took=20)
+    place(tmp_path, "spec/match/tt_sample_2/run.log", logs["transient"], took=22)
+    place(tmp_path, "spec/trim/tt/run.log", logs["source"], took=30)
+    place(tmp_path, "spec/model/tt/transistor_sweep.log", logs["transient"], took=40)
+    place(tmp_path, "spec/model/tt/command.log", "fitted 9 parameters\n", took=65)
+    place(tmp_path, "faults/trim_bits/spec/trim/tt/run.log", logs["clean"], took=31)
     counts = tally(tmp_path)
     assert counts == {
-        "match": {"logs": 2, "gmin": 1, "source": 1, "transient": 1, "failed": 0},
-        "trim": {"logs": 1, "gmin": 1, "source": 1, "transient": 0, "failed": 0},
-        "model": {"logs": 1, "gmin": 1, "source": 1, "transient": 1, "failed": 0},
+        "match": {"logs": 2, "gmin": 1, "source": 1, "transient": 1, "failed": 0,
+                  "seconds": 42},
+        "trim": {"logs": 1, "gmin": 1, "source": 1, "transient": 0, "failed": 0,
+                 "seconds": 30},
+        "model": {"logs": 1, "gmin": 1, "source": 1, "transient": 1, "failed": 0,
+                  "seconds": 65},
         "faults/trim_bits/trim": {"logs": 1, "gmin": 0, "source": 0, "transient": 0,
-                                  "failed": 0},
+                                  "failed": 0, "seconds": 31},
     }
     text, total = table(counts)
-    assert total == {"logs": 5, "gmin": 3, "source": 3, "transient": 2, "failed": 0}
-    assert text.splitlines()[-1].split() == ["all", "5", "3", "3", "2", "0"]
+    assert total == {"logs": 5, "gmin": 3, "source": 3, "transient": 2, "failed": 0,
+                     "seconds": 168}
+    assert text.splitlines()[-1].split() == ["all", "5", "3", "3", "2", "0", "168"]
 
 
 def test_totals_do_not_depend_on_order(tmp_path, logs):
