@@ -48,6 +48,10 @@ set num_threads=1
 * Each average sits as far from its event as when the function bench carried these faults,
 * 10 us to 15 us into a fault and 20 us to 25 us after it ends (25 us to 30 us after the short).
 * Each fault begins 15 us after the release or 25 us after the last one ends.
+* Trapezoidal integration stopped with the time step too small at fast_cold, just after the
+* release, with the reference fixture's soft compliance. Gear integration goes through, as in the
+* function bench.
+option method=gear
 tran 20n 156u
 let temperature_c = v(temperature)[0]
 echo "temperature_c = $&temperature_c"
