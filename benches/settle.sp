@@ -41,7 +41,9 @@ set wr_vecnames
 option numdgt=8
 
 * The 0.2 mV band of the low range sits at the default tolerance, so we tighten it and bound the step.
-option reltol=1e-5 abstol=1e-13 method=gear
+* Node damping scales down any Newton step over 10 V in the operating point. Without it the
+* operating point at tt ended in ngspice's transient fallback with the fixture's soft compliance.
+option reltol=1e-5 abstol=1e-13 method=gear nodedamping
 tran 10n 85u 0 20n
 let temperature_c = v(temperature)[0]
 echo "temperature_c = $&temperature_c"

@@ -108,7 +108,7 @@ The function bench's stop at fs, 3.6 V and -40 C came from the reference fixture
 
 The fixture now ends its compliance softly, as a bench source does. The source current falls along a quintic smooth step from 10 uA at 0.5 V below the supply to zero at 0.3 V below. Its value, slope and curvature are continuous, and nothing in it changes with temperature. The same deck with only the fixture changed ran through in 128 s, and signoff's own run of the crossing took 120 s. Both read 19.9958 uA and 199.872 uA, the values of the earlier run with the time step held to 5 ns. At tt the function bench takes 11697 time points and about 78 s with either fixture.
 
-`make crossings` with the soft fixture and the shorter function bench (Verification cost in the design review) stopped again at fs and -40 C, now at both supplies. At 3.0 V the time step ran out 1.66 us into the run, just after the release of power-down, with ngspice naming iref, and at 3.6 V at 18.0 us, the range change, naming a series node of the trim ladder. We reran both decks by hand. With gear integration, which the settle, release and startup benches already use, both went through in 29 s and read 19.9851 uA and 199.839 uA at 3.0 V and 19.9958 uA and 199.872 uA at 3.6 V, the same as with trapezoidal integration and the step held to 10 ns (44 s). The function bench now integrates with gear, and `make crossings` meets every row at the ten crossings. The pins bench, which carries the faults at the pins, stopped the same way in the first `make check` with the soft fixture, at fast_cold 1.5 us after the release of power-down, naming iref, and it integrates with gear too. Its figures at the five corners are those of trapezoidal integration with the clamp to the last printed digit but one.
+`make crossings` with the soft fixture and the shorter function bench (Verification cost in the design review) stopped again at fs and -40 C, now at both supplies. At 3.0 V the time step ran out 1.66 us into the run, just after the release of power-down, with ngspice naming iref, and at 3.6 V at 18.0 us, the range change, naming a series node of the trim ladder. We reran both decks by hand. With gear integration, which the settle, release and startup benches already use, both went through in 29 s and read 19.9851 uA and 199.839 uA at 3.0 V and 19.9958 uA and 199.872 uA at 3.6 V, the same as with trapezoidal integration and the step held to 10 ns (44 s). The function bench now integrates with gear, and `make crossings` meets every row at the ten crossings. The pins bench, which carries the faults at the pins, stopped the same way in the first `make check` with the soft fixture, at fast_cold 1.5 us after the release of power-down, naming iref, and it integrates with gear too. Its recovered currents at the five corners agree with those of trapezoidal integration and the clamp within 0.005%.
 
 The change moves the DC operating points by a few picoamperes. The table gives the low range at 1.0 V from the match bench with reltol 1e-6 and no mismatch (`signoff sim signoff/dayexcite.toml match --samples 0`), once with the clamp and once with the soft compliance. We repeated each run's deck by hand with a line added to print ten digits, and it gave the same six digits as the run.
 
@@ -165,3 +165,8 @@ Each ladder node sits 20 mV to 250 mV above vss between devices in weak inversio
 Fixed node sets were not enough in every sample. In sample 3 at tt every odd code still fell back to gmin stepping, and node sets on bit 0's logic in the right state fixed only the codes of that state. Operating points with `option nodedamping`, which scales down any Newton step of more than 10 V, solved sample 3 but lost the negative codes at fast_hot, where iref sits near 0.73 V and not at the 0.84 V of the node set. The bench now learns its node sets from a first operating point at code 0 of its own corner and sample, reloads with them, and solves every code as an operating point with node damping. Over the five corners and the 30 samples at tt, no code fell back to the transient, and the worst run, sample 24, used gmin stepping four times. The readings agree with those of the sign-off run on 46aa10e within 0.00003% of 20 uA, the shift of the new reference fixture (Reference clamp stopping the time step).
 
 We also tried to make the ladder converge from a jump in the circuit, with PMOS switches that hold each leg's drain at pgd or vdd in triode. With weak ones (0.5 um by 10 um) a jump of the whole source at tt that steers a leg into pgd converged in 9 iterations, but one that sends it back to vdd did not. With PMOS switches of the NMOS switches' size and fixed node sets, the trim bench still fell back to gmin stepping in 4 of the 30 samples at tt, 32 to 66 times each, where the NMOS switches lost only sample 3, and the smallest step over the samples fell from 0.0496% to 0.0480%. We kept the NMOS switches.
+
+Settle bench operating point in the transient fallback
+------------------------------------------------------
+
+In the first `make check` with the soft fixture, the operating point that starts the settle bench's transient at tt failed dynamic gmin stepping, true gmin stepping and source stepping, and ended in ngspice's transient fallback. Its run still read up_us = 3.7145 us, against 3.7154 us from a converged operating point, so the row was not at risk, but a fallback can leave a node unsettled. The settle bench now sets `nodedamping`, which scales down any Newton step over 10 V in an operating point, as the trim bench does. Its operating point then converges by dynamic gmin stepping at all five corners (`signoff sim signoff/dayexcite.toml settle`), and the other figures are unchanged.
