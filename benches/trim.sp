@@ -94,6 +94,10 @@ let drift_zero = vector(4)
 * nodedamping scales down any Newton step of more than 10 V. Without it some codes in some
 * samples still fell to gmin stepping from the learned node sets.
 op
+let start = i(vout)
+if (start lt live_low_min) | (start gt live_low_max)
+  echo "Error: low range output $&start A at code 0, the node sets would be learned from a dead or runaway source"
+end
 let start = v(iref)
 alterparam start_iref = $&start
 let start = v(xdut.vcn)
@@ -110,7 +114,8 @@ option reltol=1e-6 abstol=1e-14 nodedamping
 
 * every code at the run's own temperature and supply
 * Each code is an operating point of its own from the node sets, so no code depends on the one
-* before. An operating point damps Newton's steps, where a sweep does not.
+* before. An operating point damps Newton's steps, where a sweep does not. A reading from ngspice's
+* transient fallback can be 0.1% off, and make check fails a trim run that used it.
 while index lt 64
   let code_now = index - 32
   alter vcode dc = $&code_now
