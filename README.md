@@ -45,7 +45,7 @@ A trimmed part still drifts, because the error that the trim takes out is mostly
 
 ## Results
 
-The figures below come from the sign-off run `signoff run signoff/dayexcite.toml` that `make check` makes, as it ran on a clean clone of the design with the trim. CI's own run of the same design printed the same values. In that run every bench simulates pcore extracted from its drawn layout, with its capacitance, and nmirror, nbias and control from their schematics with junction areas and estimated wire loads. signoff labels such a mixed netlist "schematic" in its Netlist column. The table is printed by `python3 -m dayexcite.results build/signoff/dayexcite/spec/values.csv` after that run. The rows from margin_mirror_least on are our own, the others are the specification's.
+The figures below come from the sign-off run `signoff run signoff/dayexcite.toml` that `make check` makes, as `.ci/run` made it on a clean clone of b1a2b73 with an empty HOME. In that run every bench simulates pcore extracted from its drawn layout, with its capacitance, and nmirror, nbias and control from their schematics with junction areas and estimated wire loads. signoff labels such a mixed netlist "schematic" in its Netlist column. The table is printed by `python3 -m dayexcite.results build/signoff/dayexcite/spec/values.csv` after that run. The rows from margin_mirror_least on are our own, the others are the specification's.
 
 | Row | Limit | Unit | At tt | Worst | Corners | Netlist |
 |---|---|---|---|---|---|---|
@@ -60,29 +60,35 @@ The figures below come from the sign-off run `signoff run signoff/dayexcite.toml
 | noise | at most 30 | pA/rtHz | 12.06 | 12.06 (tt) | tt | schematic |
 | overhead_low | at most 70 | uA | 52.85 | 52.85 (tt) | tt | schematic |
 | overhead_high | at most 70 | uA | 52.85 | 52.85 (tt) | tt | schematic |
-| model_low | at most 0.05 | % of 20 uA | 0.003166 | 0.01618 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
-| model_high | at most 0.05 | % of 200 uA | 0.003167 | 0.01611 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| model_low | at most 0.05 | % of 20 uA | 0.003144 | 0.01615 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| model_high | at most 0.05 | % of 200 uA | 0.003145 | 0.01608 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
 | function_low_tt | at least 19.8, at most 20.2 | uA | 19.99 | 19.99 (tt) | tt | schematic |
 | function_high_tt | at least 198, at most 202 | uA | 199.9 | 199.9 (tt) | tt | schematic |
 | function_low | at least 19.6, at most 20.4 | uA | 19.99 | 20.01 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
 | function_high | at least 196, at most 204 | uA | 199.9 | 199.8 (slow_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
 | function_off | at most 200 | nA | 0.03838 | 10.99 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
-| startup | at most 50 | us | 12.72 | 14.63 (slow_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| startup | at most 50 | us | 12.86 | 14.68 (slow_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
 | stability | at least 45 | deg | 68.67 | 67.94 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
 | rout_low (stretch) | at least 1 | GOhm | 2.072 | 2.072 (tt) | tt | schematic |
 | margin_mirror_least | at least 30 | mV | 45.71 | 40.83 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
 | margin_mirror_most | at most 80 | mV | 56.36 | 77.95 (slow_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
 | margin_cascode | at least 30 | mV | 302.2 | 100.9 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
 | startup_quiet | at most 10 | nA | 5.657e-16 | 5.629e-11 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
-| release_high | at most 10 | % | 0.000726 | 0.006046 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
-| release_low | at most 10 | % | 0.00534 | 0.03839 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
-| release_detector | at least 0.2 | V | 0.4881 | 0.394 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
-| supply_top | at most 500 | ppm/V | 205.1 | 240.2 (slow_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| release_high | at most 10 | % | 0.0007325 | 0.006101 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| release_low | at most 10 | % | 0.00463 | 0.03816 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| release_detector | at least 0.2 | V | 0.488 | 0.394 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| supply_top | at most 500 | ppm/V | 210.1 | 240.2 (slow_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
 | match_live | at least 10, at most 30 | uA | 19.76 to 20.27 (30 samples) | 20.27 (tt) | tt | schematic |
+| pins_missing | at most 0.2 | uA | 0.0005825 | 0.009003 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| pins_reference_back | at least 19.6, at most 20.4 | uA | 19.99 | 20.01 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| pins_open_back | at least 19.6, at most 20.4 | uA | 19.99 | 20.01 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| pins_short_back | at least 19.6, at most 20.4 | uA | 19.99 | 20.01 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
 | trim_step_least | at least 0.05 | % | 0.0926 | 0.08841 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
 | trim_step_most | at most 0.12 | % | 0.1091 | 0.1113 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
 | trim_range_down | at least 3 | % | 3.33 | 3.301 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
 | trim_range_up | at least 3 | % | 3.349 | 3.316 (slow_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| trim_codes | at least 64 | codes | 64 | 64 (tt) | tt, slow_cold, slow_hot, fast_cold, fast_hot | schematic |
+| trim_codes_sampled | at least 64 | codes | 64 to 64 (30 samples) | 64 (tt) | tt | schematic |
 | trim_monotonic | at least 0 | % | 0.04965 to 0.1043 (30 samples) | 0.04965 (tt) | tt | schematic |
 | trim_residual | at most 0.06 | % | 0.004763 to 0.05505 (30 samples) | 0.05505 (tt) | tt | schematic |
 | trim_added_drift | at most 0.05 | % | 0 to 0.01702 (30 samples) | 0.01702 (tt) | tt | schematic |
@@ -98,6 +104,10 @@ pcore is signed off on its own by `signoff run signoff/pcore.toml` in the same C
 | flatness | at most 0.2 | % of 20 uA | 0.01955 | 0.07057 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | layout |
 
 The records that are too long for CI were made once by their make targets and are committed in results/. All ran on the design with the trim, at code 0. make crossings and make release ran last, with the reference fixture's soft compliance and the shortened function and release benches, and every row is met at the ten crossings. make model, make match, make compliance and make range ran before, with the fixture's diode clamp, which moved the output at a DC point by at most 0.00003% of 20 uA against the soft compliance (doc/failures.rst). The compliance sweep, the crossings and the power-down release ran with pcore extracted. The 200-sample mismatch set of `make match` ran on the schematic at tt and gives a sigma of 0.109 uA on the low range, 1.02 uA on the high range and 0.0218 on their ratio.
+
+## Continuous integration
+
+.ci/run installs the system packages that it needs and runs `make check`. Its last run, on a clean clone of b1a2b73 with an empty HOME on 8 cores, took 10 min 16 s and ended in SIGNOFF PASS for both configurations, with pytest 1 min 20 s, the 42 rows of dayexcite 6 min 26 s and its three planted faults 1 min 42 s. `make check` prints how long each bench's runs took, summed over corners and samples, from their run folders. In that run the costliest were the trim bench (818 s over 35 runs), the pins bench (356 s over 5), match (278 s over 30), settle (255 s), release (244 s) and the model bench (236 s), 3337 s in all with the faults' 388 s. No operating point of the run ended in ngspice's transient fallback.
 
 ## Model
 
@@ -163,7 +173,7 @@ We need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with venv,
 | spice/ | one block a file, hand-written except pcore.spice, which spice/pcore.py writes from pcore.plan |
 | layout/ | the layout script of pcore and the script that renders its picture |
 | benches/ | the ngspice testbenches, one a figure group, and benches/fixture.spice with the reference source |
-| dayexcite/ | the measurements that .meas can't make (span, headroom, settling, phase margin), the model and its command bench, the sensor predictions, the results table and the centroid check of the drawn array |
+| dayexcite/ | the measurements that .meas can't make (span, headroom, settling, phase margin), the model and its command bench, the sensor predictions, the results table, the tally of how a sign-off run's operating points converged, and the centroid check of the drawn array |
 | signoff/ | the locked limits, our configuration and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet with its plots, the design review table and the failures met on the way |
