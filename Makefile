@@ -1,6 +1,7 @@
 CONFIG := signoff/dayexcite.toml
 VENV := .venv
 PYTHON := $(VENV)/bin/python
+BLOCKS := pcore
 BENCHES := function pins compliance match settle noise rout startup stability margin supply release trim model
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 MODEL_RUN := build/signoff/dayexcite.sim.model/spec/model
@@ -86,16 +87,26 @@ model: layout $(PYTHON)
 predict: $(PYTHON)
 	$(PYTHON) -m dayexcite.predict $(MODEL_RUN) --record results/predictions.txt --plots doc
 
-layout:
+# Magic warns once for each dummy finger whose source and drain are one net, and a block's
+# script says how many it draws. Any other count means an unexpected warning.
+WARNINGS_pcore := 208
+
+layout: $(addprefix layout-,$(BLOCKS))
+
+layout-%:
 	mkdir -p build/layout
-	rm -f build/layout/pcore.gds build/layout/pcore.ext
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pcore.tcl < /dev/null > build/layout/magic.log 2>&1
-	@if ! test -s build/layout/pcore.gds || ! test -s build/layout/pcore.ext; then \
-	    grep -i error build/layout/magic.log; echo "layout: pcore.gds or pcore.ext not written" >&2; exit 1; \
+	rm -f build/layout/$*.gds build/layout/$*.ext
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
+	@if ! test -s build/layout/$*.gds || ! test -s build/layout/$*.ext; then \
+	    grep -i error build/layout/$*.log; echo "layout: $*.gds or $*.ext not written" >&2; exit 1; \
 	fi
-	@grep '^pcore:' build/layout/magic.log
-	@grep -q '^Total of 208 warnings\.$$' build/layout/magic.log || \
-	    { echo "layout: Magic's extraction warnings are not the 208 of the dummy fingers" >&2; exit 1; }
+	@grep '^$*:' build/layout/$*.log
+	@if test -n "$(WARNINGS_$*)"; then \
+	    grep -q '^Total of $(WARNINGS_$*) warnings\.$$' build/layout/$*.log || \
+	    { echo "layout: Magic's extraction warnings of $* are not the $(WARNINGS_$*) of its dummy fingers" >&2; exit 1; }; \
+	elif grep -q '^Total of .* warnings\.$$' build/layout/$*.log; then \
+	    grep -i warning build/layout/$*.log; echo "layout: Magic warned while extracting $*" >&2; exit 1; \
+	fi
 
 picture: layout
 	$(PYTHON_EXE) layout/render.py build/layout/pcore.gds doc/layout.png

@@ -55,10 +55,7 @@ set drain_line {D pgd L out H out X vdd_top}
 set strap {2.5 12.0}
 set bar {-7.0 -1.0}
 
-proc rectangle {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
+source [file join $root layout common.tcl]
 
 # The generator's w is per finger: w 8.5 with nf 4 extracts as four 8.5 um fingers.
 proc device {name x y width fingers} {
@@ -268,8 +265,7 @@ rectangle metal6 $s1 $b1 [expr {($columns - 1) * $pitch_x + $s2}] $b2
 set well 0.77
 set ring [list [expr {$diode_x - $well - 1.0}] [expr {-$well - 1.0}] \
     [expr {$columns * $pitch_x + $well + 1.0}] [expr {$rows * $unit_height + $well + 1.0}]]
-box values {*}[lmap value $ring {format %.3fum $value}]
-sg13g2::subconn_guard_draw
+tie_ring {*}$ring
 
 # flatten into the top cell
 select top cell
@@ -281,21 +277,16 @@ set centre [expr {$columns * $pitch_x / 2.0}]
 set index 1
 foreach {name layer} {vdd metal6 pgd metal3 pg metal3 pgh metal3 vcp metal3 out metal3 vss metal1} {
     if {$name eq "vdd"} {
-        box values [format %.3fum [expr {$centre - 1.0}]] [format %.3fum $b1] \
-            [format %.3fum [expr {$centre + 1.0}]] [format %.3fum $b2]
+        set area [list [expr {$centre - 1.0}] $b1 [expr {$centre + 1.0}] $b2]
     } elseif {$name eq "vss"} {
         lassign $ring x1 y1
-        box values [format %.3fum [expr {$x1 - 0.08}]] [format %.3fum [expr {$y1 + 1.0}]] \
-            [format %.3fum [expr {$x1 + 0.08}]] [format %.3fum [expr {$y1 + 2.0}]]
+        set area [list [expr {$x1 - 0.08}] [expr {$y1 + 1.0}] [expr {$x1 + 0.08}] [expr {$y1 + 2.0}]]
     } else {
         lassign [dict get $collectors $name] x1 x2
         lassign [dict get $lines $name] y1 y2
-        box values [format %.3fum $x1] [format %.3fum [expr {$y1 - 2.0}]] \
-            [format %.3fum $x2] [format %.3fum [expr {$y1 - 1.0}]]
+        set area [list $x1 [expr {$y1 - 2.0}] $x2 [expr {$y1 - 1.0}]]
     }
-    label $name c $layer
-    select area label
-    port make $index
+    net_label $name $layer {*}$area $index
     incr index
 }
 

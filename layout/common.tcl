@@ -1,0 +1,23 @@
+# drawing procedures shared by the block scripts
+
+proc rectangle {layer x1 y1 x2 y2} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+# substrate tie ring on vss, its centre line on the rectangle given
+proc tie_ring {x1 y1 x2 y2} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    sg13g2::subconn_guard_draw
+}
+
+# A label on drawn metal of the top cell names its net in the extraction. With index it is a
+# port too.
+proc net_label {name layer x1 y1 x2 y2 {index ""}} {
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    label $name c $layer
+    if {$index ne ""} {
+        select area label
+        port make $index
+    }
+}
