@@ -33,10 +33,10 @@ vout out 0 1.0
 
 btemperature temperature 0 v=temper
 
-* replicas of one unit of each pcore group
-* Extraction renumbers pcore's devices and names its inner nodes anew, so we read their
-* saturation voltages from copies of one unit of each group, driven at the array's ports.
-* A copy settles at the inner voltage of the drawn unit, since extraction adds capacitance only.
+* replicas of one unit of each group
+* Extraction renumbers the drawn blocks' devices and names their inner nodes anew, so we read
+* saturation voltages from copies of one unit stack of each group, driven at the blocks' ports.
+* A copy settles at the inner voltages of the drawn unit, since extraction adds capacitance only.
 breplica_pg replica_pg 0 v = v(xdut.pg)
 breplica_pgh replica_pgh 0 v = v(xdut.pgh)
 breplica_vcp replica_vcp 0 v = v(xdut.vcp)
@@ -47,6 +47,21 @@ xreplica_ml replica_l replica_pg vdd vdd sg13_hv_pmos w=34u l=3u ng=4
 xreplica_cl replica_out replica_vcp replica_l vdd sg13_hv_pmos w=34u l=3u ng=4
 xreplica_mh replica_h replica_pgh vdd vdd sg13_hv_pmos w=34u l=3u ng=4
 xreplica_ch replica_out replica_vcp replica_h vdd sg13_hv_pmos w=34u l=3u ng=4
+
+* nmirror's stacks, on their own supply so that they load nothing of the source
+breplica_ng replica_ng 0 v = v(iref)
+breplica_vcn replica_vcn 0 v = v(xdut.vcn)
+breplica_iref replica_iref 0 v = v(iref)
+breplica_feed replica_feed 0 v = v(xdut.feed)
+xreplica_mref replica_nref replica_ng 0 0 sg13_hv_nmos w=25u l=8u ng=4
+xreplica_cref replica_iref replica_vcn replica_nref 0 sg13_hv_nmos w=12.5u l=4u ng=2
+xreplica_md1 replica_nd1 replica_ng 0 0 sg13_hv_nmos w=25u l=8u ng=4
+xreplica_cd1 replica_sd1 replica_vcn replica_nd1 0 sg13_hv_nmos w=12.5u l=4u ng=2
+xreplica_sd1 replica_pg replica_pg replica_sd1 0 sg13_hv_nmos w=12.5u l=4u ng=2
+xreplica_mb replica_nb replica_ng 0 0 sg13_hv_nmos w=25u l=8u ng=4
+xreplica_cb replica_vcp replica_vcn replica_nb 0 sg13_hv_nmos w=12.5u l=4u ng=2
+xreplica_mf replica_nf replica_ng 0 0 sg13_hv_nmos w=25u l=8u ng=4
+xreplica_cf replica_feed replica_vcn replica_nf 0 sg13_hv_nmos w=12.5u l=4u ng=2
 
 .control
 set num_threads=1
@@ -62,8 +77,8 @@ let mirror_max = -1
 let cascode_min = 10
 
 * low range, drain-source voltage less saturation voltage
-foreach device xnmirror.xmref xnmirror.xmd1 xnmirror.xmd2 xnmirror.xmb xnmirror.xmf
-  let margin = @n.xdut.{$device}.nsg13_hv_nmos[vds] - @n.xdut.{$device}.nsg13_hv_nmos[vdss]
+foreach device xreplica_mref xreplica_md1 xreplica_mb xreplica_mf
+  let margin = @n.{$device}.nsg13_hv_nmos[vds] - @n.{$device}.nsg13_hv_nmos[vdss]
   echo "low range mirror $device $&margin V"
   let mirror_min = min(mirror_min, margin)
   let mirror_max = max(mirror_max, margin)
@@ -74,8 +89,8 @@ foreach device xreplica_md xreplica_ml
   let mirror_min = min(mirror_min, margin)
   let mirror_max = max(mirror_max, margin)
 end
-foreach device xnmirror.xcref xnmirror.xcd1 xnmirror.xcd2 xnmirror.xsd1 xnmirror.xsd2 xnmirror.xcb xnmirror.xcf
-  let margin = @n.xdut.{$device}.nsg13_hv_nmos[vds] - @n.xdut.{$device}.nsg13_hv_nmos[vdss]
+foreach device xreplica_cref xreplica_cd1 xreplica_sd1 xreplica_cb xreplica_cf
+  let margin = @n.{$device}.nsg13_hv_nmos[vds] - @n.{$device}.nsg13_hv_nmos[vdss]
   echo "low range cascode $device $&margin V"
   let cascode_min = min(cascode_min, margin)
 end
@@ -97,8 +112,8 @@ end
 
 * back to the first plot, where the running extremes live
 setplot op1
-foreach device xnmirror.xmref xnmirror.xmd1 xnmirror.xmd2 xnmirror.xmb xnmirror.xmf
-  let margin = @n.xdut.{$device}.nsg13_hv_nmos[vds] - @n.xdut.{$device}.nsg13_hv_nmos[vdss]
+foreach device xreplica_mref xreplica_md1 xreplica_mb xreplica_mf
+  let margin = @n.{$device}.nsg13_hv_nmos[vds] - @n.{$device}.nsg13_hv_nmos[vdss]
   echo "high range mirror $device $&margin V"
   let mirror_min = min(mirror_min, margin)
   let mirror_max = max(mirror_max, margin)

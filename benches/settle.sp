@@ -32,7 +32,14 @@ cload out 0 50p
 
 btemperature temperature 0 v=temper
 
-.save v(out) v(temperature) v(vdd) @n.xdut.xnbias.xns.nsg13_hv_nmos[ids]
+* replica of nbias's start-up follower
+* Extraction renumbers nbias's devices, so we read the follower's channel current from a copy
+* driven at its gate and source nets.
+breplica_iref replica_iref 0 v = v(iref)
+breplica_vcn replica_vcn 0 v = v(xdut.vcn)
+xreplica_ns vdd replica_iref replica_vcn 0 sg13_hv_nmos w=1u l=2u ng=1
+
+.save v(out) v(temperature) v(vdd) @n.xreplica_ns.nsg13_hv_nmos[ids]
 
 .control
 set num_threads=1
@@ -58,7 +65,7 @@ echo "band 1e-3" >> settle.meta
 echo "window 0.02" >> settle.meta
 
 * the start-up device must stay off through both edges
-meas tran startup_peak max @n.xdut.xnbias.xns.nsg13_hv_nmos[ids]
+meas tran startup_peak max @n.xreplica_ns.nsg13_hv_nmos[ids]
 let startup_peak_na = startup_peak*1e9
 echo "startup_peak_na = $&startup_peak_na"
 .endc
