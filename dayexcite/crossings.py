@@ -52,9 +52,10 @@ OPERATING_POINT_FAILED = "Error: The operating point could not be simulated succ
 CIRCUIT = "Circuit: "
 FINISHED = "Note: Simulation executed from .control section"
 
-# signoff sim ends with the cells it kept as schematics
+# signoff sim ends with the cells it kept as schematics, or with this when it kept none
 SCHEMATIC = "Not a sign-off. Schematic of "
-DRAWN = "pcore"
+ALL_EXTRACTED = "Not a sign-off. Configured netlists;"
+DRAWN = ("nmirror", "nbias", "pcore", "control")
 
 
 def operating_points(text, where="log"):
@@ -179,9 +180,12 @@ def run_logs(bench, corner, supply):
 
 def schematic_cells(output, where="output"):
     """Return the cells that signoff sim says it simulated as schematics."""
-    lines = [line for line in output if line.startswith(SCHEMATIC)]
+    lines = [line for line in output if line.startswith((SCHEMATIC, ALL_EXTRACTED))]
     if len(lines) != 1:
-        raise DataError(f"{where}: expected one line starting {SCHEMATIC!r}, found {len(lines)}")
+        raise DataError(f"{where}: expected one line starting {SCHEMATIC!r} or "
+                        f"{ALL_EXTRACTED!r}, found {len(lines)}")
+    if lines[0].startswith(ALL_EXTRACTED):
+        return set()
     cells = lines[0][len(SCHEMATIC):].split(";")[0]
     return {cell.strip() for cell in cells.split(",")}
 
@@ -211,8 +215,8 @@ def record(config, results):
     """Return the text of the record and the number of problems in it."""
     corner_of, rows = corners(config), spec_rows(config)
     problems = 0
-    lines = [f"Written by make crossings with signoff sim of {config}, {DRAWN} extracted from "
-             "its layout and the other blocks as schematics. Do not edit.", "",
+    lines = [f"Written by make crossings with signoff sim of {config}, every block extracted "
+             "from its layout. Do not edit.", "",
              "Each block's shortest bench, once at every crossing:", ""]
     width = max(len(block) for block, _, _ in BLOCKS)
     for block, bench, why in BLOCKS:
@@ -237,11 +241,12 @@ def record(config, results):
                 or abs(seen_supply - float(supply)) > 1e-9):
             problems += 1
             method += f"; the deck saw {temperature:g} C and {seen_supply:g} V"
-        if DRAWN in schematics:
+        plain = [cell for cell in DRAWN if cell in schematics]
+        if plain:
             problems += 1
-            netlist = f"{DRAWN.upper()} AS SCHEMATIC"
+            netlist = f"{', '.join(plain).upper()} AS SCHEMATIC"
         else:
-            netlist = f"{DRAWN} extracted"
+            netlist = "every block extracted"
         header += f", {temperature:g} C, {netlist}, exit {status}, operating points: {method}"
         if status != 0:
             problems += 1

@@ -27,10 +27,10 @@ SPREAD = re.compile(r"(\S+)\.\.(\S+)\(sigma (\S+)\)$")
 # name, how it ran, netlist
 RUNS = {
     "sign-off": ("`signoff run signoff/dayexcite.toml` as `make check` and CI make it",
-                 "pcore extracted, nmirror, nbias and control schematic"),
+                 "every block extracted from its layout"),
     "match": ("`make match`, 200 samples at tt, results/match.txt", "schematic"),
     "model": ("`make model`, results/model.txt, and the model's noise fit integrated here",
-              "model fitted to block simulations with pcore extracted"),
+              "model fitted to block simulations with every block extracted"),
     "array": ("`signoff run signoff/pcore.toml` as `make check` and CI make it",
               "extracted layout of pcore alone"),
 }

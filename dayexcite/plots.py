@@ -22,6 +22,7 @@ DOC = Path("doc")
 SAMPLES = 200
 WIDTH, HEIGHT, DPI = 8.0, 5.0, 100
 RANGES = ("low", "high")
+BLOCKS = ("nmirror", "nbias", "pcore", "control")
 
 
 @dataclass(frozen=True)
@@ -70,7 +71,7 @@ def run_folder(folder):
 
 
 def netlist(folders):
-    """Return how the runs in folders simulated pcore, which all of them must share.
+    """Return how the runs in folders simulated the blocks, which all of them must share.
 
     signoff heads each cell of a run's cells.spice with a comment line, and adds
     "extracted by Magic" to a cell that it extracted from the layout.
@@ -80,14 +81,21 @@ def netlist(folders):
         path = folder / "cells.spice"
         if not path.is_file():
             raise DataError(f"{path}: no such file")
-        heads = [line.strip() for line in path.read_text().splitlines()
-                 if re.match(r"\* pcore\b", line)]
-        if heads == ["* pcore, extracted by Magic"]:
-            kinds.add("pcore extracted from its layout, the other blocks schematic")
-        elif heads == ["* pcore"]:
+        text = path.read_text()
+        drawn = []
+        for block in BLOCKS:
+            heads = [line.strip() for line in text.splitlines()
+                     if re.match(rf"\* {block}\b", line)]
+            if heads == [f"* {block}, extracted by Magic"]:
+                drawn.append(block)
+            elif heads != [f"* {block}"]:
+                raise DataError(f"{path}: no single {block} cell, extracted or schematic")
+        if len(drawn) == len(BLOCKS):
+            kinds.add("every block extracted from its layout")
+        elif not drawn:
             kinds.add("schematic")
         else:
-            raise DataError(f"{path}: no single pcore cell, extracted or schematic")
+            kinds.add(f"{', '.join(drawn)} extracted from the layout, the other blocks schematic")
     if len(kinds) != 1:
         raise DataError(f"{folders[0].parent}: the runs differ in their netlists")
     return kinds.pop()

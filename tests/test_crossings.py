@@ -95,6 +95,8 @@ def test_schematic_cells_read_from_the_closing_line():
     assert schematic_cells(output) == {"nmirror", "nbias", "control"}
     output[-1] = "Not a sign-off. Schematic of nmirror, nbias, pcore, control; runs in b/spec"
     assert "pcore" in schematic_cells(output)
+    output[-1] = "Not a sign-off. Configured netlists; runs in build/x/spec"
+    assert schematic_cells(output) == set()
 
 
 def test_schematic_cells_fail_without_the_closing_line():

@@ -98,7 +98,7 @@ def test_every_plot_from_the_cases(runs):
         assert path.stat().st_size < 150_000
         assert text["Description"] == plots.PNG_NOTE
         footnotes[name] = text["Source"]
-    extracted = "pcore extracted from its layout, the other blocks schematic"
+    extracted = "every block extracted from its layout"
     assert footnotes["compliance"].startswith("From make compliance, signoff sim compliance")
     assert extracted in footnotes["compliance"]
     assert footnotes["range"].startswith("From make range, signoff sim settle at tt")

@@ -27,11 +27,12 @@ def table(columns):
 
 
 def cells(bench, extracted):
-    pcore = "* pcore, extracted by Magic" if extracted else "* pcore"
-    return "\n".join([f"* The cells of bench {bench}", pcore,
-                      ".subckt pcore vdd pgd pg pgh vcp out", ".ends pcore",
-                      "* nmirror", ".subckt nmirror iref ng vcn pgd vcp feed vss",
-                      ".ends nmirror", ""])
+    lines = [f"* The cells of bench {bench}"]
+    for block, ports in (("nmirror", "iref ng vcn pgd vcp feed vss"), ("nbias", "vcn feed iref vdd vss"),
+                         ("pcore", "vdd pgd pg pgh vcp out"), ("control", "range pd vdd vss")):
+        lines += [f"* {block}, extracted by Magic" if extracted else f"* {block}",
+                  f".subckt {block} {ports}", f".ends {block}"]
+    return "\n".join(lines + [""])
 
 
 def compliance(folder):

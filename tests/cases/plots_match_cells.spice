@@ -2,6 +2,12 @@
 * nmirror
 .subckt nmirror iref ng vcn pgd vcp feed vss
 .ends nmirror
+* nbias
+.subckt nbias vcn feed iref vdd vss
+.ends nbias
 * pcore
 .subckt pcore vdd pgd pg pgh vcp out
 .ends pcore
+* control
+.subckt control range pd vdd vss
+.ends control
