@@ -109,7 +109,7 @@ layout-%:
 	fi
 
 picture: layout
-	$(PYTHON_EXE) layout/render.py build/layout/pcore.gds doc/layout.png
+	for block in $(BLOCKS); do $(PYTHON_EXE) layout/render.py build/layout/$$block.gds doc/layout_$$block.png || exit 1; done
 
 centroid: $(PYTHON)
 	$(PYTHON) -m dayexcite.centroid build/layout/pcore.ext

@@ -139,7 +139,7 @@ Typical curves
 
    Low range output current, high range output current and their ratio over the 200 mismatch samples of `make match` at tt, schematic.
 
-.. figure:: layout.png
+.. figure:: layout_pcore.png
 
    The drawn array pcore, with D and L as a cross-coupled quad at the centre, H point-symmetric around it, a ring of dummies and the substrate tie ring outside it all (`make picture`).
 

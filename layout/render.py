@@ -1,4 +1,4 @@
-"""Renders the drawn pcore into a PNG for the docs."""
+"""Renders a drawn block into a PNG for the docs."""
 import os
 import sys
 
@@ -14,7 +14,7 @@ SHOWN = {
 }
 
 
-def render(gds, png, width=800, height=740):
+def render(gds, png, width=800):
     view = lay.LayoutView()
     view.load_layout(gds, 0)
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
@@ -36,6 +36,9 @@ def render(gds, png, width=800, height=740):
     view.set_config("grid-visible", "false")
     view.max_hier()
     view.zoom_fit()
+    # the image takes the block's own proportions, with a little room at the edges
+    box = view.active_cellview().layout().top_cell().dbbox()
+    height = max(120, round(width * box.height() / box.width()))
     view.save_image(png, width, height)
 
 

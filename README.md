@@ -128,7 +128,7 @@ The unit counts are constants of the code. The live unit's current comes from th
 
 pcore is drawn by layout/pcore.tcl with the kit's sg13_hv_pmos generator, unit by unit from spice/pcore.plan, the floor plan that spice/pcore.py also reads. D and L form a cross-coupled quad at the centre, H is point-symmetric about it, and a ring of dummies keeps every live unit off the array's edge.
 
-![pcore layout](doc/layout.png)
+![pcore layout](doc/layout_pcore.png)
 
 Each unit is a mirror device with its cascode above it, both in rings of nwell ties that they share with their neighbours. Every unit is drawn alike. Metal4 lines run along each unit row (pg, pgh and vdd under the mirror devices, vcp, vdd, out and pgd under the cascodes), and a unit's group only sets which line its gate and drain stubs tap. The lines meet Metal3 collectors beside the array, which carry the port labels. The mirror sources reach vdd through TopMetal1 straps, one over each unit column, joined by a bar below the array. The drop between live units, worked out by hand beside the straps in the script, stays far under 0.1 mV. MPB sits left of the collectors.
 
@@ -156,7 +156,7 @@ A ring of substrate ties, the kit's thin-oxide guard ring of p+ diffusion, conta
 | `make model` | the model bench at every corner with pcore extracted, recorded in results/model.txt with each corner's fitted parameters and its agreement with the transistors |
 | `make predict` | a Pt1000 on the high range and a Pt10000 on the low range from -50 C to 850 C, as the model that `make model` fitted predicts them at every corner, recorded in results/predictions.txt with the temperature error after a gain calibration at 0 C and the noise from 0.1 Hz to 10 Hz, and drawn in doc/application_error.png and doc/application_noise.png |
 | `make layout` | draws pcore into build/layout/pcore.gds and extracts the flattened cell into build/layout/pcore.ext |
-| `make picture` | draws pcore and renders doc/layout.png from it |
+| `make picture` | draws pcore and renders doc/layout_BLOCK.png for each block |
 | `make plots` | draws the typical curves into doc/ (compliance.png, range.png, noise.png, match.png) from the run folders that the last `make compliance`, `make range` and `make match` and the model bench at tt left in build/signoff, and runs `make picture` |
 | `make centroid` | checks that the centroids of groups D, L and H in the drawn array lie on the array centre, from the extraction in build/layout/pcore.ext |
 
