@@ -1,4 +1,5 @@
-"""Centroid check of pcore's drawn output array, read from Magic's extraction of its top cell."""
+"""Centroid check of the drawn mirrors of pcore and nmirror, read from Magic's extraction of the top cell."""
+import argparse
 import math
 import re
 import sys
@@ -7,8 +8,12 @@ from pathlib import Path
 
 import numpy as np
 
-MODEL = "sg13_hv_pmos"
+MODEL = {"pcore": "sg13_hv_pmos", "nmirror": "sg13_hv_nmos"}
 PORTS = ("vdd", "pgd", "pg", "pgh", "vcp", "out")
+NMIRROR_PORTS = ("iref", "ng", "vcn", "pgd", "vcp", "feed", "vss", "vdd")
+# nmirror's unit stacks by the port their cascode drives, pgd through a shield
+NMIRROR_GROUPS = {"iref": "R", "pgd": "D", "vcp": "B", "feed": "F"}
+NMIRROR_UNITS = {"R": 1, "D": 2, "B": 1, "F": 1}
 GROUPS = {("pg", "pgd"): "D", ("pg", "out"): "L", ("pgh", "out"): "H"}
 UNITS = {"D": 2, "L": 2, "H": 18}
 
@@ -65,10 +70,10 @@ class Nets:
         self.add(second)
         self.parent[self.root(first)] = self.root(second)
 
-    def ports(self):
+    def ports(self, names=PORTS):
         """Map the root of every port net to its port name, after checking all are there."""
         roots = {}
-        for port in PORTS:
+        for port in names:
             if port not in self.parent:
                 raise CheckError(f"no net named {port}")
             root = self.root(port)
@@ -111,14 +116,15 @@ def _names(words, count, where):
     return [word.text for word in words[:count]]
 
 
-def _device(words, where):
+def _device(words, where, model_wanted, block):
     if len(words) < 7:
         raise CheckError(f"{where}: device line too short")
     kind, model = words[1].text, words[2].text
     if kind != "msubckt":
         raise CheckError(f"{where}: device class {kind!r} is not read, expected msubckt")
-    if model != MODEL:
-        raise CheckError(f"{where}: device {model!r} is not an {MODEL}, and pcore has no other")
+    if model != model_wanted:
+        raise CheckError(f"{where}: device {model!r} is not an {model_wanted}, and {block} has "
+                         "no other")
     left, bottom, right, top = (_integer(word, where) for word in words[3:7])
     rest = words[7:]
     parameters = {}
@@ -139,7 +145,7 @@ def _device(words, where):
                   rest[1].text, (rest[4].text, rest[7].text))
 
 
-def read_extraction(path):
+def read_extraction(path, block="pcore"):
     """Return the device records, in um, and the nets of a flat Magic extraction."""
     path = Path(path)
     if not path.is_file():
@@ -168,7 +174,7 @@ def read_extraction(path):
                 raise CheckError(f"{where}: equiv joins two names, got {len(words) - 1} words")
             nets.join(*_names(words[1:], 2, where))
         elif keyword == "device":
-            records.append(_device(words, where))
+            records.append(_device(words, where, MODEL[block], block))
         elif keyword == "scale":
             if len(words) != 4:
                 raise CheckError(f"{where}: scale line needs three numbers")
@@ -185,7 +191,7 @@ def read_extraction(path):
         raise CheckError(f"{path}: needs one scale line with a positive length unit, "
                          f"found {len(scales)}")
     if not records:
-        raise CheckError(f"{path}: no {MODEL} devices")
+        raise CheckError(f"{path}: no {MODEL[block]} devices")
     um = scales[0] / 100  # the length unit is in centimicrons
     for record in records:
         for name in (record.gate, *record.terminals):
@@ -321,13 +327,111 @@ def report(path):
     return "\n".join(lines), failures
 
 
+def place_nmirror(records, nets):
+    """Sort nmirror's records into its unit stacks R, D, B and F.
+
+    A mirror finger has its gate on ng and a diffusion on vss, and its other diffusion meets a
+    cascode on vcn. The ladder's fingers share the gate and the rail but meet no cascode, so
+    they and the switches stay out of the groups. Each group holds its units' mirror and cascode
+    fingers, which every unit draws alike. Returns the records of each group and the number of
+    records left to the shields, the trim cell and the dummies.
+    """
+    ports = nets.ports(NMIRROR_PORTS)
+
+    def net(name):
+        root = nets.root(name)
+        return ports.get(root, root)
+
+    mirrors, cascodes, shields, rest = {}, [], {}, 0
+    for record in records:
+        gate = net(record.gate)
+        first, second = (net(name) for name in record.terminals)
+        if gate == "ng" and "vss" in (first, second) and {first, second} != {"vss"}:
+            inner = second if first == "vss" else first
+            mirrors.setdefault(inner, []).append(record)
+        elif gate == "vcn":
+            cascodes.append((record, first, second))
+        elif gate == "pgd" and "pgd" in (first, second):
+            shields.setdefault(second if first == "pgd" else first, []).append(record)
+        else:
+            rest += 1
+
+    units = {}
+    for record, first, second in cascodes:
+        inner = [name for name in (first, second) if name in mirrors]
+        if len(inner) != 1:
+            raise _unplaced([record], f"is a cascode on vcn between {first} and {second}, with "
+                            "no single mirror net")
+        drain = second if first == inner[0] else first
+        if drain not in NMIRROR_GROUPS:
+            if drain not in shields:
+                raise _unplaced([record], f"is a cascode on vcn into {drain}, which is neither "
+                                "a port of a group nor a shield to pgd")
+            drain = "pgd"
+        units.setdefault(inner[0], (drain, []))[1].append(record)
+    # ladder fingers and shields
+    rest += sum(len(fingers) for inner, fingers in mirrors.items() if inner not in units)
+    rest += sum(len(fingers) for fingers in shields.values())
+
+    groups = {kind: [] for kind in NMIRROR_UNITS}
+    counts, shapes = {kind: 0 for kind in NMIRROR_UNITS}, set()
+    for inner, (drain, stack) in units.items():
+        kind = NMIRROR_GROUPS[drain]
+        groups[kind] += mirrors[inner] + stack
+        counts[kind] += 1
+        shapes.add((len(mirrors[inner]), len(stack),
+                    tuple(sorted({(round(r.w, 6), round(r.l, 6)) for r in mirrors[inner]})),
+                    tuple(sorted({(round(r.w, 6), round(r.l, 6)) for r in stack}))))
+    wrong = [f"{kind} has {counts[kind]} of {count}"
+             for kind, count in NMIRROR_UNITS.items() if counts[kind] != count]
+    if wrong:
+        raise CheckError("wrong unit count" + ("s" if len(wrong) > 1 else "") + ": "
+                         + ", ".join(wrong))
+    if len(shapes) != 1:
+        raise CheckError("unit stacks are not drawn alike: " + "; ".join(
+            f"{m} mirror and {c} cascode records" for m, c, _, _ in sorted(shapes)))
+    return groups, rest
+
+
+def report_nmirror(path):
+    """Return the printed table and the failures of nmirror's extraction.
+
+    The reference and the diode sinks set the source's current between them, so they must share
+    a centroid. B and F feed bias diodes, where a small offset only moves a bias, and are shown.
+    """
+    records, nets = read_extraction(path, "nmirror")
+    groups, rest = place_nmirror(records, nets)
+    everything = [record for kind in groups for record in groups[kind]]
+    centre = _point(everything)
+    lines = [f"unit centre ({centre[0]:.3f}, {centre[1]:.3f}) um over {len(everything)} records "
+             f"of the unit stacks, {rest} records of shields, trim cell and dummies left out",
+             "",
+             "| group | units | x (um) | y (um) | distance (um) |",
+             "|---|---|---|---|---|"]
+    offset = {kind: _point(group) - centre for kind, group in groups.items()}
+    for kind, (x, y) in offset.items():
+        distance = math.hypot(x, y)
+        x, y = (round(value, 3) + 0.0 for value in (x, y))
+        lines.append(f"| {kind} | {NMIRROR_UNITS[kind]} | {x:.3f} | {y:.3f} | {distance:.3f} |")
+    apart = math.hypot(*(offset["R"] - offset["D"]))
+    lines += ["", f"R and D are {apart:.3f} um apart"]
+    failures = []
+    if apart > TOLERANCE:
+        failures.append(f"R and D do not share a centroid, they are {apart:.3f} um apart, over "
+                        f"{TOLERANCE:g} um")
+    return "\n".join(lines), failures
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m dayexcite.centroid build/layout/pcore.ext", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(prog="python3 -m dayexcite.centroid")
+    parser.add_argument("--block", choices=sorted(MODEL), default="pcore")
+    parser.add_argument("extraction")
+    arguments = parser.parse_args(argv)
     try:
-        table, failures = report(argv[0])
+        if arguments.block == "pcore":
+            table, failures = report(arguments.extraction)
+        else:
+            table, failures = report_nmirror(arguments.extraction)
     except CheckError as error:
         print(f"centroid: {error}", file=sys.stderr)
         return 1
@@ -335,7 +439,10 @@ def main(argv=None):
     if failures:
         print("centroid: " + "; ".join(failures), file=sys.stderr)
         return 1
-    print(f"every group within {TOLERANCE:g} um of the array centre")
+    if arguments.block == "pcore":
+        print(f"every group within {TOLERANCE:g} um of the array centre")
+    else:
+        print(f"R and D within {TOLERANCE:g} um of each other")
     return 0
 
 

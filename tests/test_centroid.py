@@ -84,3 +84,38 @@ def test_command_exits_non_zero_without_its_file(tmp_path):
                              str(tmp_path / "pcore.ext")],
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == 1 and "no such file" in result.stderr
+
+
+def nmirror(folder, name, capsys):
+    status = main(["--block", "nmirror", str(folder / name)])
+    out, err = capsys.readouterr()
+    rows = {}
+    for line in out.splitlines():
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if cells[0] in ("R", "D", "B", "F"):
+            rows[cells[0]] = [float(cell) for cell in cells[1:]]
+    return status, rows, out, err
+
+
+def test_nmirror_reference_and_diode_sinks_share_a_centroid(folder, capsys):
+    status, rows, out, err = nmirror(folder, "nmirror_row.ext", capsys)
+    assert status == 0 and err == ""
+    assert "over 30 records of the unit stacks, 27 records of shields, trim cell and dummies" in out
+    assert rows["R"][1:] == pytest.approx([0, 0, 0], abs=1e-3)
+    assert rows["D"][1:] == pytest.approx([0, 0, 0], abs=1e-3)
+    # F and B two unit pitches of 34.5 um to either side
+    assert rows["B"][1:3] == pytest.approx([69, 0], abs=1e-3)
+    assert rows["F"][1:3] == pytest.approx([-69, 0], abs=1e-3)
+
+
+def test_nmirror_swapped_reference_is_caught(folder, capsys):
+    status, rows, out, err = nmirror(folder, "nmirror_swap.ext", capsys)
+    assert status == 1
+    assert rows["R"][1] == pytest.approx(69, abs=1e-3)
+    assert "R and D do not share a centroid, they are 69.000 um apart" in err
+
+
+def test_nmirror_missing_unit_fails(folder, capsys):
+    status, rows, out, err = nmirror(folder, "nmirror_missing.ext", capsys)
+    assert status == 1 and rows == {}
+    assert "wrong unit count: D has 1 of 2" in err
