@@ -1,7 +1,7 @@
 CONFIG := signoff/dayexcite.toml
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-BLOCKS := pcore
+BLOCKS := pcore control
 BENCHES := function pins compliance match settle noise rout startup stability margin supply release trim model
 CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 MODEL_RUN := build/signoff/dayexcite.sim.model/spec/model
@@ -90,6 +90,7 @@ predict: $(PYTHON)
 # Magic warns once for each dummy finger whose source and drain are one net, and a block's
 # script says how many it draws. Any other count means an unexpected warning.
 WARNINGS_pcore := 208
+WARNINGS_control := 4
 
 layout: $(addprefix layout-,$(BLOCKS))
 
