@@ -16,11 +16,11 @@ SHELL := /bin/bash
 space := $(subst ,, )
 comma := ,
 
-# signoff sim exits 0 when a layout is missing or a run fails, so a record must show pcore
-# extracted in each of its runs, and no row, figure or run that failed
+# A record must show every block extracted in each of its runs, and no row, figure or run that
+# failed, because signoff sim exits 0 when a run fails.
 define extracted
-test "$$(grep -c '^Not a sign-off. Schematic of ' $(1))" = $(2)
-! grep -n -E '^Not a sign-off. Schematic of .*\<pcore\>' $(1)
+test "$$(grep -c '^Not a sign-off. Configured netlists;' $(1))" = $(2)
+! grep -n '^Not a sign-off. Schematic of ' $(1)
 ! grep -n -E '^row ' $(1) | grep -v ', met on '
 ! grep -n -E 'ngspice: |post: |runs failed|not measured' $(1)
 endef
@@ -39,22 +39,22 @@ check: $(PYTHON)
 	$(PYTHON) -m pytest -q
 	$(MAKE) layout
 	$(MAKE) centroid
-	signoff run signoff/pcore.toml
+	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 	signoff run $(CONFIG)
-	$(PYTHON) -m dayexcite.convergence build/signoff/pcore build/signoff/dayexcite --no-transient trim
+	$(PYTHON) -m dayexcite.convergence $(addprefix build/signoff/,$(BLOCKS)) build/signoff/dayexcite --no-transient trim
 	$(PYTHON) -m dayexcite.datasheet --output build/electrical.rst
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 compliance: layout $(PYTHON)
 	mkdir -p results
-	{ echo "Written by make compliance with signoff sim of $(CONFIG) at each corner, pcore extracted from its layout. Do not edit."; \
+	{ echo "Written by make compliance with signoff sim of $(CONFIG) at each corner, every block extracted from its layout. Do not edit."; \
 	  signoff sim $(CONFIG) compliance --corner $(subst $(space),$(comma),$(CORNERS)) -j 2; } 2>&1 | tee results/compliance.txt
 	$(call extracted,results/compliance.txt,1)
 
 range: $(PYTHON) layout
 	mkdir -p results
-	{ echo "Written by make range with signoff sim of $(CONFIG) at each corner, pcore extracted from its layout. Do not edit."; \
+	{ echo "Written by make range with signoff sim of $(CONFIG) at each corner, every block extracted from its layout. Do not edit."; \
 	  signoff sim $(CONFIG) settle --corner $(subst $(space),$(comma),$(CORNERS)) -j 2; } 2>&1 | tee results/range.txt
 	$(call extracted,results/range.txt,1)
 
@@ -71,14 +71,14 @@ crossings: layout $(PYTHON)
 
 release: layout $(PYTHON)
 	mkdir -p results
-	{ echo "Written by make release with signoff sim of $(CONFIG) at each corner, pcore extracted from its layout. Power-down is released in the high range and then in the low range into 10 kOhm parallel to 50 pF, iout is the pin current and vout the load voltage. vcn_v is the NMOS cascode bias when live and vcn_trip_v its level where the detector in control let the pg pull-up go. Do not edit."; \
+	{ echo "Written by make release with signoff sim of $(CONFIG) at each corner, every block extracted from its layout. Power-down is released in the high range and then in the low range into 10 kOhm parallel to 50 pF, iout is the pin current and vout the load voltage. vcn_v is the NMOS cascode bias when live and vcn_trip_v its level where the detector in control let the pg pull-up go. Do not edit."; \
 	  signoff sim $(CONFIG) release --corner $(subst $(space),$(comma),$(CORNERS)) -j 4; } 2>&1 | tee results/release.txt
 	$(call extracted,results/release.txt,1)
 	test "$$(grep -c -E '^release [a-z_]+: .*vcn_margin_v=.*iout_overshoot_high_pct=.*iout_settle_high_us=.*vout_overshoot_high_pct=.*vout_settle_high_us=.*iout_overshoot_low_pct=.*iout_settle_low_us=.*vout_overshoot_low_pct=.*vout_settle_low_us=' results/release.txt)" = 5
 
 model: layout $(PYTHON)
 	mkdir -p results
-	{ echo "Written by make model with signoff sim of $(CONFIG) at each corner, pcore extracted from its layout. Each corner's fitted parameters follow the runs. Do not edit."; \
+	{ echo "Written by make model with signoff sim of $(CONFIG) at each corner, every block extracted from its layout. Each corner's fitted parameters follow the runs. Do not edit."; \
 	  signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) -j 2 && \
 	  $(PYTHON) -m dayexcite.model_bench --show $(foreach corner,$(CORNERS),build/signoff/dayexcite.sim.model/spec/model/$(corner)/model.json); } 2>&1 | tee results/model.txt
 	$(call extracted,results/model.txt,1)

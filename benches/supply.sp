@@ -22,6 +22,11 @@ rtrim1 trim_drive trim1 1k
 rtrim0 trim_drive trim0 1k
 
 xdut vdd 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 dayexcite
+
+* The non-overlap latch starts as the pins set it (pass switch off, pull-up on). From zero the
+* operating point with control extracted failed gmin and source stepping at tt and ended in the
+* transient fallback.
+.nodeset v(xdut.xcontrol.pass_gate)={vdd} v(xdut.xcontrol.pullup_gate)=0
 vout out 0 1.0
 
 btemperature temperature 0 v=temper
