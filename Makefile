@@ -21,7 +21,7 @@ comma := ,
 define extracted
 test "$$(grep -c '^Not a sign-off. Configured netlists;' $(1))" = $(2)
 ! grep -n '^Not a sign-off. Schematic of ' $(1)
-! grep -n -E '^row ' $(1) | grep -v ', met on '
+! grep -n -E '^row ' $(1) | grep -v ', met: '
 ! grep -n -E 'ngspice: |post: |runs failed|not measured' $(1)
 endef
 

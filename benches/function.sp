@@ -56,9 +56,12 @@ echo "iout_off_na = $&iout_off_na"
 * current that still moves by 0.1% over its average voids the run.
 * Trapezoidal integration stopped with the time step too small at fs and -40 C, at the release
 * and at the range change. Gear integration, as in the settle, release and startup benches, goes
-* through and reads the same currents as a step held to 10 ns.
+* through and reads the same currents as a step held to 10 ns. With every block extracted it
+* stopped again at fs, -40 C and 3.0 V, 0.93 us after the release, and a 50 ns bound on the step,
+* as the release bench has, goes through (failures notes, "Function bench stopping with every
+* block extracted").
 option abstol=1e-12 method=gear
-tran 20n 28u
+tran 20n 28u 0 50n
 meas tran iout_low avg i(vsense) from=16u to=18u
 meas tran iout_low_top max i(vsense) from=16u to=18u
 meas tran iout_low_bottom min i(vsense) from=16u to=18u

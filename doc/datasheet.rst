@@ -1,7 +1,7 @@
 dayexcite datasheet
 ===================
 
-dayexcite is a two-range excitation current source for RTDs and resistive bridges in IHP SG13G2, built from the kit's sg13_hv MOS devices only. It sources 20 uA (range low) or 200 uA (range high) from a 10 uA reference that is sunk into the iref pin. Every mirror is a high-swing cascode, so the current holds within 0.2% from 0.1 V above ground to 0.8 V below the supply. The output array pcore is drawn, and every figure of the whole source below is simulated with pcore extracted from its layout unless it says otherwise.
+dayexcite is a two-range excitation current source for RTDs and resistive bridges in IHP SG13G2, built from the kit's sg13_hv MOS devices only. It sources 20 uA (range low) or 200 uA (range high) from a 10 uA reference that is sunk into the iref pin. Every mirror is a high-swing cascode, so the current holds within 0.2% from 0.1 V above ground to 0.8 V below the supply. All four blocks are drawn, and every figure of the whole source below is simulated with every block extracted from its layout unless it says otherwise. The wires between the blocks are estimated loads until the top level is drawn.
 
 Design
 ------
@@ -102,7 +102,7 @@ Min and max span the five corners of the sign-off run (tt at 3.3 V and 27 C, slo
 
 .. include:: electrical.rst
 
-The supply sensitivity with the output at 0.2 V rises near 3.6 V because the L units' output cascodes then carry 3.1 V and their avalanche current grows. The flatness rows bound it. The blocks other than pcore are not drawn, so the area of the whole source is not known yet.
+The supply sensitivity with the output at 0.2 V rises near 3.6 V because the L units' output cascodes then carry 3.1 V and their avalanche current grows. The flatness rows bound it.
 
 Trim
 ----
@@ -118,18 +118,18 @@ Power-down and release
 
 A high level on pd turns the source off. control pulls ng and vcn to vss and pg and vcp to vdd, and the output then sources only the off current in the table above.
 
-On release the bias nets must come up in order. vcn can rise only through the feed sink and the start-up follower, so control holds the pg pull-up on until a detector on vcn sees the NMOS side up, and then lets pg come down over a few microseconds, by which time ng is back at its working value. Released into 10 kOhm parallel to 50 pF, the pin current overshoots its final value by at most 0.0060% in the high range and 0.038% in the low range, and settles to 0.1% within 3.5 us to 7.1 us of the release, and the load voltage within 6.4 us to 8.8 us, over the five corners. vcn then sits 0.39 V to 0.65 V above the level at which the detector let go. These figures are from `make release` (results/release.txt), with pcore extracted and the other blocks schematic. The start-up time in the table includes a release.
+On release the bias nets must come up in order. vcn can rise only through the feed sink and the start-up follower, so control holds the pg pull-up on until a detector on vcn sees the NMOS side up, and then lets pg come down over a few microseconds, by which time ng is back at its working value. Released into 10 kOhm parallel to 50 pF, the pin current overshoots its final value by at most 0.0052% in the high range and 0.031% in the low range, and settles to 0.1% within 3.8 us to 7.5 us of the release, and the load voltage within 6.7 us to 9.2 us, over the five corners. vcn then sits 0.37 V to 0.63 V above the level at which the detector let go. These figures are from `make release` (results/release.txt), with every block extracted. The start-up time in the table includes a release.
 
 Typical curves
 --------------
 
 .. figure:: compliance.png
 
-   Output current against output voltage at every corner, both ranges, pcore extracted (`make compliance`).
+   Output current against output voltage at every corner, both ranges, every block extracted (`make compliance`).
 
 .. figure:: range.png
 
-   Range change into 10 kOhm parallel to 50 pF at tt, pcore extracted (`make range`).
+   Range change into 10 kOhm parallel to 50 pF at tt, every block extracted (`make range`).
 
 .. figure:: noise.png
 
@@ -142,6 +142,18 @@ Typical curves
 .. figure:: layout_pcore.png
 
    The drawn array pcore, with D and L as a cross-coupled quad at the centre, H point-symmetric around it, a ring of dummies and the substrate tie ring outside it all (`make picture`).
+
+.. figure:: layout_nmirror.png
+
+   nmirror, with its five unit stacks in one row between dummy units, the reference between the two diode sinks, and the trim ladder in two rows of alike fingers below them with its switches along the bottom edge (`make picture`).
+
+.. figure:: layout_nbias.png
+
+   nbias, with its feed pair interdigitated between two dummy fingers, the bias diode and the start-up follower beside it (`make picture`).
+
+.. figure:: layout_control.png
+
+   control, with one PMOS row above one NMOS row, the trim drivers at the left and the range and power-down switches and the release capacitor at the right (`make picture`).
 
 Application
 -----------

@@ -16,7 +16,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - A range change moved pg and vcp while they also fed the nbias bias unit, which cut the unit off and let the self-biased loop die on every range change.
      - serious
      - nbias has its own PMOS feed pair on its own gate nets, sunk by one more NMOS unit. The H cascodes stay on vcp in both ranges and only pgh is switched, with break before make in control.
-     - settle rows and the startup_quiet row (start-up follower peak current through both range edges) at every corner. The control test checks that the pass switch and the pull-up never conduct together.
+     - settle rows and the startup_quiet row (start-up follower peak current through both range edges) at every corner. The control test checks that the pass switch and the pull-up never conduct together, and the switch_overlap row of control's own configuration holds it on the extracted block at every corner.
    * - R2
      - An operating point in the dead state reads as a perfect circuit, since every figure of a dead source is flat, quiet and matched.
      - serious
@@ -121,7 +121,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - Drawing nmirror and nbias. The margin and settle benches read NMOS devices by name, which extraction renumbers, a drawn top level closes both diode joins in metal, and a trim fault patched in the schematic only would not reach an extracted nmirror.
      - serious
      - Replicas at the port voltages, or nets of their own, before the layout keys go in. The main configuration keeps the top level as a netlist over the leaf blocks. A fault in a drawn block is patched in its netlist and its layout script alike.
-     - Open until nmirror, nbias and control are drawn. Today they are schematics, the margin bench reads pcore through replicas, and the trim-bits fault patches the top level where the bits reach nmirror.
+     - All four blocks are drawn and every bench of the sign-off run simulates them extracted. The margin bench reads nmirror's stacks and the settle bench reads the start-up follower through replicas at the blocks' nets, and the nets that benches give node sets or probe carry labels in control's and nmirror's top cells. The trim-bits fault exchanges the switches' gates in nmirror's netlist and layout script alike, and the start-up fault leaves the follower out of nbias's netlist and layout script alike, so LVS still matches under both, and the faults check of the sign-off run shows trim_step_least and startup failing. The stability bench still rebuilds the top level from the leaf cells.
    * - T4
      - Six bits in two's complement give 31 steps up, so a range of +3.1% needs a step of at least 0.1%. Fractional sinks built from series unit devices need 512 units for the smallest step and load ng with nearly 1 nF.
      - serious

@@ -170,3 +170,28 @@ Settle bench operating point in the transient fallback
 ------------------------------------------------------
 
 In the first `make check` with the soft fixture, the operating point that starts the settle bench's transient at tt failed dynamic gmin stepping, true gmin stepping and source stepping, and ended in ngspice's transient fallback. Its run still read up_us = 3.7145 us, against 3.7154 us from a converged operating point, so the row was not at risk, but a fallback can leave a node unsettled. The settle bench now sets `nodedamping`, which scales down any Newton step over 10 V in an operating point, as the trim bench does. Its operating point then converges by dynamic gmin stepping at all five corners (`signoff sim signoff/dayexcite.toml settle`), and the other figures are unchanged.
+
+Drawing the blocks against the kit's rules
+------------------------------------------
+
+The first drawings of nmirror, nbias and control failed DRC in the same few places. With the generator's vias at 90% of a strip's length, the strips' Metal2 came within 0.15 um of the gate rows on short devices (M2.b), and on the 1 um switches and the 1 um start-up follower at lower coverage the strips' Metal2 fell under the minimum area (M2.d). nmirror and nbias now draw their switches and the follower at 50% and 70% coverage and widen those strips' Metal2 to 0.3 um. In control the gate contacts' Metal2 sat 0.105 um from the strips' (M2.b), so the gate contacts now sit 0.33 um past the channel, and the 0.15 um wide PMOS loads get 0.43 um with small metal patches for the minimum areas. Taking one gate contact away (`topc 0`) broke the pSD rules around the guard ring, so every device keeps both. Metal3 stubs that ended flush with their last Via3 broke its end cap rule (V3.c1), so every stub now runs 0.1 um past its last via.
+
+Sink error read from the transient fallback
+-------------------------------------------
+
+The first nmirror bench read its sinks at one operating point. With nmirror extracted at slow_cold that operating point ended in ngspice's transient fallback and read a sink error of 1.9%, while the output stayed inside the function window, so the guard let it through. The same sinks read 0.02% from a converged point. The bench now gives node sets on the bias nets and the ladder legs, as the trim bench does, and reads the second point of a 1 mV sweep of the output, which Newton's method reaches from the first, as the match bench does. slow_cold still needs gmin stepping for its first point, and no corner falls back.
+
+Capacitive current read as conduction
+-------------------------------------
+
+The first control bench read the overlap of the two range switches from the terminal currents of their replicas, and found 2.2 uA. The switch gates swing 3 V in under a nanosecond, and the replicas' gate and drain capacitance carried that current. The bench now reads each replica's channel current, which is 0.22 pA at tt and at most 402 pA at fast_hot, where it is the off switch's leakage. The settle bench's replica of the start-up follower read 69 pA at a range edge the same way at first, against the 0.6 fA channel current that the device itself showed, and it now reads the channel current too.
+
+Supply bench operating point with control extracted
+---------------------------------------------------
+
+The supply bench was the one operating-point bench without node sets on control's latch. With control extracted its first operating point at tt failed dynamic gmin stepping, true gmin stepping and source stepping, and ended in the transient fallback, which still found the live state. With the latch's two node sets, as every other bench has, it converges by dynamic gmin stepping, and supply_top reads 210.1 ppm/V either way.
+
+Function bench stopping with every block extracted
+--------------------------------------------------
+
+The first `make crossings` with every block extracted stopped the function bench once more at fs, -40 C and 3.0 V, 0.93 us after the release of power-down, with the time step at 2.5e-20 s and ngspice naming iref. We reran that crossing's deck by hand. It stopped at the same instant, 1.927 us, with the step bounded to 20 ns and with 50 Newton iterations allowed a time point in place of 10, so a finer step does not get past it. With a 50 ns bound on the step, or with reltol of 1e-4, or with any one of the four blocks simulated from its schematic, it went through, and every one of those runs read 19.9851 uA and 199.839 uA, the values of the last record at that crossing. At that instant iref is near 1.06 V and rising, vcn near 0.29 V, and the ladder's sign leg and the nodes we saved show nothing that switches. We did not trace it to a device. The function bench now bounds its step to 50 ns, as the release bench does, and `make crossings` was run again with it.

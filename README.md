@@ -39,7 +39,7 @@ Every mirror is a high-swing cascode. The cascode gates come from bias diodes si
 
 The six trim pins carry a code from -32 to 31 in two's complement, with trim5 as the sign. The code scales the current into the PMOS diode stack, so it moves both ranges by the same fraction, about 0.1% a code. A ladder in nmirror divides the current of one unit after Bult and Geelen. Every device in it is the same 5 um by 8 um finger with its gate on ng, at the unit's length and overdrive, so its fractions hold over temperature and supply. Bits 4 to 0 steer legs of 16, 8, 4, 2 and 1 steps into pgd, and the sign bit steers a leg of 16 steps into iref, where it takes them off the reference unit. A leg that is not steered goes to vdd through its own switch. Either switch holds the leg's drain well above what its top finger needs, so the division stays exact, and no switch sits in a unit mirror's current. The ladder adds about 1 uA to the supply current at every code.
 
-We trim once, at 27 C and 3.3 V, to the code that brings the low range at 1.0 V nearest 20 uA. The trim bench (benches/trim.sp) climbs every code at the run's own corner, finds that code for each mismatch sample, and moves the trimmed part to -40 C and 125 C at 3.0 V and at 3.6 V. Its figures from the sign-off run, with pcore extracted and nmirror, nbias and control schematic, stand in the datasheet's electrical table (step, range, trim code, trimmed error in both ranges, drift and the drift that the trim adds). The rows trim_step_least, trim_step_most, trim_range_down and trim_range_up judge the step and range at every corner, and trim_monotonic, trim_residual and trim_added_drift the 30 samples at tt. Each code is an operating point of its own, started from node sets that the run learns at code 0, and trim_codes and trim_codes_sampled hold every run to all 64 codes. A run takes under 40 s on one thread at any corner.
+We trim once, at 27 C and 3.3 V, to the code that brings the low range at 1.0 V nearest 20 uA. The trim bench (benches/trim.sp) climbs every code at the run's own corner, finds that code for each mismatch sample, and moves the trimmed part to -40 C and 125 C at 3.0 V and at 3.6 V. Its figures from the sign-off run, with every block extracted, stand in the datasheet's electrical table (step, range, trim code, trimmed error in both ranges, drift and the drift that the trim adds). The rows trim_step_least, trim_step_most, trim_range_down and trim_range_up judge the step and range at every corner, and trim_monotonic, trim_residual and trim_added_drift the 30 samples at tt. Each code is an operating point of its own, started from node sets that the run learns at code 0, and trim_codes and trim_codes_sampled hold every run to all 64 codes. A run takes under 40 s on one thread at any corner.
 
 A trimmed part still drifts, because the error that the trim takes out is mostly threshold mismatch, whose effect on the current changes with temperature, and a fixed ratio cannot follow it. So the absolute drift has no row, and the datasheet states it.
 
@@ -93,7 +93,7 @@ The figures below come from the sign-off run `signoff run signoff/dayexcite.toml
 | trim_residual | at most 0.06 | % | 0.004763 to 0.05505 (30 samples) | 0.05505 (tt) | tt | schematic |
 | trim_added_drift | at most 0.05 | % | 0 to 0.01702 (30 samples) | 0.01702 (tt) | tt | schematic |
 
-The model rows come from the model bench in the same run, where the model is fitted to block simulations with pcore extracted and compared with a transistor sweep of the whole source. signoff/pending lists what is not met yet, with its reason, and CI prints it at the end of every run. The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners and the run that made it.
+The model rows come from the model bench in the same run, where the model is fitted to block simulations with every block extracted and compared with a transistor sweep of the whole source. signoff/pending lists what is not met yet, with its reason, and CI prints it at the end of every run. The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners and the run that made it.
 
 The margin rows show the high-swing bias at work. The margin bench prints, for every mirror and cascode device in both ranges, its drain-source voltage less its saturation voltage at the output's 1.0 V point. On the extracted core a replica of each unit stack, driven to the extracted array's port voltages, stands in for the device. In the sign-off run the mirror devices sit 46 mV to 56 mV above saturation at tt, and 41 mV to 78 mV over the five corners.
 
@@ -103,7 +103,7 @@ pcore is signed off on its own by `signoff run signoff/pcore.toml` in the same C
 |---|---|---|---|---|---|---|
 | flatness | at most 0.2 | % of 20 uA | 0.01955 | 0.07057 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | layout |
 
-The records that are too long for CI were made once by their make targets and are committed in results/. All ran on the design with the trim, at code 0. make crossings and make release ran last, with the reference fixture's soft compliance and the shortened function and release benches, and every row is met at the ten crossings. make model, make match, make compliance and make range ran before, with the fixture's diode clamp, which moved the output at a DC point by at most 0.00003% of 20 uA against the soft compliance (doc/failures.rst). The compliance sweep, the crossings and the power-down release ran with pcore extracted. The 200-sample mismatch set of `make match` ran on the schematic at tt and gives a sigma of 0.109 uA on the low range, 1.02 uA on the high range and 0.0218 on their ratio.
+The records that are too long for CI were made once by their make targets and are committed in results/. All ran on the design with the trim, at code 0, with the reference fixture's soft compliance. make compliance, make range, make release, make model and make crossings ran last, with every block extracted, and every row is met at the ten crossings. make predict then read the model that make model fitted. The 200-sample mismatch set of `make match` ran before the blocks were drawn, on the schematic at tt as the specification asks, with the fixture's diode clamp, which moved the output at a DC point by at most 0.00003% of 20 uA against the soft compliance (doc/failures.rst). It gives a sigma of 0.109 uA on the low range, 1.02 uA on the high range and 0.0218 on their ratio.
 
 ## Continuous integration
 
@@ -122,9 +122,23 @@ dayexcite/model.py composes the output current from block simulations at one cor
 | high range | I_high = 20 I_on | |
 | output current noise | S_i(f) = S_white + S_flicker / f^alpha | .noise of the whole source |
 
-The unit counts are constants of the code. The live unit's current comes from the L pair and the off unit's from the whole array, so a lost H unit shows as a disagreement and is not fitted away. The command bench dayexcite/model_bench.py runs the block simulations through signoff's header and netlist, with pcore extracted, fits the model, and compares it with a compliance sweep of the whole source at the same corner. It prints agree_low_pct and agree_high_pct for the model rows.
+The unit counts are constants of the code. The live unit's current comes from the L pair and the off unit's from the whole array, so a lost H unit shows as a disagreement and is not fitted away. The command bench dayexcite/model_bench.py runs the block simulations through signoff's header and netlist, with every block extracted, fits the model, and compares it with a compliance sweep of the whole source at the same corner. It prints agree_low_pct and agree_high_pct for the model rows.
 
 ## Layout
+
+Every block is drawn by a short Magic script of its own in layout/, from the kit's sg13_hv generators, with fixed coordinates, straight wires and the kit's vias. `make layout` flattens each into its top cell, labels its ports on metal in the order of its subcircuit, and writes build/layout/BLOCK.gds and the extraction BLOCK.ext. layout/common.tcl holds the three drawing procedures that the scripts share. Each block has a ring of substrate ties on its own vss port and is signed off on its own by signoff/BLOCK.toml, of kind analog, with zero DRC errors, an LVS match and one row on the figure by which its job is judged. Those four configurations take the five corners from signoff/corners.toml, a file of our own. The main configuration simulates all four blocks extracted in every bench, with their capacitance. The wires between the blocks are still the estimated loads in spice/dayexcite.spice.
+
+| block | area (um2) | row of its own configuration | limit | why that limit |
+|---|---|---|---|---|
+| pcore | 17193 | flatness, low range output span over the compliance window, the array alone | at most 0.2% of 20 uA | the specification's flatness row |
+| nmirror | 26310 | sink_error, worst error of the diode, MPB and feed sinks against the current into iref | at most 0.1% | a tenth of the sigma_low row's 0.2 uA, 1% of 20 uA |
+| nbias | 405 | mirror_margin, least margin of the NMOS mirror devices that vcn sets, both ranges | at least 30 mV | the specification's margin bar for every mirror device |
+| control | 2467 | pgh_join, range pin at half supply to pgh within 1 mV of pg | at most 1 us | 1 mV of gate is about 1% of the H units' current |
+| control | | switch_overlap, largest current that the pass switch and the pull-up carry at once | at most 1 nA | the bar of the control unit tests |
+
+Each block's row is simulated with that block extracted and the other blocks as schematics around it, at every corner. The benches of the whole source name only ports and labelled nets of the drawn blocks. The latch, logic and detector nets of control and the ladder nodes of nmirror that the benches give node sets or probe carry labels in their blocks' top cells. The margin and settle benches read nmirror's stacks and nbias's start-up follower from replicas driven at the blocks' nets, as they read pcore's units.
+
+### pcore
 
 pcore is drawn by layout/pcore.tcl with the kit's sg13_hv_pmos generator, unit by unit from spice/pcore.plan, the floor plan that spice/pcore.py also reads. D and L form a cross-coupled quad at the centre, H is point-symmetric about it, and a ring of dummies keeps every live unit off the array's edge.
 
@@ -141,6 +155,24 @@ A ring of substrate ties, the kit's thin-oxide guard ring of p+ diffusion, conta
 | out, pgd | Metal3 | collectors right of the array |
 | vss | Metal1 | substrate tie ring, left side beside MPB |
 
+### nmirror
+
+![nmirror layout](doc/layout_nmirror.png)
+
+The five unit stacks stand in one row, X F D R D B X, with the reference between the two diode sinks, so the three share a centroid, and a dummy unit at each end. A unit is a column with its mirror device (four 6.25 um by 8 um fingers) below and its cascode and shield (two fingers each) above. R, B and F draw a dummy where D has its shield, so every stack is drawn alike. `make centroid` reads the extraction and holds R and D within 0.1 um of each other. The trim ladder lies in two rows of the same 5 um by 8 um finger below the units, on the row's axis, with the legs in the lower row next to their switches and a dummy finger at each end of each row. The switch gates end on Metal3 pins along the bottom edge. The vss rail runs on Metal4, Metal5 and TopMetal1 under the unit row. Its drop between the reference and a sink, worked out by hand in the script, is at most 6.3 uV fed from one end, against the 10 uV that we allow (0.009% of a sink's current).
+
+### nbias
+
+![nbias layout](doc/layout_nbias.png)
+
+The feed pair is one row of six 4 um fingers in one nwell, dummy A B B A dummy, so both devices share a centroid, and the dummies have every terminal on feed. The bias diode and the start-up follower stand beside it, each in a ring of substrate ties strapped to the block's ring. Four Metal4 lines (iref, vcn, vdd and feed) run over the devices and carry the port labels at the left edge.
+
+### control
+
+![control layout](doc/layout_control.png)
+
+All 64 devices stand in one PMOS row above one NMOS row, each in a ring of well ties that it shares with its neighbours. Both rows start with the trim drivers, go on with the logic, the vcn detector and the pg release, and end with the range and power-down switches and the release capacitor. Nets run on eleven Metal4 tracks between the rows, and nets that do not overlap along the row share a track. The script stops with an error when two nets on one track would overlap.
+
 ## Commands
 
 | command | what it does |
@@ -148,19 +180,19 @@ A ring of substrate ties, the kit's thin-oxide guard ring of p+ diffusion, conta
 | `make sim` | runs every bench once at tt without mismatch samples, four at a time, and prints the table above for that corner. The rows over mismatch samples read "not run" there, and `make match` and `make check` run them |
 | `make check` | runs the tests: pytest, `make layout`, `make centroid`, then `signoff run` whole on signoff/pcore.toml and on signoff/dayexcite.toml, then counts how the operating points of those runs converged (`python3 -m dayexcite.convergence`, which fails when a run of the trim bench used ngspice's transient fallback), writes the datasheet's electrical table from that run into build/electrical.rst and prints signoff/pending |
 | `make datasheet` | writes the datasheet's electrical table, doc/electrical.rst, from the sign-off runs that `make check` left in build/signoff and the records in results/ |
-| `make compliance` | the compliance sweep at every corner with pcore extracted, recorded in results/compliance.txt |
+| `make compliance` | the compliance sweep at every corner with every block extracted, recorded in results/compliance.txt |
 | `make range` | the range pin stepped into 10 kOhm parallel to 50 pF at every corner, recorded in results/range.txt |
 | `make match` | 200 fixed-seed mismatch samples at tt on the schematic, recorded in results/match.txt with the sigma of both ranges and of their ratio |
 | `make crossings` | each block's shortest bench where the specification's ranges cross (ss at 3.6 V and -40 C, ff at 3.0 V and 125 C, sf and fs at both temperature ends and both supplies), recorded in results/crossings.txt |
 | `make release` | power-down released in the high range and then in the low range into 10 kOhm parallel to 50 pF at every corner, with the overshoot and settling of the pin current and of the load voltage in each range and the detector's margin on vcn, recorded in results/release.txt |
-| `make model` | the model bench at every corner with pcore extracted, recorded in results/model.txt with each corner's fitted parameters and its agreement with the transistors |
+| `make model` | the model bench at every corner with every block extracted, recorded in results/model.txt with each corner's fitted parameters and its agreement with the transistors |
 | `make predict` | a Pt1000 on the high range and a Pt10000 on the low range from -50 C to 850 C, as the model that `make model` fitted predicts them at every corner, recorded in results/predictions.txt with the temperature error after a gain calibration at 0 C and the noise from 0.1 Hz to 10 Hz, and drawn in doc/application_error.png and doc/application_noise.png |
-| `make layout` | draws pcore into build/layout/pcore.gds and extracts the flattened cell into build/layout/pcore.ext |
-| `make picture` | draws pcore and renders doc/layout_BLOCK.png for each block |
+| `make layout` | draws every block into build/layout/BLOCK.gds and extracts each flattened cell into build/layout/BLOCK.ext, and fails on any Magic warning that the block's script does not account for (`make layout-BLOCK` draws one) |
+| `make picture` | draws every block and renders doc/layout_BLOCK.png for each |
 | `make plots` | draws the typical curves into doc/ (compliance.png, range.png, noise.png, match.png) from the run folders that the last `make compliance`, `make range` and `make match` and the model bench at tt left in build/signoff, and runs `make picture` |
-| `make centroid` | checks that the centroids of groups D, L and H in the drawn array lie on the array centre, from the extraction in build/layout/pcore.ext |
+| `make centroid` | checks that the centroids of groups D, L and H in the drawn array lie on the array centre, from build/layout/pcore.ext, and that nmirror's reference and diode sinks share a centroid, from build/layout/nmirror.ext |
 
-Each target sets up its Python environment (.venv, from requirements.txt) first. The record targets compliance, crossings, release and model draw pcore first and fail when a run simulated it as a schematic, because signoff sim itself exits 0 when a layout is missing. The match target runs on the schematic, as the specification asks. The predict target reads the model.json of each corner that `make model` left in build/signoff/dayexcite.sim.model/spec/model, and fails when one is missing or garbled. The test command is `make check`, and .ci/run calls it after installing the system packages it needs.
+Each target sets up its Python environment (.venv, from requirements.txt) first. The record targets compliance, range, crossings, release and model draw every block first and fail when a run simulated a block as a schematic or a row is unmet or unmeasured, because signoff sim itself exits 0 when a run fails. The match target runs on the schematic, as the specification asks. The predict target reads the model.json of each corner that `make model` left in build/signoff/dayexcite.sim.model/spec/model, and fails when one is missing or garbled. The test command is `make check`, and .ci/run calls it after installing the system packages it needs.
 
 ## Tools
 
@@ -171,9 +203,9 @@ We need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with venv,
 | folder | contents |
 |---|---|
 | spice/ | one block a file, hand-written except pcore.spice, which spice/pcore.py writes from pcore.plan |
-| layout/ | the layout script of pcore and the script that renders its picture |
+| layout/ | the layout script of each block, their shared drawing procedures, and the script that renders a block's picture |
 | benches/ | the ngspice testbenches, one a figure group, and benches/fixture.spice with the reference source |
 | dayexcite/ | the measurements that .meas can't make (span, headroom, settling, phase margin), the model and its command bench, the sensor predictions, the results table, the tally of how a sign-off run's operating points converged, and the centroid check of the drawn array |
-| signoff/ | the locked limits, our configuration and the pending list |
+| signoff/ | the locked limits, our configurations (the whole source, each drawn block, and the corners that the blocks' configurations share) and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet with its plots, the design review table and the failures met on the way |
