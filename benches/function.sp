@@ -8,10 +8,10 @@ vsupply_ref supply_ref 0 {vdd}
 venable enable 0 1
 xreference supply_ref enable iref 0 reference
 
-* pins through 1 kOhm with 5 ns edges
-vpd pd_drive 0 pwl(0 {vdd} 1u {vdd} 1.005u 0)
+* pins through 1 kOhm with 5 ns edges, pd high for the power-down operating point
+vpd pd_drive 0 {vdd}
 rpd pd_drive pd 1k
-vrange range_drive 0 pwl(0 0 18u 0 18.005u {vdd})
+vrange range_drive 0 pwl(0 0 2u 0 2.005u {vdd})
 rrange range_drive range 1k
 
 * trim pins at code 0, the untrimmed source
@@ -48,32 +48,29 @@ echo "temperature_c = $&v(temperature)"
 echo "supply_v = $&v(vdd)"
 echo "iout_off_na = $&iout_off_na"
 
-* power-down, low from 1 us, high from 18 us
-* Into 10 kOhm parallel to 50 pF the pin current settles within 0.1% at most 6.7 us after a
-* release in the low range, and the output within 0.1% at most 3.7 us after a change to the
-* high range, at every corner (release and settle benches, make release and make range, pcore
-* extracted). We average from 15 us after the release and 8 us after the range change, and a
-* current that still moves by 0.1% over its average voids the run.
-* Trapezoidal integration stopped with the time step too small at fs and -40 C, at the release
-* and at the range change. Gear integration, as in the settle, release and startup benches, goes
-* through and reads the same currents as a step held to 10 ns. With every block extracted it
-* stopped again at fs, -40 C and 3.0 V, 0.93 us after the release, and a 50 ns bound on the step,
-* as the release bench has, goes through (failures notes, "Function bench stopping with every
-* block extracted").
+* low from its operating point, high from 2 us
+* The bench releases no power-down. Released at -40 C, the trim ladder's inner nodes fall from
+* the levels that power-down leaves them at by up to 0.7 V in 0.1 us while ng comes up, and with
+* every block extracted the time step ran out there at four crossings (failures notes, "Function
+* bench stopping with every block extracted"). The release and startup benches judge the
+* release. Into 10 kOhm the output settles within 0.1% at most 3.7 us after a change to the high
+* range at every corner (make range), so we average from 8 us after the change, and a current that
+* still moves by 0.1% over its average voids the run.
+alter vpd dc = 0
 option abstol=1e-12 method=gear
-tran 20n 28u 0 50n
-meas tran iout_low avg i(vsense) from=16u to=18u
-meas tran iout_low_top max i(vsense) from=16u to=18u
-meas tran iout_low_bottom min i(vsense) from=16u to=18u
-meas tran supply_low avg i(vdd) from=16u to=18u
-meas tran iout_high avg i(vsense) from=26u to=28u
-meas tran iout_high_top max i(vsense) from=26u to=28u
-meas tran iout_high_bottom min i(vsense) from=26u to=28u
-meas tran supply_high avg i(vdd) from=26u to=28u
+tran 20n 12u
+meas tran iout_low avg i(vsense) from=1u to=2u
+meas tran iout_low_top max i(vsense) from=1u to=2u
+meas tran iout_low_bottom min i(vsense) from=1u to=2u
+meas tran supply_low avg i(vdd) from=1u to=2u
+meas tran iout_high avg i(vsense) from=10u to=12u
+meas tran iout_high_top max i(vsense) from=10u to=12u
+meas tran iout_high_bottom min i(vsense) from=10u to=12u
+meas tran supply_high avg i(vdd) from=10u to=12u
 
 * An average over a window beyond the run's end reads zero without an error.
 let stop = time[length(time) - 1]
-if stop < 28u
+if stop < 12u
   echo "Error: the transient stopped at $&stop s, before the high range average"
 end
 if iout_low_top - iout_low_bottom > 1e-3*iout_low

@@ -194,4 +194,8 @@ The supply bench was the one operating-point bench without node sets on control'
 Function bench stopping with every block extracted
 --------------------------------------------------
 
-The first `make crossings` with every block extracted stopped the function bench once more at fs, -40 C and 3.0 V, 0.93 us after the release of power-down, with the time step at 2.5e-20 s and ngspice naming iref. We reran that crossing's deck by hand. It stopped at the same instant, 1.927 us, with the step bounded to 20 ns and with 50 Newton iterations allowed a time point in place of 10, so a finer step does not get past it. With a 50 ns bound on the step, or with reltol of 1e-4, or with any one of the four blocks simulated from its schematic, it went through, and every one of those runs read 19.9851 uA and 199.839 uA, the values of the last record at that crossing. At that instant iref is near 1.06 V and rising, vcn near 0.29 V, and the ladder's sign leg and the nodes we saved show nothing that switches. We did not trace it to a device. The function bench now bounds its step to 50 ns, as the release bench does, and `make crossings` was run again with it.
+The first `make crossings` with every block extracted stopped the function bench once more at fs, -40 C and 3.0 V, 0.93 us after the release of power-down, with the time step at 2.5e-20 s and ngspice naming iref. We reran that crossing's deck by hand. It stopped at the same instant, 1.927 us, with the step bounded to 20 ns and with 50 Newton iterations allowed a time point in place of 10. With a 50 ns bound, or with reltol of 1e-4, or with any one of the four blocks simulated from its schematic, it went through and read 19.9851 uA and 199.839 uA, the values of the last record there. We first took the 50 ns bound, and the next `make crossings` stopped the bench at three other cold crossings instead (sf at 3.0 V and 3.6 V, fs at 3.6 V), each 0.8 us to 1.5 us after the release, naming iref.
+
+So we looked at what moves there. We saved every node of the fs, -40 C, 3.6 V run up to its stop. The fastest nodes over its last 0.1 us were all inside the trim ladder of nmirror. l3d fell from 1.44 V to 0.70 V, the leg drains ld5 and ld4 from 2.96 V to 2.45 V, and l3c, l2a and s1a by 0.3 V to 0.4 V, while ng rose from 0.91 V to 0.99 V. In power-down ng is at vss, every ladder finger is off, and the dump switches hold the leg drains near vdd, so the inner nodes drift up through the fingers' leakage. When ng comes up after the release, those nodes fall back to their working levels of tens to hundreds of millivolts, through fingers in weak inversion and with only the diffusion capacitance that the drawn ladder has between its fingers. At -40 C that fall is steep and exponential in ng, and Newton's method lost it at the time points that happened to land on it.
+
+The function bench judges the output in power-down, in the low range and in the high range, and not the release, which the release and startup benches judge. It now reads the off current at a power-down operating point as before, then starts its transient from a live operating point with pd low, and changes the range 2 us later, so it releases nothing. It went through at the four cold crossings that had stopped, in 20 s to 30 s a run, read 19.985 uA and 199.84 uA at fs, -40 C and 3.0 V, and `make crossings` was run again with it. The release itself still passes through this state in the release bench at the five corners and in the startup bench at every crossing.
