@@ -5,6 +5,18 @@ proc rectangle {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# A kit device with its corner at x y, in its own guard ring, with its gates joined and its
+# labels left out, and the generator's other parameters changed as given. The generator's w is
+# per finger.
+proc generate {model name x y changes} {
+    set parameters [sg13g2::${model}_defaults]
+    foreach {key value} [concat {guard 1 conn_gates 1 doports 0} $changes] {
+        dict set parameters $key $value
+    }
+    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    magic::gencell sg13g2::$model $name {*}$parameters
+}
+
 # substrate tie ring on vss, its centre line on the rectangle given
 proc tie_ring {x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]

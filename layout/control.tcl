@@ -98,16 +98,8 @@ proc ring_height {w} {
 
 proc device {kind name x y w l nf} {
     global thin
-    set parameters [sg13g2::sg13_hv_${kind}_defaults]
-    dict set parameters w $w
-    dict set parameters l $l
-    dict set parameters nf $nf
-    dict set parameters guard 1
-    dict set parameters conn_gates 1
-    dict set parameters doports 0
-    dict set parameters gate_to_polycont [expr {$w < $thin ? 0.43 : 0.33}]
-    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    magic::gencell sg13g2::sg13_hv_$kind $name {*}$parameters
+    generate sg13_hv_$kind $name $x $y \
+        [list w $w l $l nf $nf gate_to_polycont [expr {$w < $thin ? 0.43 : 0.33}]]
 }
 
 set track_base 0.6

@@ -6,21 +6,10 @@ cd $build
 
 source [file join $root layout common.tcl]
 
-# The generator's w is per finger: w 4 with nf 6 extracts as six 4 um fingers.
+# w 4 with nf 6 extracts as six 4 um fingers. Vias at 70% keep the strips' Metal2 clear of the
+# gate rows (M2.b) down to the 1 um follower, where 90% leaves them 0.19 um apart.
 proc device {type name x y width length fingers} {
-    set parameters [sg13g2::${type}_defaults]
-    dict set parameters w $width
-    dict set parameters l $length
-    dict set parameters nf $fingers
-    dict set parameters guard 1
-    dict set parameters conn_gates 1
-    dict set parameters doports 0
-    # Vias at 70% keep the strips' Metal2 clear of the gate rows (M2.b) down to the 1 um
-    # follower, where 90% leaves them 0.19 um apart.
-    dict set parameters viasrc 70
-    dict set parameters viadrn 70
-    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    magic::gencell sg13g2::$type $name {*}$parameters
+    generate $type $name $x $y [list w $width l $length nf $fingers viasrc 70 viadrn 70]
 }
 
 # Metal3 stub from y1 to y2, with Via2 from v1 to v2

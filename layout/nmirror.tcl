@@ -34,17 +34,7 @@ proc size {kind} {
 proc device {name kind x y} {
     global kinds
     lassign [dict get $kinds $kind] w l nf coverage
-    set parameters [sg13g2::sg13_hv_nmos_defaults]
-    dict set parameters w $w
-    dict set parameters l $l
-    dict set parameters nf $nf
-    dict set parameters guard 1
-    dict set parameters conn_gates 1
-    dict set parameters doports 0
-    dict set parameters viasrc $coverage
-    dict set parameters viadrn $coverage
-    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    magic::gencell sg13g2::sg13_hv_nmos $name {*}$parameters
+    generate sg13_hv_nmos $name $x $y [list w $w l $l nf $nf viasrc $coverage viadrn $coverage]
 }
 
 # Metal4 lines between the rows, from the bottom up

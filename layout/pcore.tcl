@@ -57,20 +57,10 @@ set bar {-7.0 -1.0}
 
 source [file join $root layout common.tcl]
 
-# The generator's w is per finger: w 8.5 with nf 4 extracts as four 8.5 um fingers.
+# w 8.5 with nf 4 extracts as four 8.5 um fingers. Vias at 90% keep the strips' Metal2 clear
+# of the gate rows (M2.b).
 proc device {name x y width fingers} {
-    set parameters [sg13g2::sg13_hv_pmos_defaults]
-    dict set parameters w $width
-    dict set parameters l 3
-    dict set parameters nf $fingers
-    dict set parameters guard 1
-    dict set parameters conn_gates 1
-    dict set parameters doports 0
-    # Vias at 90% keep the strips' Metal2 clear of the gate rows (M2.b).
-    dict set parameters viasrc 90
-    dict set parameters viadrn 90
-    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    magic::gencell sg13g2::sg13_hv_pmos $name {*}$parameters
+    generate sg13_hv_pmos $name $x $y [list w $width l 3 nf $fingers viasrc 90 viadrn 90]
 }
 
 # Metal3 stub from y1 to y2, with Via2 from v1 to v2
