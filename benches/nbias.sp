@@ -35,6 +35,24 @@ vout out 0 1.0
 
 btemperature temperature 0 v=temper
 
+* replicas of nmirror's stacks, driven at the blocks' nets as in the margin bench, so the bench
+* reads the same whether nmirror is a schematic or extracted
+breplica_ng replica_ng 0 v = v(iref)
+breplica_vcn replica_vcn 0 v = v(xdut.vcn)
+breplica_iref replica_iref 0 v = v(iref)
+breplica_pg replica_pg 0 v = v(xdut.pg)
+breplica_vcp replica_vcp 0 v = v(xdut.vcp)
+breplica_feed replica_feed 0 v = v(xdut.feed)
+xreplica_mref replica_nref replica_ng 0 0 sg13_hv_nmos w=25u l=8u ng=4
+xreplica_cref replica_iref replica_vcn replica_nref 0 sg13_hv_nmos w=12.5u l=4u ng=2
+xreplica_md1 replica_nd1 replica_ng 0 0 sg13_hv_nmos w=25u l=8u ng=4
+xreplica_cd1 replica_sd1 replica_vcn replica_nd1 0 sg13_hv_nmos w=12.5u l=4u ng=2
+xreplica_sd1 replica_pg replica_pg replica_sd1 0 sg13_hv_nmos w=12.5u l=4u ng=2
+xreplica_mb replica_nb replica_ng 0 0 sg13_hv_nmos w=25u l=8u ng=4
+xreplica_cb replica_vcp replica_vcn replica_nb 0 sg13_hv_nmos w=12.5u l=4u ng=2
+xreplica_mf replica_nf replica_ng 0 0 sg13_hv_nmos w=25u l=8u ng=4
+xreplica_cf replica_feed replica_vcn replica_nf 0 sg13_hv_nmos w=12.5u l=4u ng=2
+
 .control
 set num_threads=1
 op
@@ -48,9 +66,9 @@ end
 echo "low range vcn $&v(xdut.vcn) V"
 let mirror_min = 1
 
-* NMOS mirror devices in nmirror, drain-source voltage less saturation voltage
-foreach device xmref xmd1 xmd2 xmb xmf
-  let margin = @n.xdut.xnmirror.{$device}.nsg13_hv_nmos[vds] - @n.xdut.xnmirror.{$device}.nsg13_hv_nmos[vdss]
+* NMOS mirror devices of nmirror, drain-source voltage less saturation voltage
+foreach device xreplica_mref xreplica_md1 xreplica_mb xreplica_mf
+  let margin = @n.{$device}.nsg13_hv_nmos[vds] - @n.{$device}.nsg13_hv_nmos[vdss]
   echo "low range mirror $device $&margin V"
   let mirror_min = min(mirror_min, margin)
 end
@@ -69,8 +87,8 @@ echo "high range vcn $&v(xdut.vcn) V"
 
 * back to the first plot, where the running minimum lives
 setplot op1
-foreach device xmref xmd1 xmd2 xmb xmf
-  let margin = @n.xdut.xnmirror.{$device}.nsg13_hv_nmos[vds] - @n.xdut.xnmirror.{$device}.nsg13_hv_nmos[vdss]
+foreach device xreplica_mref xreplica_md1 xreplica_mb xreplica_mf
+  let margin = @n.{$device}.nsg13_hv_nmos[vds] - @n.{$device}.nsg13_hv_nmos[vdss]
   echo "high range mirror $device $&margin V"
   let mirror_min = min(mirror_min, margin)
 end
