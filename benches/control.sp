@@ -2,7 +2,7 @@ control range bench
 .include $ROOT/spice/nmirror.spice
 .include $ROOT/spice/nbias.spice
 .include $ROOT/spice/pcore.spice
-.include $ROOT/spice/dayexcite.spice
+.include $ROOT/benches/wired.spice
 .include $ROOT/benches/fixture.spice
 
 vdd vdd 0 {vdd}

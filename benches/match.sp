@@ -1,5 +1,5 @@
 dayexcite match bench
-.include $ROOT/spice/dayexcite.spice
+.include $ROOT/benches/wired.spice
 .include $ROOT/benches/fixture.spice
 
 vdd vdd 0 {vdd}

@@ -24,7 +24,7 @@ rtrim2 trim_drive trim2 1k
 rtrim1 trim_drive trim1 1k
 rtrim0 trim_drive trim0 1k
 
-* the top level of spice/dayexcite.spice, with a zero-volt source at each of nmirror's sink ports
+* the top level of benches/wired.spice, with a zero-volt source at each of nmirror's sink ports
 viref iref iref_sink 0
 vpgd pg pgd_sink 0
 vvcp vcp vcp_sink 0

@@ -1,5 +1,5 @@
 dayexcite pins bench
-.include $ROOT/spice/dayexcite.spice
+.include $ROOT/benches/wired.spice
 .include $ROOT/benches/fixture.spice
 
 * supplies, the reference on its own so it stays out of the supply current

@@ -1,5 +1,5 @@
 dayexcite startup bench
-.include $ROOT/spice/dayexcite.spice
+.include $ROOT/benches/wired.spice
 .include $ROOT/benches/fixture.spice
 
 * supply ramp, reference removed and applied late, power-down asserted and released

@@ -1,5 +1,5 @@
 dayexcite supply bench
-.include $ROOT/spice/dayexcite.spice
+.include $ROOT/benches/wired.spice
 .include $ROOT/benches/fixture.spice
 
 * the reference shares the swept supply

@@ -1,5 +1,5 @@
 dayexcite trim bench
-.include $ROOT/spice/dayexcite.spice
+.include $ROOT/benches/wired.spice
 .include $ROOT/benches/fixture.spice
 
 * the reference on the swept supply, so its compliance follows the supply ends

@@ -157,7 +157,7 @@ wrdata unit_off.dat iout
 WHOLE_DECK = """\
 dayexcite model transistor sweep
 {preamble}
-.include {root}/spice/dayexcite.spice
+.include {root}/benches/wired.spice
 {pins}
 xdut vdd 0 iref out range pd {trim_inputs} dayexcite
 vout out 0 1.0

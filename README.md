@@ -24,7 +24,8 @@ Every mirror is a high-swing cascode. The cascode gates come from bias diodes si
 | nbias | spice/nbias.spice | NMOS cascode bias diode, its own PMOS feed pair, and the start-up follower |
 | pcore | spice/pcore.spice | PMOS array (diode stack, L and H groups, dummies) and the PMOS cascode bias diode MPB, written by spice/pcore.py from the floor plan spice/pcore.plan |
 | control | spice/control.spice | HV CMOS logic and the gate switches for range and power-down, the release detector on vcn, and the trim bit drivers |
-| dayexcite | spice/dayexcite.spice | top level, with both diode joins (iref to ng, pgd to pg) and the estimated wire loads |
+| dayexcite | spice/dayexcite.spice | the IP's top level, the four blocks with both diode joins (iref to ng, pgd to pg) and nothing that cannot be drawn |
+| dayexcite | benches/wired.spice | the same top level with the estimated wire loads between the blocks, which the benches of the whole source include |
 
 | pin | direction | description |
 |---|---|---|
