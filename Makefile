@@ -11,7 +11,7 @@ export PIP_NO_CACHE_DIR := 1
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: sim check compliance range match crossings release model predict layout picture centroid plots datasheet
+.PHONY: wires sim check compliance range match crossings release model predict layout picture centroid plots datasheet
 
 space := $(subst ,, )
 comma := ,
@@ -83,6 +83,15 @@ model: layout $(PYTHON)
 	  $(PYTHON) -m dayexcite.model_bench --show $(foreach corner,$(CORNERS),build/signoff/dayexcite.sim.model/spec/model/$(corner)/model.json); } 2>&1 | tee results/model.txt
 	$(call extracted,results/model.txt,1)
 	test "$$(grep -c '^parameters ' results/model.txt)" = 5
+
+# the benches' top level, with the loads between blocks from the extraction of each block and of
+# the assembly, in the flat netlists that signoff extract writes into build/extracted/
+wires: layout $(PYTHON)
+	for block in $(BLOCKS); do signoff extract signoff/$$block.toml $$block || exit 1; done
+	signoff extract signoff/dayexcite_top.toml dayexcite
+	$(PYTHON) -m dayexcite.wires --top build/extracted/dayexcite.spice --blocks build/extracted \
+	    --run "signoff extract of the blocks and the assembly at $$(git describe --always --dirty)" \
+	    --output benches/wired.spice
 
 predict: $(PYTHON)
 	$(PYTHON) -m dayexcite.predict $(MODEL_RUN) --record results/predictions.txt --plots doc

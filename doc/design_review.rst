@@ -132,11 +132,31 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - minor
      - The trim bench guards with the live window and steps the codes at the run's own temperature and supply before the trim at 27 C.
      - The trim bench, which prints the temperature that each of its analyses saw (temperature_c, temperature_trim_c, temperature_hot_c, temperature_cold_c, temperature_high_range_c).
+   * - V1
+     - LVS of the assembled top against spice/dayexcite.spice. That file held the six estimated wire loads, which are ideal capacitors that no layout can match, so LVS would fail on the clean design and a layout fault meant for LVS could never count as caught.
+     - serious
+     - spice/dayexcite.spice is the IP's netlist, the four blocks and both joins with nothing that cannot be drawn. The wire loads live in benches/wired.spice, a second top level of the same name that the whole source's benches include, and signoff drops it where the assembled top is the listed cell.
+     - LVS in `signoff run signoff/dayexcite_top.toml` against spice/dayexcite.spice and the four leaf netlists, the test that holds the two top levels equal apart from the loads, and the planted assembly fault that leaves the ng join open, which LVS catches.
+   * - V2
+     - A rebuilt entry for a LEF that the build writes over the committed file compares the file with itself, so a stale LEF is never caught.
+     - serious
+     - `make layout` writes the LEF into build/lef/ with its generator named on its first line, `make lef` copies it into lef/, and the rebuilt entry compares the two.
+     - The rebuilt check and the lef check in `signoff run signoff/dayexcite_top.toml`.
    * - V3
      - The cost of CI. In the sign-off run of 46aa10e the benches took about 12,600 CPU seconds, of which the trim bench took 9396 (35 runs, the longest 402 s), the function bench 780, release 517 and startup 473, and its trim-bits fault ran the trim bench at every corner again. CI took 25 to 42 minutes, and every block drawn later adds to it.
      - serious
      - The trim bench's cost had a cause, Newton's method starting every code from the devices' initial values (Trim codes from a cold start, in the failures notes). Each code is now an operating point from node sets that the run learns at code 0, with node damping. The function bench keeps only what its rows read, and the faults at the pins moved to a pins bench of their own. Release and startup run shorter windows with a bounded time step.
      - The CPU seconds of each bench, from the run folders of make check, in the README's section on CI, and the wall time of CI on a clean clone. Our own rows trim_codes and trim_codes_sampled hold every run of the trim bench to all 64 codes, and make check fails when a trim run used the transient fallback.
+   * - V4
+     - The capacitance of a net in the flat assembled extraction includes the wiring inside each block on that net, which the extracted blocks already carry, so a load taken from it would count that wiring twice. pgh and the twelve trim lines had no load at all.
+     - minor
+     - Each load in benches/wired.spice is the net's capacitance in the assembled extraction less what the blocks' own extractions carry on the ports joined to it, on every net between blocks, pgh and the trim lines included. A capacitor between two ports that the top level joins counts for neither. `make wires` writes the file and names the extraction run on every load.
+     - The tests of dayexcite/wires.py on made-up extractions, and the test of the two top levels.
+   * - V5
+     - The function bench sets node sets on two inner nets of control, which extraction names only where they are labelled, so under a layout fault they would be dropped.
+     - minor
+     - Benches shared by the whole source and the assembled top name only ports and nets labelled in a block's top cell. control labels all of its inner nets, and nmirror the ladder nodes that the trim bench holds. The assembly fault is judged by LVS and reruns no simulation.
+     - The function rows of `signoff run signoff/dayexcite_top.toml` at every corner, on the assembled top extracted.
    * - V6
      - The trim bench fed iref from an ideal 10 uA source with a 100 MOhm shunt, so a Newton iterate in which the reference cascode stops conducting could put iref at hundreds of volts.
      - minor

@@ -1,0 +1,167 @@
+"""Wire loads between the blocks, from the extraction of the assembled top and of each block."""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+BLOCKS = ("nmirror", "nbias", "pcore", "control")
+TOP = "dayexcite"
+
+# The nets between blocks, each with the rail that its load is drawn to. The PMOS gate nets
+# swing with vdd, so their wire capacitance goes to vdd, as the estimates did.
+NETS = {
+    "iref": "vss", "vcn": "vss", "pg": "vdd", "pgh": "vdd", "vcp": "vdd", "feed": "vdd",
+    "out": "vss",
+    **{f"{kind}{bit}": "vss" for bit in range(5, -1, -1) for kind in ("steer", "dump")},
+}
+
+# Magic rounds each capacitance to a few digits, and a block's edge capacitance to the
+# substrate becomes coupling to a wire above it in the assembly. We take a wire's load as
+# negative only below this, in F, and fail there.
+TOLERANCE = 0.5e-15
+
+CAPACITOR = re.compile(r"^[Cc]\w*\s+(\S+)\s+(\S+)\s+(\S+)")
+
+
+class WireError(ValueError):
+    """An extraction or netlist is missing or garbled, or a load comes out negative."""
+
+
+def _number(text, where):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text.lower())
+    if not match:
+        raise WireError(f"{where}: {text!r} is not a capacitance")
+    try:
+        return float(match.group(1)) * scale.get(match.group(2), 1.0)
+    except ValueError:
+        raise WireError(f"{where}: {text!r} is not a capacitance") from None
+
+
+def read_subcircuit(path, name):
+    """Return the ports and the capacitors (first, second, farads) of one subcircuit."""
+    path = Path(path)
+    if not path.is_file():
+        raise WireError(f"{path}: no such file")
+    ports, capacitors, inside = None, [], False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            ports, inside = words[2:], True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "Cc":
+            match = CAPACITOR.match(line)
+            if not match:
+                raise WireError(f"{path}:{number}: capacitor line not read")
+            first, second, value = match.groups()
+            capacitors.append((first, second, _number(value, f"{path}:{number}")))
+    if ports is None:
+        raise WireError(f"{path}: no subcircuit {name}")
+    return ports, capacitors
+
+
+def instances(path):
+    """Return each block's nets in the IP netlist, in the order of the block's ports."""
+    path = Path(path)
+    if not path.is_file():
+        raise WireError(f"{path}: no such file")
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0][0] in "xX" and words[-1] in BLOCKS:
+            found[words[-1]] = words[1:-1]
+    missing = [block for block in BLOCKS if block not in found]
+    if missing:
+        raise WireError(f"{path}: no instance of {', '.join(missing)}")
+    return found
+
+
+def net_capacitance(capacitors, net_of):
+    """Total capacitance of each net, after mapping names; a capacitor within one net drops."""
+    total = {}
+    for first, second, value in capacitors:
+        first, second = net_of(first), net_of(second)
+        if first == second:
+            continue
+        for net in (first, second):
+            total[net] = total.get(net, 0.0) + value
+    return total
+
+
+def loads(top_path, block_paths, netlist_path):
+    """Return {net: (top farads, blocks' farads, load farads)} for every net between blocks."""
+    _, top_capacitors = read_subcircuit(top_path, TOP)
+    top = net_capacitance(top_capacitors, lambda name: name)
+    nets_of = instances(netlist_path)
+    own = {}
+    for block in BLOCKS:
+        ports, capacitors = read_subcircuit(block_paths[block], block)
+        if len(ports) != len(nets_of[block]):
+            raise WireError(f"{block_paths[block]}: {len(ports)} ports, the IP netlist gives "
+                            f"{block} {len(nets_of[block])}")
+        mapping = dict(zip(ports, nets_of[block]))
+        # a block's inner nets stay its own
+        for net, value in net_capacitance(capacitors,
+                                          lambda name: mapping.get(name, f"{block}/{name}")).items():
+            own[net] = own.get(net, 0.0) + value
+    result = {}
+    for net in NETS:
+        if net not in top:
+            raise WireError(f"{top_path}: no capacitance on net {net}")
+        load = top[net] - own.get(net, 0.0)
+        if load < -TOLERANCE:
+            raise WireError(f"net {net}: {top[net] * 1e15:.2f} fF in the assembly is less than "
+                            f"the blocks' own {own.get(net, 0.0) * 1e15:.2f} fF")
+        result[net] = (top[net], own.get(net, 0.0), max(load, 0.0))
+    return result
+
+
+def wired(netlist_path, result, run):
+    """Return the benches' top level: the IP netlist with a load on every net between blocks."""
+    text = Path(netlist_path).read_text()
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise WireError(f"{netlist_path}: no title comment on its first line")
+    ends = [k for k, line in enumerate(lines) if line.split()[:2] == [".ends", TOP]]
+    if len(ends) != 1:
+        raise WireError(f"{netlist_path}: expected one .ends {TOP}")
+    head = ["* dayexcite top level with the wire loads between blocks, for the benches",
+            f"* Written by make wires with python3 -m dayexcite.wires from {run}. Do not edit."]
+    body = [f"cw_{net} {net} {rail} {result[net][2] * 1e15:.2f}f ; {run}"
+            for net, rail in NETS.items()]
+    width = max(len(line.split(";")[0]) for line in body)
+    body = [f"{line.split(' ; ')[0]:<{width}}; {line.split(' ; ')[1]}" for line in body]
+    return "\n".join(head + lines[1:ends[0]]
+                     + ["* wire loads between blocks, the assembly's capacitance on each net "
+                        "less the blocks' own"] + body + lines[ends[0]:]) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dayexcite.wires")
+    parser.add_argument("--top", required=True, help="signoff extract of the assembled top")
+    parser.add_argument("--blocks", required=True,
+                        help="folder of each block's signoff extract, BLOCK.spice")
+    parser.add_argument("--netlist", default="spice/dayexcite.spice")
+    parser.add_argument("--run", required=True, help="the extraction run, named in each line")
+    parser.add_argument("--output", required=True)
+    arguments = parser.parse_args(argv)
+    try:
+        result = loads(arguments.top,
+                       {block: Path(arguments.blocks) / f"{block}.spice" for block in BLOCKS},
+                       arguments.netlist)
+        text = wired(arguments.netlist, result, arguments.run)
+    except WireError as error:
+        print(f"wires: {error}", file=sys.stderr)
+        return 1
+    Path(arguments.output).write_text(text)
+    print("| net | assembly (fF) | blocks (fF) | load (fF) |\n|---|---|---|---|")
+    for net, (top, own, load) in result.items():
+        print(f"| {net} | {top * 1e15:.2f} | {own * 1e15:.2f} | {load * 1e15:.2f} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,64 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from dayexcite.wires import NETS, WireError, loads, main, wired
+
+CASES = Path(__file__).resolve().parent / "cases"
+BLOCKS = {block: CASES / f"wires_{block}.spice" for block in ("nmirror", "nbias", "pcore", "control")}
+
+
+def test_each_load_is_the_assembly_less_the_blocks_own():
+    result = loads(CASES / "wires_top.spice", BLOCKS, CASES / "wires_ip.spice")
+    assert set(result) == set(NETS)
+    for net, (top, own, load) in result.items():
+        assert load == pytest.approx(1e-15, abs=1e-21), net
+    # pg joins nmirror's pgd, pcore's pgd and pg, and control's pg; pcore's 3 fF between its
+    # pg and pgd ports lies inside the joined net and counts for neither
+    assert result["pg"][1] == pytest.approx(40e-15)
+    assert result["iref"][1] == pytest.approx(40e-15)
+
+
+def test_the_benches_top_level_names_its_run_on_every_load(tmp_path):
+    result = loads(CASES / "wires_top.spice", BLOCKS, CASES / "wires_ip.spice")
+    text = wired(CASES / "wires_ip.spice", result, "the made-up run")
+    lines = [line for line in text.splitlines() if line.startswith("cw_")]
+    assert len(lines) == len(NETS) == 19
+    assert all(line.endswith("; the made-up run") for line in lines)
+    assert "cw_pgh pgh vdd 1.00f" in text and "cw_dump0 dump0 vss 1.00f" in text
+    assert text.splitlines()[-1] == ".ends dayexcite"
+
+
+def test_a_load_below_the_blocks_own_fails(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text((CASES / "wires_top.spice").read_text().replace("Cw18 pgh vss 2.1e-14",
+                                                                     "Cw18 pgh vss 1.9e-14"))
+    with pytest.raises(WireError, match="net pgh: 19.00 fF in the assembly is less than the "
+                       "blocks' own 20.00 fF"):
+        loads(top, BLOCKS, CASES / "wires_ip.spice")
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (lambda text: text.replace("Cw4 feed", "Cw4 feed vss"), "capacitance"),
+    (lambda text: text.replace(".subckt dayexcite", ".subckt other"), "no subcircuit dayexcite"),
+    (lambda text: text.replace("Cw19 out vss 1.1e-14\n", ""), "no capacitance on net out"),
+])
+def test_a_garbled_top_fails(spoil, message, tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(spoil((CASES / "wires_top.spice").read_text()))
+    with pytest.raises(WireError, match=message):
+        loads(top, BLOCKS, CASES / "wires_ip.spice")
+
+
+def test_command_fails_without_a_block(tmp_path, capsys):
+    blocks = tmp_path / "blocks"
+    blocks.mkdir()
+    for block, path in BLOCKS.items():
+        if block != "nbias":
+            shutil.copy(path, blocks / f"{block}.spice")
+    status = main(["--top", str(CASES / "wires_top.spice"), "--blocks", str(blocks),
+                   "--netlist", str(CASES / "wires_ip.spice"), "--run", "x",
+                   "--output", str(tmp_path / "wired.spice")])
+    assert status == 1 and "nbias.spice: no such file" in capsys.readouterr().err
+    assert not (tmp_path / "wired.spice").exists()
