@@ -1,0 +1,119 @@
+dayexcite supply share bench
+.include $ROOT/benches/fixture.spice
+
+* top level of benches/wired.spice with each block's vdd port brought out on its own
+.subckt dayexcite_shared vdd vdd_nmirror vdd_nbias vdd_pcore vdd_control vss iref out range pd
++ trim5 trim4 trim3 trim2 trim1 trim0
+
+* blocks, with both diode joins made here
+xnmirror iref iref vcn pg vcp feed vss vdd_nmirror steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 nmirror
+xnbias   vcn feed iref vdd_nbias vss nbias
+xpcore   vdd_pcore pg pg pgh vcp out vss pcore
+xcontrol range pd vdd_control vss iref vcn pg pgh vcp trim5 trim4 trim3 trim2 trim1 trim0 steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 control
+
+* estimated wire loads between blocks, as in benches/wired.spice
+cw_iref iref vss 60f
+cw_vcn  vcn  vss 80f
+cw_pg   pg   vdd 60f
+cw_vcp  vcp  vdd 60f
+cw_feed feed vdd 20f
+cw_out  out  vss 100f
+.ends dayexcite_shared
+
+* supplies, one zero-volt source for each block, the reference on its own
+vdd vdd 0 {vdd}
+vnmirror vdd vdd_nmirror 0
+vnbias vdd vdd_nbias 0
+vpcore vdd vdd_pcore 0
+vcontrol vdd vdd_control 0
+vsupply_ref supply_ref 0 {vdd}
+venable enable 0 1
+xreference supply_ref enable iref 0 reference
+
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
+.param high_range=0
+vrange range_drive 0 {vdd*high_range}
+rrange range_drive range 1k
+
+* trim pins at code 0, the untrimmed source
+vtrim trim_drive 0 0
+rtrim5 trim_drive trim5 1k
+rtrim4 trim_drive trim4 1k
+rtrim3 trim_drive trim3 1k
+rtrim2 trim_drive trim2 1k
+rtrim1 trim_drive trim1 1k
+rtrim0 trim_drive trim0 1k
+
+xdut vdd vdd_nmirror vdd_nbias vdd_pcore vdd_control 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 dayexcite_shared
+
+* The non-overlap latch starts in the state that the pins force in each range (range low: pass
+* switch off, pull-up on). From zero the operating point can fail through the latch at fs and
+* -40 C and fall back to a transient one.
+.nodeset v(xdut.xcontrol.pass_gate)={vdd*(1 - high_range)} v(xdut.xcontrol.pullup_gate)={vdd*high_range}
+
+vout out 0 1.0
+
+btemperature temperature 0 v=temper
+
+.control
+set num_threads=1
+option reltol=1e-7 abstol=1e-15
+
+* low range
+op
+echo "temperature_c = $&v(temperature)"
+echo "supply_v = $&v(vdd)"
+let iout = i(vout)
+if (iout < low_min) | (iout > low_max)
+  echo "Error: low range output $&iout A at 1.0 V lies outside the function window"
+end
+let nmirror_low_ua = i(vnmirror)*1e6
+let nbias_low_ua = i(vnbias)*1e6
+let pcore_low_ua = i(vpcore)*1e6
+let control_low_ua = i(vcontrol)*1e6
+let iout_low_ua = iout*1e6
+let supply_low_ua = -i(vdd)*1e6
+let overhead_low_ua = supply_low_ua - iout_low_ua
+* The wire loads carry no current at an operating point, so the blocks add up to the supply.
+if abs(nmirror_low_ua + nbias_low_ua + pcore_low_ua + control_low_ua - supply_low_ua) > 1e-3
+  echo "Error: the low range blocks' currents do not add up to the supply current"
+end
+echo "nmirror_low_ua = $&nmirror_low_ua"
+echo "nbias_low_ua = $&nbias_low_ua"
+echo "pcore_low_ua = $&pcore_low_ua"
+echo "control_low_ua = $&control_low_ua"
+echo "iout_low_ua = $&iout_low_ua"
+echo "supply_low_ua = $&supply_low_ua"
+echo "overhead_low_ua = $&overhead_low_ua"
+
+* high range adds the H units
+* We step the range by parameter and reload, so the latch's nodeset follows the range pin. The
+* reload drops the options set above, so we set them again.
+alterparam high_range=1
+reset
+option reltol=1e-7 abstol=1e-15
+op
+let iout = i(vout)
+if (iout < high_min) | (iout > high_max)
+  echo "Error: high range output $&iout A at 1.0 V lies outside the function window"
+end
+let nmirror_high_ua = i(vnmirror)*1e6
+let nbias_high_ua = i(vnbias)*1e6
+let pcore_high_ua = i(vpcore)*1e6
+let control_high_ua = i(vcontrol)*1e6
+let iout_high_ua = iout*1e6
+let supply_high_ua = -i(vdd)*1e6
+let overhead_high_ua = supply_high_ua - iout_high_ua
+if abs(nmirror_high_ua + nbias_high_ua + pcore_high_ua + control_high_ua - supply_high_ua) > 1e-3
+  echo "Error: the high range blocks' currents do not add up to the supply current"
+end
+echo "nmirror_high_ua = $&nmirror_high_ua"
+echo "nbias_high_ua = $&nbias_high_ua"
+echo "pcore_high_ua = $&pcore_high_ua"
+echo "control_high_ua = $&control_high_ua"
+echo "iout_high_ua = $&iout_high_ua"
+echo "supply_high_ua = $&supply_high_ua"
+echo "overhead_high_ua = $&overhead_high_ua"
+.endc
+.end
