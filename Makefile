@@ -11,7 +11,7 @@ export PIP_NO_CACHE_DIR := 1
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: sim check compliance range match crossings release model predict layout picture centroid plots datasheet
+.PHONY: sim check compliance range match crossings release pulse share model predict layout picture centroid plots datasheet
 
 space := $(subst ,, )
 comma := ,
@@ -75,6 +75,20 @@ release: layout $(PYTHON)
 	  signoff sim $(CONFIG) release --corner $(subst $(space),$(comma),$(CORNERS)) -j 4; } 2>&1 | tee results/release.txt
 	$(call extracted,results/release.txt,1)
 	test "$$(grep -c -E '^release [a-z_]+: .*vcn_margin_v=.*iout_overshoot_high_pct=.*iout_settle_high_us=.*vout_overshoot_high_pct=.*vout_settle_high_us=.*iout_overshoot_low_pct=.*iout_settle_low_us=.*vout_overshoot_low_pct=.*vout_settle_low_us=' results/release.txt)" = 5
+
+pulse: layout $(PYTHON)
+	mkdir -p results
+	{ echo "Written by make pulse with signoff sim of $(CONFIG) at each corner, every block extracted from its layout. A 50 ns pulse on pd through 1 kOhm with 5 ns edges turns the source off, first in the low range and then in the high range, into 10 kOhm parallel to 50 pF. iout_settle_us is the time from the pulse's start to the pin current back within 0.1% of its settled value for good, iout_least_ua the least pin current until then and iout_off_us how long it stays under 1% of that value. Do not edit."; \
+	  signoff sim $(CONFIG) pulse --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j 2; } 2>&1 | tee results/pulse.txt
+	$(call extracted,results/pulse.txt,1)
+	test "$$(grep -c -E '^pulse [a-z_]+: .*iout_settle_low_us=.*iout_least_low_ua=.*iout_off_low_us=.*iout_settle_high_us=.*iout_least_high_ua=.*iout_off_high_us=.*iout_settle_us=' results/pulse.txt)" = 5
+
+share: layout $(PYTHON)
+	mkdir -p results
+	{ echo "Written by make share with signoff sim of signoff/share.toml at tt, every block extracted from its layout. Each block's vdd port has its own zero-volt source off the supply, read at an operating point in each range with the output at 1.0 V. The reference has a supply of its own and stays out. supply_ua is the whole supply current, which the four add up to, and overhead_ua that less the output current. Do not edit."; \
+	  signoff sim signoff/share.toml share --corner tt --samples 0; } 2>&1 | tee results/share.txt
+	$(call extracted,results/share.txt,1)
+	test "$$(grep -c -E '^share tt: .*nmirror_low_ua=.*nbias_low_ua=.*pcore_low_ua=.*control_low_ua=.*iout_low_ua=.*supply_low_ua=.*overhead_low_ua=.*nmirror_high_ua=.*nbias_high_ua=.*pcore_high_ua=.*control_high_ua=.*iout_high_ua=.*supply_high_ua=.*overhead_high_ua=' results/share.txt)" = 1
 
 model: layout $(PYTHON)
 	mkdir -p results
