@@ -343,6 +343,39 @@ rectangle via5 [expr {$x1 + 0.42}] [expr {$y1 + 0.42}] [expr {$x2 - 0.42}] [expr
 set ring [list -52.0 -4.0 [expr {$ladder_right + 8.0}] 72.0]
 tie_ring {*}$ring
 
+# ports out to the outline, where the assembly joins them
+#
+# The ring's ties reach 0.15 um past its centre line. The vcn, vcp and feed lines run on to
+# the right edge. The switch pins and the vdd, ng, pgd and iref collectors run down to the
+# bottom edge, and the iref collector up to the top edge too.
+lassign $ring x1 y1 x2 y2
+set outline [list [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]]
+lassign $outline left bottom right top
+foreach line {vcn vcp feed} {
+    lassign [dict get $reach $line] x1 x2
+    lassign [track $line] y1 y2
+    rectangle metal4 [expr {$x2 + 0.3}] $y1 $right $y2
+}
+lassign [track pin] y1
+foreach {bit source} $legs {
+    set x [dict get $switch_x $bit]
+    foreach name {steer dump} {
+        set gate [gate_x switch $x]
+        rectangle metal3 [expr {$gate - 0.1}] $bottom [expr {$gate + 0.1}] $y1
+        set x [expr {$x + $switch_pitch}]
+    }
+}
+foreach {name span lines} $collectors {
+    if {$name eq "vss"} continue
+    lassign $span x1 x2
+    lassign [track [lindex $lines 0]] y1
+    rectangle metal3 $x1 $bottom $x2 [expr {$y1 - 2.0}]
+    if {$name eq "iref"} {
+        lassign [track [lindex $lines end]] y1 y2
+        rectangle metal3 $x1 [expr {$y2 + 0.1}] $x2 $top
+    }
+}
+
 # flatten into the top cell
 select top cell
 flatten nmirror
