@@ -142,6 +142,8 @@ proc stub5 {net x y} {
     rectangle metal5 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$t + 0.15}]
     rectangle via4 [expr {$x - 0.1}] [expr {$t - 0.1}] [expr {$x + 0.1}] [expr {$t + 0.1}]
     reach $net $x
+    global metal5
+    lappend metal5 $net $x [expr {$t + 0.15}]
 }
 
 # ring tap where two rings meet, Via1 on a Metal1 patch with a Metal2 pad below it
@@ -200,6 +202,7 @@ proc row {kind devices x edge} {
 
 load control_cells
 box values 0 0 0 0
+set metal5 {}
 
 # rows, the NMOS ring tops at y 0 and the PMOS rings 1 um clear of them in nwell
 set pmos_edge 1.77
@@ -241,6 +244,60 @@ foreach {x y} $nmos_bottoms {
     set previous $y
 }
 
+# Metal5 risers from the ports' tracks to the top edge, where the assembly joins them
+#
+# A riser stands on a Metal5 stub of its own net where it can, else on its track. It keeps
+# 0.22 um from every other stub that reaches its track's level, and 0.7 um between centres
+# from the other risers, so that the assembly can widen them to 0.4 um.
+set ports {range pd vdd vss ng vcn pg pgh vcp trim5 trim4 trim3 trim2 trim1 trim0
+    steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0}
+set edge [expr {$top + 0.15}]
+set risers {}
+proc clear {net x} {
+    global metal5 risers
+    set bottom [expr {[track_y $net] - 0.15}]
+    foreach {other stub stub_top} $metal5 {
+        if {$other eq $net && abs($stub - $x) < 0.001} continue
+        if {$stub_top > $bottom - 0.22 && abs($stub - $x) < 0.42} {return 0}
+    }
+    dict for {other riser} $risers {
+        if {abs($riser - $x) < 0.7} {return 0}
+    }
+    return 1
+}
+proc nearest {xs centre} {
+    return [lmap pair [lsort -real -index 0 [lmap x $xs {list [expr {abs($x - $centre)}] $x}]] {lindex $pair 1}]
+}
+foreach net $ports {
+    lassign [dict get $spans $net] x1 x2
+    set centre [expr {($x1 + $x2) / 2.0}]
+    set own {}
+    foreach {other stub stub_top} $metal5 {
+        if {$other eq $net} {lappend own $stub}
+    }
+    set along {}
+    set count [expr {int(($x2 - $x1 - 0.3) / 0.01) + 1}]
+    for {set step 0} {$step < $count} {incr step} {
+        lappend along [expr {$x1 + 0.15 + 0.01 * $step}]
+    }
+    set found ""
+    foreach x [concat [nearest $own $centre] [nearest $along $centre]] {
+        if {[clear $net $x]} {
+            set found $x
+            break
+        }
+    }
+    if {$found eq ""} {
+        puts stderr "control: no room for the riser of $net"
+        exit 1
+    }
+    dict set risers $net $found
+    set t [track_y $net]
+    rectangle metal5 [expr {$found - 0.1}] [expr {$t - 0.15}] [expr {$found + 0.1}] $edge
+    rectangle via4 [expr {$found - 0.1}] [expr {$t - 0.1}] [expr {$found + 0.1}] [expr {$t + 0.1}]
+    puts [format "riser %s at %.3f um" $net $found]
+}
+
 # flatten into the top cell
 select top cell
 flatten control
@@ -248,8 +305,7 @@ load control
 
 # ports in the order of the subcircuit, then the inner nets that the benches name
 set index 1
-foreach net {range pd vdd vss ng vcn pg pgh vcp trim5 trim4 trim3 trim2 trim1 trim0
-        steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0} {
+foreach net $ports {
     lassign [dict get $spans $net] x1 x2
     set x [expr {($x1 + $x2) / 2.0}]
     set t [track_y $net]
