@@ -11,7 +11,7 @@ export PIP_NO_CACHE_DIR := 1
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: sim check compliance range match crossings release model predict layout picture centroid plots datasheet
+.PHONY: sim check compliance range match crossings release model predict layout lef picture centroid plots datasheet
 
 space := $(subst ,, )
 comma := ,
@@ -94,8 +94,12 @@ WARNINGS_pcore := 208
 WARNINGS_nmirror := 26
 WARNINGS_nbias := 2
 WARNINGS_control := 4
+WARNINGS_dayexcite := 240
 
-layout: $(addprefix layout-,$(BLOCKS))
+# The assembly reads the blocks' GDS, so it comes after them.
+layout: $(addprefix layout-,$(BLOCKS)) layout-dayexcite
+
+layout-dayexcite: $(addprefix layout-,$(BLOCKS))
 
 layout-%:
 	mkdir -p build/layout
@@ -113,7 +117,12 @@ layout-%:
 	fi
 
 picture: layout
-	for block in $(BLOCKS); do $(PYTHON_EXE) layout/render.py build/layout/$$block.gds doc/layout_$$block.png || exit 1; done
+	for block in $(BLOCKS) dayexcite; do $(PYTHON_EXE) layout/render.py build/layout/$$block.gds doc/layout_$$block.png || exit 1; done
+
+# the committed abstract, renewed from make layout's when the layout changes
+lef: layout
+	mkdir -p lef
+	cp build/lef/dayexcite.lef lef/dayexcite.lef
 
 centroid: $(PYTHON)
 	$(PYTHON) -m dayexcite.centroid build/layout/pcore.ext
