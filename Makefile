@@ -104,7 +104,7 @@ wires: layout $(PYTHON)
 	for block in $(BLOCKS); do signoff extract signoff/$$block.toml $$block || exit 1; done
 	signoff extract signoff/dayexcite_top.toml dayexcite
 	$(PYTHON) -m dayexcite.wires --top build/extracted/dayexcite.spice --blocks build/extracted \
-	    --run "signoff extract of the blocks and the assembly at $$(git describe --always --dirty)" \
+	    --run "signoff extract of the blocks and the assembly, layout/ and spice/ as at $$(git log -1 --format=%h -- layout spice)$$(git diff --quiet HEAD -- layout spice || echo ' with changes')" \
 	    --output benches/wired.spice
 
 predict: $(PYTHON)

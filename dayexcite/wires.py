@@ -135,7 +135,7 @@ def wired(netlist_path, result, run):
     width = max(len(line.split(";")[0]) for line in body)
     body = [f"{line.split(' ; ')[0]:<{width}}; {line.split(' ; ')[1]}" for line in body]
     return "\n".join(head + lines[1:ends[0]]
-                     + ["* wire loads between blocks, the assembly's capacitance on each net "
+                     + ["", "* wire loads between blocks, the assembly's capacitance on each net "
                         "less the blocks' own"] + body + lines[ends[0]:]) + "\n"
 
 
