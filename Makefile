@@ -39,9 +39,9 @@ check: $(PYTHON)
 	$(PYTHON) -m pytest -q
 	$(MAKE) layout
 	$(MAKE) centroid
-	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
+	for block in $(BLOCKS) dayexcite_top; do signoff run signoff/$$block.toml || exit 1; done
 	signoff run $(CONFIG)
-	$(PYTHON) -m dayexcite.convergence $(addprefix build/signoff/,$(BLOCKS)) build/signoff/dayexcite --no-transient trim
+	$(PYTHON) -m dayexcite.convergence $(addprefix build/signoff/,$(BLOCKS) dayexcite_top) build/signoff/dayexcite --no-transient trim
 	$(PYTHON) -m dayexcite.datasheet --output build/electrical.rst
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -1,4 +1,5 @@
 * dayexcite top level with the wire loads between blocks, for the benches
+* Written by make wires with python3 -m dayexcite.wires from signoff extract of the blocks and the assembly, layout/ and spice/ as at 8d79849. Do not edit.
 .subckt dayexcite vdd vss iref out range pd trim5 trim4 trim3 trim2 trim1 trim0
 
 * blocks, with both diode joins made here
@@ -7,11 +8,24 @@ xnbias   vcn feed iref vdd vss nbias
 xpcore   vdd pg pg pgh vcp out vss pcore
 xcontrol range pd vdd vss iref vcn pg pgh vcp trim5 trim4 trim3 trim2 trim1 trim0 steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 control
 
-* estimated wire loads between blocks
-cw_iref iref vss 60f ; pin to the reference stack and the start-up gate
-cw_vcn  vcn  vss 80f ; nbias to eight cascode gates in nmirror
-cw_pg   pg   vdd 60f ; nmirror sink to the array
-cw_vcp  vcp  vdd 60f ; nmirror sink to the array
-cw_feed feed vdd 20f ; nmirror sink to the feed diode
-cw_out  out  vss 100f ; array to the pin
+* wire loads between blocks, the assembly's capacitance on each net less the blocks' own
+cw_iref iref vss 80.19f     ; signoff extract of the blocks and the assembly, layout/ and spice/ as at 8d79849
+cw_vcn vcn vss 59.90f       ; signoff extract of the blocks and the assembly, layout/ and spice/ as at 8d79849
+cw_pg pg vdd 11.40f         ; signoff extract of the blocks and the assembly, layout/ and spice/ as at 8d79849
+cw_pgh pgh vdd 9.03f        ; signoff extract of the blocks and the assembly, layout/ and spice/ as at 8d79849
+cw_vcp vcp vdd 19.63f       ; signoff extract of the blocks and the assembly, layout/ and spice/ as at 8d79849
+cw_feed feed vdd 43.90f     ; signoff extract of the blocks and the assembly, layout/ and spice/ as at 8d79849
+cw_out out vss 0.33f        ; signoff extract of the blocks and the assembly, layout/ and spice/ as at 8d79849
+cw_steer5 steer5 vss 32.01f ; signoff extract of the blocks and the assembly, layout/ and spice/ as at 8d79849
+cw_dump5 dump5 vss 44.13f   ; signoff extract of the blocks and the assembly, layout/ and spice/ as at 8d79849
+cw_steer4 steer4 vss 36.74f ; signoff extract of the blocks and the assembly, layout/ and spice/ as at 8d79849
+cw_dump4 dump4 vss 32.34f   ; signoff extract of the blocks and the assembly, layout/ and spice/ as at 8d79849
+cw_steer3 steer3 vss 24.89f ; signoff extract of the blocks and the assembly, layout/ and spice/ as at 8d79849
+cw_dump3 dump3 vss 20.84f   ; signoff extract of the blocks and the assembly, layout/ and spice/ as at 8d79849
+cw_steer2 steer2 vss 12.81f ; signoff extract of the blocks and the assembly, layout/ and spice/ as at 8d79849
+cw_dump2 dump2 vss 10.41f   ; signoff extract of the blocks and the assembly, layout/ and spice/ as at 8d79849
+cw_steer1 steer1 vss 7.89f  ; signoff extract of the blocks and the assembly, layout/ and spice/ as at 8d79849
+cw_dump1 dump1 vss 10.07f   ; signoff extract of the blocks and the assembly, layout/ and spice/ as at 8d79849
+cw_steer0 steer0 vss 16.85f ; signoff extract of the blocks and the assembly, layout/ and spice/ as at 8d79849
+cw_dump0 dump0 vss 16.93f   ; signoff extract of the blocks and the assembly, layout/ and spice/ as at 8d79849
 .ends dayexcite
