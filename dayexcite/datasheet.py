@@ -27,7 +27,7 @@ SPREAD = re.compile(r"(\S+)\.\.(\S+)\(sigma (\S+)\)$")
 # name, how it ran, netlist
 RUNS = {
     "sign-off": ("`signoff run signoff/dayexcite.toml` as `make check` and CI make it",
-                 "every block extracted from its layout"),
+                 "every block extracted from its layout, the wiring between them from the assembly's extraction"),
     "match": ("`make match`, 200 samples at tt, results/match.txt", "schematic"),
     "model": ("`make model`, results/model.txt, and the model's noise fit integrated here",
               "model fitted to block simulations with every block extracted"),

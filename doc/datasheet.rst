@@ -1,7 +1,7 @@
 dayexcite datasheet
 ===================
 
-dayexcite is a two-range excitation current source for RTDs and resistive bridges in IHP SG13G2, built from the kit's sg13_hv MOS devices only. It sources 20 uA (range low) or 200 uA (range high) from a 10 uA reference that is sunk into the iref pin. Every mirror is a high-swing cascode, so the current holds within 0.2% from 0.1 V above ground to 0.8 V below the supply. All four blocks are drawn, and every figure of the whole source below is simulated with every block extracted from its layout unless it says otherwise. The wires between the blocks are estimated loads until the top level is drawn.
+dayexcite is a two-range excitation current source for RTDs and resistive bridges in IHP SG13G2, built from the kit's sg13_hv MOS devices only. It sources 20 uA (range low) or 200 uA (range high) from a 10 uA reference that is sunk into the iref pin. Every mirror is a high-swing cascode, so the current holds within 0.2% from 0.1 V above ground to 0.8 V below the supply. All four blocks are drawn and assembled, and every figure of the whole source below is simulated with every block extracted from its layout and the wiring between the blocks taken from the assembly's extraction, unless it says otherwise.
 
 Design
 ------
@@ -218,6 +218,67 @@ Typical curves
 .. figure:: match.png
 
    Low range output current, high range output current and their ratio over the 200 mismatch samples of `make match` at tt, schematic.
+
+Layout
+------
+
+The IP is drawn in the kit's metal stack up to TopMetal1 and delivered as one block, its assembled layout with the LEF abstract lef/dayexcite.lef as a view for the chip above. The outline is 496.5 um by 133.0 um, 66072 um2 by signoff's count, and a ring of substrate ties on vss runs inside it. Every pin sits on metal at the outline's edge.
+
+.. list-table:: Pins at the outline, in um from its lower left corner
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Edge
+     - Position
+   * - vdd
+     - TopMetal1
+     - bottom
+     - x 427.08 to 433.08
+   * - vss
+     - TopMetal1
+     - bottom
+     - x 173.04 to 179.04
+   * - iref
+     - Metal3
+     - top
+     - x 343.34 to 344.34
+   * - out
+     - Metal4
+     - right
+     - y 26.60 to 27.80
+   * - range
+     - Metal3
+     - bottom
+     - x 229.4 to 229.8
+   * - pd
+     - Metal3
+     - bottom
+     - x 230.4 to 230.8
+   * - trim5 to trim0
+     - Metal3
+     - bottom
+     - x 231.4 to 236.8, 0.4 um wide at a 1 um pitch
+
+.. list-table:: Drawn area of each block, from signoff's count
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+   * - pcore
+     - 17193
+   * - nmirror
+     - 26310
+   * - nbias
+     - 405
+   * - control
+     - 2467
+   * - dayexcite, assembled
+     - 66072
+
+.. figure:: layout_dayexcite.png
+
+   The assembled IP, with pcore at the right, control against its pgh side, nbias beside control, nmirror along the top, and the channel of wires between them (`make picture`).
 
 .. figure:: layout_pcore.png
 

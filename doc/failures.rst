@@ -199,3 +199,13 @@ The first `make crossings` with every block extracted stopped the function bench
 So we looked at what moves there. We saved every node of the fs, -40 C, 3.6 V run up to its stop. The fastest nodes over its last 0.1 us were all inside the trim ladder of nmirror. l3d fell from 1.44 V to 0.70 V, the leg drains ld5 and ld4 from 2.96 V to 2.45 V, and l3c, l2a and s1a by 0.3 V to 0.4 V, while ng rose from 0.91 V to 0.99 V. In power-down ng is at vss, every ladder finger is off, and the dump switches hold the leg drains near vdd, so the inner nodes drift up through the fingers' leakage. When ng comes up after the release, those nodes fall back to their working levels of tens to hundreds of millivolts, through fingers in weak inversion and with only the diffusion capacitance that the drawn ladder has between its fingers. At -40 C that fall is steep and exponential in ng, and Newton's method lost it at the time points that happened to land on it.
 
 The function bench judges the output in power-down, in the low range and in the high range, and not the release, which the release and startup benches judge. It now reads the off current at a power-down operating point as before, then starts its transient from a live operating point with pd low, and changes the range 2 us later, so it releases nothing. It went through at the four cold crossings that had stopped, in 20 s to 30 s a run, read 19.985 uA and 199.84 uA at fs, -40 C and 3.0 V, and `make crossings` was run again with it. The release itself still passes through this state in the release bench at the five corners and in the startup bench at every crossing.
+
+A track drawn before its taps
+-----------------------------
+
+The first LVS of the assembled top found control's vdd port unconnected. The assembly script drew its Metal4 tracks from the spans of the taps drawn so far, and the vdd and vss via stacks came after the tracks, so both tracks stopped short of them. The vss track was short too, but LVS could not see it, because Magic joins every substrate tie into one node and the blocks' tie rings all reach vss through the substrate. The script now draws the tracks last. We then traced the metal alone with KLayout, outside the project's checks, and found every block's port label on its intended net, with vss one metal net. control's first risers to its top edge also landed 0.44 um apart, too close to widen to 0.4 um in the channel, where the kit asks 0.24 um between wide lines, so they now keep 0.7 um apart.
+
+Options lost at a reset
+-----------------------
+
+The first pulse bench switched the range by `alterparam` and `reset`, and its high range transient then ran without gear integration, rang by 2.5% from step to step and settled to a false 202.3 uA. `reset` puts back the options of the netlist and drops those set in the control section before it, so the bench sets its options again after each reset, as the compliance, match and stability benches do. Its low range operating point at tt also failed every stepping method and ended in the transient fallback, and `nodedamping`, as in the settle bench, made it converge by dynamic gmin stepping.

@@ -131,7 +131,7 @@ The unit counts are constants of the code. The live unit's current comes from th
 
 ## Layout
 
-Every block is drawn by a short Magic script of its own in layout/, from the kit's sg13_hv generators, with fixed coordinates, straight wires and the kit's vias. `make layout` flattens each into its top cell, labels its ports on metal in the order of its subcircuit, and writes build/layout/BLOCK.gds and the extraction BLOCK.ext. layout/common.tcl holds the three drawing procedures that the scripts share. Each block has a ring of substrate ties on its own vss port and is signed off on its own by signoff/BLOCK.toml, of kind analog, with zero DRC errors, an LVS match and one row on the figure by which its job is judged. Those four configurations take the five corners from signoff/corners.toml, a file of our own. The main configuration simulates all four blocks extracted in every bench, with their capacitance. The wires between the blocks are still the estimated loads in spice/dayexcite.spice.
+Every block is drawn by a short Magic script of its own in layout/, from the kit's sg13_hv generators, with fixed coordinates, straight wires and the kit's vias. `make layout` flattens each into its top cell, labels its ports on metal in the order of its subcircuit, and writes build/layout/BLOCK.gds and the extraction BLOCK.ext. layout/common.tcl holds the few drawing procedures that the scripts share. Each block has a ring of substrate ties on its own vss port and is signed off on its own by signoff/BLOCK.toml, of kind analog, with zero DRC errors, an LVS match and one row on the figure by which its job is judged. Those four configurations take the five corners from signoff/corners.toml, a file of our own. The main configuration simulates all four blocks extracted in every bench, with their capacitance. layout/dayexcite.tcl assembles the four into the whole IP, and the wires between the blocks reach the benches as loads taken from the assembly's extraction (benches/wired.spice, written by `make wires`).
 
 | block | area (um2) | row of its own configuration | limit | why that limit |
 |---|---|---|---|---|
@@ -140,6 +140,7 @@ Every block is drawn by a short Magic script of its own in layout/, from the kit
 | nbias | 405 | mirror_margin, least margin of the NMOS mirror devices that vcn sets, both ranges | at least 30 mV | the specification's margin bar for every mirror device |
 | control | 2467 | pgh_join, range pin at half supply to pgh within 1 mV of pg | at most 1 us | 1 mV of gate is about 1% of the H units' current |
 | control | | switch_overlap, largest current that the pass switch and the pull-up carry at once | at most 1 nA | the bar of the control unit tests |
+| dayexcite, assembled | 66072 | function_low and function_high, each range's output at 1.0 V on the whole IP extracted | 19.6 uA to 20.4 uA, 196 uA to 204 uA | the specification's function window |
 
 Each block's row is simulated with that block extracted and the other blocks as schematics around it, at every corner. The benches of the whole source name only ports and labelled nets of the drawn blocks. The latch, logic and detector nets of control and the ladder nodes of nmirror that the benches give node sets or probe carry labels in their blocks' top cells. The margin and settle benches read nmirror's stacks and nbias's start-up follower from replicas driven at the blocks' nets, as they read pcore's units.
 
@@ -178,12 +179,30 @@ The feed pair is one row of six 4 um fingers in one nwell, dummy A B B A dummy, 
 
 All 64 devices stand in one PMOS row above one NMOS row, each in a ring of well ties that it shares with its neighbours. Both rows start with the trim drivers, go on with the logic, the vcn detector and the pg release, and end with the range and power-down switches and the release capacitor. Nets run on eleven Metal4 tracks between the rows, and nets that do not overlap along the row share a track. The script stops with an error when two nets on one track would overlap.
 
+### The assembled IP
+
+![dayexcite layout](doc/layout_dayexcite.png)
+
+layout/dayexcite.tcl places the four blocks as `make layout` builds them, under the instance names of spice/dayexcite.spice, and joins them with straight wires on fixed coordinates. pcore stands at the right with its pgh side to the left, and control sits against that side, so pgh runs about 70 um. nmirror lies along the top with its switch pins facing down, and nbias beside control below it. Between them a channel of 28 Metal4 tracks carries the twelve trim lines, the eight logic inputs and the nets that join the blocks. The pg, pgh and vcp tracks lie at the height of pcore's own lines and run straight into them. vdd enters pcore's TopMetal1 bar at its middle from the pin below it, and a separate TopMetal1 branch feeds the other blocks, so their current never flows in the bar. The drop from the pin to the bar, worked out in the script at the kit's high sheet resistance, is 3.9 uV at 220 uA, common to every unit. vss is a 6 um TopMetal1 trunk from its pin into nmirror's rail, and a ring of substrate ties on vss closes the IP. The outline is 496.5 um by 133.0 um, and signoff gives 66072 um2 as its area.
+
+| pin | layer | edge | position (um) |
+|---|---|---|---|
+| vdd | TopMetal1 | bottom | x 427.08 to 433.08 |
+| vss | TopMetal1 | bottom | x 173.04 to 179.04 |
+| iref | Metal3 | top | x 343.34 to 344.34 |
+| out | Metal4 | right | y 26.60 to 27.80 |
+| range | Metal3 | bottom | x 229.4 to 229.8 |
+| pd | Metal3 | bottom | x 230.4 to 230.8 |
+| trim5 to trim0 | Metal3 | bottom | x 231.4 to 236.8, 0.4 um wide at a 1 um pitch |
+
+out and iref sit on the right and top edges, 190 um or more from the logic pins. `make layout` also writes the LEF abstract build/lef/dayexcite.lef with Magic, whose first line names its generator, and `make lef` copies it into lef/dayexcite.lef, which is committed. The abstract keeps each pin on its own metal at the outline and covers every layer from GatPoly to TopMetal1 with one obstruction around the pins. signoff/dayexcite_top.toml signs the assembly off as one analog block: zero DRC errors, an LVS match against spice/dayexcite.spice with the four leaf netlists, the lef check, a rebuilt check that holds the committed LEF equal to the built one, and the function rows on the whole IP extracted at every corner. Its planted fault leaves the ng join open in the assembly script, and LVS catches it without a simulation.
+
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make sim` | runs every bench once at tt without mismatch samples, four at a time, and prints the table above for that corner. The rows over mismatch samples read "not run" there, and `make match` and `make check` run them |
-| `make check` | runs the tests: pytest, `make layout`, `make centroid`, then `signoff run` whole on signoff/pcore.toml and on signoff/dayexcite.toml, then counts how the operating points of those runs converged (`python3 -m dayexcite.convergence`, which fails when a run of the trim bench used ngspice's transient fallback), writes the datasheet's electrical table from that run into build/electrical.rst and prints signoff/pending |
+| `make check` | runs the tests: pytest, `make layout`, `make centroid`, then `signoff run` whole on the four blocks' configurations, on signoff/dayexcite_top.toml and on signoff/dayexcite.toml, then counts how the operating points of those runs converged (`python3 -m dayexcite.convergence`, which fails when a run of the trim bench used ngspice's transient fallback), writes the datasheet's electrical table from that run into build/electrical.rst and prints signoff/pending |
 | `make datasheet` | writes the datasheet's electrical table, doc/electrical.rst, from the sign-off runs that `make check` left in build/signoff and the records in results/ |
 | `make compliance` | the compliance sweep at every corner with every block extracted, recorded in results/compliance.txt |
 | `make range` | the range pin stepped into 10 kOhm parallel to 50 pF at every corner, recorded in results/range.txt |
@@ -192,8 +211,12 @@ All 64 devices stand in one PMOS row above one NMOS row, each in a ring of well 
 | `make release` | power-down released in the high range and then in the low range into 10 kOhm parallel to 50 pF at every corner, with the overshoot and settling of the pin current and of the load voltage in each range and the detector's margin on vcn, recorded in results/release.txt |
 | `make model` | the model bench at every corner with every block extracted, recorded in results/model.txt with each corner's fitted parameters and its agreement with the transistors |
 | `make predict` | a Pt1000 on the high range and a Pt10000 on the low range from -50 C to 850 C, as the model that `make model` fitted predicts them at every corner, recorded in results/predictions.txt with the temperature error after a gain calibration at 0 C and the noise from 0.1 Hz to 10 Hz, and drawn in doc/application_error.png and doc/application_noise.png |
-| `make layout` | draws every block into build/layout/BLOCK.gds and extracts each flattened cell into build/layout/BLOCK.ext, and fails on any Magic warning that the block's script does not account for (`make layout-BLOCK` draws one) |
-| `make picture` | draws every block and renders doc/layout_BLOCK.png for each |
+| `make layout` | draws every block into build/layout/BLOCK.gds and extracts each flattened cell into build/layout/BLOCK.ext, then the assembly into build/layout/dayexcite.gds with its LEF in build/lef/, and fails on any Magic warning that the block's script does not account for (`make layout-BLOCK` draws one) |
+| `make picture` | draws every block and the assembly and renders doc/layout_BLOCK.png for each, doc/layout_dayexcite.png for the whole IP |
+| `make lef` | draws the assembly and copies its LEF abstract from build/lef/ into lef/dayexcite.lef, which is committed |
+| `make wires` | extracts every block and the assembly with `signoff extract` and writes benches/wired.spice, the benches' top level with the load of every net between blocks, naming that extraction on every load |
+| `make pulse` | a 50 ns pulse on pd in each range at every corner, recorded in results/pulse.txt |
+| `make share` | each block's share of the supply current at tt in both ranges, recorded in results/share.txt |
 | `make plots` | draws the typical curves into doc/ (compliance.png, range.png, noise.png, match.png) from the run folders that the last `make compliance`, `make range` and `make match` and the model bench at tt left in build/signoff, and runs `make picture` |
 | `make centroid` | checks that the centroids of groups D, L and H in the drawn array lie on the array centre, from build/layout/pcore.ext, and that nmirror's reference and diode sinks share a centroid, from build/layout/nmirror.ext |
 
@@ -209,6 +232,7 @@ We need ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with venv,
 |---|---|
 | spice/ | one block a file, hand-written except pcore.spice, which spice/pcore.py writes from pcore.plan |
 | layout/ | the layout script of each block, their shared drawing procedures, and the script that renders a block's picture |
+| lef/ | the LEF abstract of the assembled IP, copied there by `make lef` |
 | benches/ | the ngspice testbenches, one a figure group, and benches/fixture.spice with the reference source |
 | dayexcite/ | the measurements that .meas can't make (span, headroom, settling, phase margin), the model and its command bench, the sensor predictions, the results table, the tally of how a sign-off run's operating points converged, and the centroid check of the drawn array |
 | signoff/ | the locked limits, our configurations (the whole source, each drawn block, and the corners that the blocks' configurations share) and the pending list |
