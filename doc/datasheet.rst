@@ -118,12 +118,12 @@ Power-down and release
 
 A high level on pd turns the source off. control pulls ng and vcn to vss and pg and vcp to vdd, and the output then sources only the off current in the table above.
 
-On release the bias nets must come up in order. vcn can rise only through the feed sink and the start-up follower, so control holds the pg pull-up on until a detector on vcn sees the NMOS side up, and then lets pg come down over a few microseconds, by which time ng is back at its working value. Released into 10 kOhm parallel to 50 pF, the pin current overshoots its final value by at most 0.0052% in the high range and 0.031% in the low range, and settles to 0.1% within 3.8 us to 7.5 us of the release, and the load voltage within 6.7 us to 9.2 us, over the five corners. vcn then sits 0.37 V to 0.63 V above the level at which the detector let go. These figures are from `make release` (results/release.txt), with every block extracted. The start-up time in the table includes a release.
+On release the bias nets must come up in order. vcn can rise only through the feed sink and the start-up follower, so control holds the pg pull-up on until a detector on vcn sees the NMOS side up, and then lets pg come down over a few microseconds, by which time ng is back at its working value. Released into 10 kOhm parallel to 50 pF, the pin current overshoots its final value by at most 0.0060% in the high range and 0.044% in the low range, and settles to 0.1% within 3.7 us to 7.5 us of the release, and the load voltage within 6.7 us to 9.2 us, over the five corners. vcn then sits 0.37 V to 0.63 V above the level at which the detector let go. These figures are from `make release` (results/release.txt), with every block extracted and the wiring between them from the assembly's extraction. The start-up time in the table includes a release.
 
 Short pulses on pd
 ------------------
 
-pd is a static pin. Even a short pulse on it powers the source down, and control then runs the whole release order again before the current comes back. We drove pd through 1 kOhm with a pulse 50 ns wide at half supply and 5 ns edges, while the source sat settled in either range into 10 kOhm parallel to 50 pF. The pin current falls under 1% of its value within 54 ns of the pulse's start and stays there for 3.2 us to 5.2 us. It is back within 0.1% of its settled value 3.8 us to 7.4 us after the pulse starts, about as long as `make release` reads after a long power-down. Its least value in that time is negative, because the steps of the bias nets at the pulse's edges and at the release couple briefly into the pin. The figures at each corner are from `make pulse` (results/pulse.txt), with every block extracted. The row pulse_back of the sign-off run holds the longer of both ranges to 20 us.
+pd is a static pin. Even a short pulse on it powers the source down, and control then runs the whole release order again before the current comes back. We drove pd through 1 kOhm with a pulse 50 ns wide at half supply and 5 ns edges, while the source sat settled in either range into 10 kOhm parallel to 50 pF. The pin current falls under 1% of its value within 54 ns of the pulse's start and stays there for 3.2 us to 5.2 us. It is back within 0.1% of its settled value 3.7 us to 7.4 us after the pulse starts, about as long as `make release` reads after a long power-down. Its least value in that time is negative, because the steps of the bias nets at the pulse's edges and at the release couple briefly into the pin. The figures at each corner are from `make pulse` (results/pulse.txt), with every block extracted and the wiring between them from the assembly's extraction. The row pulse_back of the sign-off run holds the longer of both ranges to 20 us.
 
 .. list-table:: A 50 ns pulse on pd, into 10 kOhm parallel to 50 pF
    :header-rows: 1
@@ -134,35 +134,35 @@ pd is a static pin. Even a short pulse on it powers the source down, and control
      - High range, back within 0.1%
      - High range, least pin current
    * - tt
-     - 5.04 us
-     - -3.28 uA
-     - 5.71 us
-     - -10.1 uA
+     - 4.94 us
+     - -3.27 uA
+     - 5.68 us
+     - -10.8 uA
    * - slow_cold
-     - 4.17 us
+     - 4.04 us
      - -4.29 uA
-     - 5.09 us
-     - -10.1 uA
+     - 5.05 us
+     - -10.9 uA
    * - slow_hot
-     - 7.13 us
+     - 7.11 us
      - -1.96 uA
-     - 7.44 us
-     - -7.73 uA
+     - 7.43 us
+     - -8.38 uA
    * - fast_cold
-     - 3.84 us
-     - -4.49 uA
-     - 4.79 us
-     - -14.7 uA
+     - 3.70 us
+     - -4.46 uA
+     - 4.74 us
+     - -15.6 uA
    * - fast_hot
-     - 6.66 us
-     - -1.72 uA
-     - 6.99 us
-     - -9.71 uA
+     - 6.64 us
+     - -1.71 uA
+     - 6.98 us
+     - -10.4 uA
 
 Supply current by block
 -----------------------
 
-At tt with the output at 1.0 V the source draws 72.83 uA in the low range and 252.72 uA in the high range. The output current aside, it draws 52.85 uA in either range. The table gives each block's share, read at an operating point in each range from a zero-volt source in each block's vdd port. The figures are from `make share` (results/share.txt), with every block extracted. pcore carries the output current besides its diode stack and its vcp diode. nmirror's share is the trim ladder's legs that go to vdd at code 0, and control's is the vcn detector's load. Those two add 2.86 uA.
+At tt with the output at 1.0 V the source draws 72.83 uA in the low range and 252.72 uA in the high range. The output current aside, it draws 52.85 uA in either range. The table gives each block's share, read at an operating point in each range from a zero-volt source in each block's vdd port. The figures are from `make share` (results/share.txt), with every block extracted and the wiring between them from the assembly's extraction. pcore carries the output current besides its diode stack and its vcp diode. nmirror's share is the trim ladder's legs that go to vdd at code 0, and control's is the vcn detector's load. Those two add 2.86 uA.
 
 .. list-table:: Supply current by block at tt, output at 1.0 V
    :header-rows: 1

@@ -108,7 +108,7 @@ Each drawn block is signed off on its own by `signoff run signoff/BLOCK.toml` in
 | control | pgh_join | at most 1 us | 0.2943 | 0.3532 (slow_hot) | 2467.2 |
 | control | switch_overlap | at most 1000 pA | 0.2242 | 401.8 (fast_hot) | |
 
-The records that are too long for CI were made once by their make targets and are committed in results/. All ran on the design with the trim, at code 0, with the reference fixture's soft compliance. make compliance, make range, make release, make model and make crossings ran last, with every block extracted, and every row is met at the ten crossings. make predict then read the model that make model fitted. The 200-sample mismatch set of `make match` ran before the blocks were drawn, on the schematic at tt as the specification asks, with the fixture's diode clamp, which moved the output at a DC point by at most 0.00003% of 20 uA against the soft compliance (doc/failures.rst). It gives a sigma of 0.109 uA on the low range, 1.02 uA on the high range and 0.0218 on their ratio.
+The records that are too long for CI were made once by their make targets and are committed in results/. All ran on the design with the trim, at code 0, with the reference fixture's soft compliance. make compliance, make range, make release, make model, make pulse, make share and make crossings ran last, with every block extracted and the wires between the blocks as the loads from the assembly's extraction, and every row is met at the ten crossings. make predict then read the model that make model fitted. The 200-sample mismatch set of `make match` ran before the blocks were drawn, on the schematic at tt as the specification asks, with the fixture's diode clamp, which moved the output at a DC point by at most 0.00003% of 20 uA against the soft compliance (doc/failures.rst). It gives a sigma of 0.109 uA on the low range, 1.02 uA on the high range and 0.0218 on their ratio.
 
 ## Continuous integration
 
