@@ -260,7 +260,7 @@ The IP is drawn in the kit's metal stack up to TopMetal1 and delivered as one bl
      - bottom
      - x 231.4 to 236.8, 0.4 um wide at a 1 um pitch
 
-.. list-table:: Drawn area of each block, from signoff's count
+.. list-table:: Drawn area of each block, from signoff's count in the sign-off runs of CI on 0709a0e
    :header-rows: 1
 
    * - Block

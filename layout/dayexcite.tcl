@@ -215,7 +215,8 @@ proc stack {from x1 y1 x2 y2} {
 # um wide, as tall as the bar: 0.83 squares or 17.5 mOhm, so the drop is 220 uA x 17.5 mOhm
 # = 3.9 uV, and 4.4 uV with all 253 uA of the source on it. It is common to every unit, so it
 # leaves the mirror's matching alone and takes only headroom at the top of the output window.
-# We allow 1 mV there, under 1% of the 0.14 V that the headroom budget leaves at slow_hot.
+# We allow 1 mV there, under 1% of the 0.11 V that the headroom row leaves at slow_hot, whose
+# worst headroom is 0.49 V against 0.6 V (make compliance).
 set pin_x [x_in pcore 58.16]
 set bar_y [y_in pcore -7.0]
 rectangle metal6 [expr {$pin_x - 3.0}] 0 [expr {$pin_x + 3.0}] [expr {$bar_y + 0.5}]

@@ -46,7 +46,7 @@ A trimmed part still drifts, because the error that the trim takes out is mostly
 
 ## Results
 
-The figures below come from the sign-off run `signoff run signoff/dayexcite.toml` that `make check` makes, as `.ci/run` made it on a clean clone of 0b29f6b with an empty HOME. In that run every bench simulates all four blocks extracted from their drawn layouts, with their capacitance, and the wires between the blocks as the estimated loads of spice/dayexcite.spice. signoff labels that netlist "configured" in its Netlist column. The table is printed by `python3 -m dayexcite.results build/signoff/dayexcite/spec/values.csv` after that run. The rows from margin_mirror_least on are our own, the others are the specification's.
+The figures below come from the sign-off run `signoff run signoff/dayexcite.toml` that `make check` makes, as `.ci/run` made it on a clean clone of 0709a0e with an empty HOME. In that run every bench simulates all four blocks extracted from their drawn layouts, with their capacitance, and the wires between the blocks as the loads that benches/wired.spice takes from the assembly's extraction. signoff labels that netlist "configured" in its Netlist column. The table is printed by `python3 -m dayexcite.results build/signoff/dayexcite/spec/values.csv` after that run. The rows from margin_mirror_least on are our own, the others are the specification's.
 
 | Row | Limit | Unit | At tt | Worst | Corners | Netlist |
 |---|---|---|---|---|---|---|
@@ -56,8 +56,8 @@ The figures below come from the sign-off run `signoff run signoff/dayexcite.toml
 | headroom_high | at most 0.6 | V | not run | 0.3431 (slow_cold) | slow_cold | configured |
 | ratio | at least 9.9, at most 10.1 |  | 10 | 9.995 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
 | sigma_low | at most 0.2 | uA | 0.09749 | 0.09749 (tt) | tt | configured |
-| settle_up | at most 20 | us | 3.718 | 3.736 (slow_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
-| settle_down | at most 20 | us | 4.642 | 4.642 (tt) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| settle_up | at most 20 | us | 3.711 | 3.729 (slow_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| settle_down | at most 20 | us | 4.633 | 4.633 (tt) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
 | noise | at most 30 | pA/rtHz | 12.06 | 12.06 (tt) | tt | configured |
 | overhead_low | at most 70 | uA | 52.85 | 52.85 (tt) | tt | configured |
 | overhead_high | at most 70 | uA | 52.85 | 52.85 (tt) | tt | configured |
@@ -68,19 +68,20 @@ The figures below come from the sign-off run `signoff run signoff/dayexcite.toml
 | function_low | at least 19.6, at most 20.4 | uA | 19.99 | 20.01 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
 | function_high | at least 196, at most 204 | uA | 199.9 | 199.8 (slow_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
 | function_off | at most 200 | nA | 0.03838 | 10.99 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
-| startup | at most 50 | us | 13.15 | 14.95 (slow_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
-| stability | at least 45 | deg | 69.92 | 69.15 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| startup | at most 50 | us | 13.14 | 14.95 (slow_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| stability | at least 45 | deg | 69.44 | 68.69 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
 | rout_low (stretch) | at least 1 | GOhm | 2.072 | 2.072 (tt) | tt | configured |
 | margin_mirror_least | at least 30 | mV | 45.71 | 40.83 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
 | margin_mirror_most | at most 80 | mV | 56.36 | 77.95 (slow_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
 | margin_cascode | at least 30 | mV | 302.2 | 100.9 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
-| startup_quiet | at most 10 | nA | 5.702e-16 | 5.684e-11 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
-| release_high | at most 10 | % | 0.0005194 | 0.005162 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
-| release_low | at most 10 | % | 0.00289 | 0.03132 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
-| release_detector | at least 0.2 | V | 0.4617 | 0.3709 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| startup_quiet | at most 10 | nA | 5.709e-16 | 5.672e-11 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| release_high | at most 10 | % | 0.0005404 | 0.006031 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| release_low | at most 10 | % | 0.003894 | 0.04409 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| release_detector | at least 0.2 | V | 0.4637 | 0.3726 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| pulse_back | at most 20 | us | 5.682 | 7.434 (slow_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
 | supply_top | at most 500 | ppm/V | 210.1 | 240.2 (slow_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
 | match_live | at least 10, at most 30 | uA | 19.81 to 20.15 (30 samples) | 20.15 (tt) | tt | configured |
-| pins_missing | at most 0.2 | uA | 0.000593 | 0.009008 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| pins_missing | at most 0.2 | uA | 0.0005889 | 0.009008 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
 | pins_reference_back | at least 19.6, at most 20.4 | uA | 19.99 | 20.01 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
 | pins_open_back | at least 19.6, at most 20.4 | uA | 19.99 | 20.01 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
 | pins_short_back | at least 19.6, at most 20.4 | uA | 19.99 | 20.01 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
@@ -98,21 +99,23 @@ The model rows come from the model bench in the same run, where the model is fit
 
 The margin rows show the high-swing bias at work. The margin bench prints, for every mirror and cascode device in both ranges, its drain-source voltage less its saturation voltage at the output's 1.0 V point. With the blocks extracted, a replica of each unit stack of pcore and nmirror, driven to the extracted blocks' port voltages, stands in for the device. In the sign-off run the mirror devices sit 46 mV to 56 mV above saturation at tt, and 41 mV to 78 mV over the five corners.
 
-Each drawn block is signed off on its own by `signoff run signoff/BLOCK.toml` in the same CI run, with zero DRC errors, an LVS match and its row on the block extracted, the other blocks as schematics around it. The Layout section below says which row judges which block and why.
+Each drawn block is signed off on its own by `signoff run signoff/BLOCK.toml` in the same CI run, with zero DRC errors, an LVS match and its row on the block extracted, the other blocks as schematics around it. The assembled IP is signed off by `signoff run signoff/dayexcite_top.toml`, with zero DRC errors, an LVS match, the lef and rebuilt checks, its planted fault caught, and the function rows on the whole IP extracted. The Layout section below says which row judges which block and why.
 
 | Block | Row | Limit | At tt | Worst | Area (um2) |
 |---|---|---|---|---|---|
 | pcore | flatness | at most 0.2 % of 20 uA | 0.01955 | 0.07057 (fast_cold) | 17193 |
 | nmirror | sink_error | at most 0.1 % | 0.02888 | 0.04982 (fast_cold) | 26310 |
 | nbias | mirror_margin | at least 30 mV | 53.54 | 40.83 (fast_cold) | 405.24 |
-| control | pgh_join | at most 1 us | 0.2943 | 0.3532 (slow_hot) | 2467.2 |
+| control | pgh_join | at most 1 us | 0.2946 | 0.3532 (slow_hot) | 2467.2 |
 | control | switch_overlap | at most 1000 pA | 0.2242 | 401.8 (fast_hot) | |
+| dayexcite, assembled | function_low | 19.6 uA to 20.4 uA | 19.99 | 20.01 (fast_hot) | 66072 |
+| dayexcite, assembled | function_high | 196 uA to 204 uA | 199.9 | 199.8 (slow_cold) | |
 
 The records that are too long for CI were made once by their make targets and are committed in results/. All ran on the design with the trim, at code 0, with the reference fixture's soft compliance. make compliance, make range, make release, make model, make pulse, make share and make crossings ran last, with every block extracted and the wires between the blocks as the loads from the assembly's extraction, and every row is met at the ten crossings. make predict then read the model that make model fitted. The 200-sample mismatch set of `make match` ran before the blocks were drawn, on the schematic at tt as the specification asks, with the fixture's diode clamp, which moved the output at a DC point by at most 0.00003% of 20 uA against the soft compliance (doc/failures.rst). It gives a sigma of 0.109 uA on the low range, 1.02 uA on the high range and 0.0218 on their ratio.
 
 ## Continuous integration
 
-.ci/run installs the system packages that it needs and runs `make check`. Its last run, on a clean clone of 0b29f6b with an empty HOME on 8 cores, took 15 min 57 s and ended in SIGNOFF PASS for all five configurations, with pytest 1 min 19 s, 159 s of checks summed over the four blocks' own configurations, the 42 rows of dayexcite 8 min 20 s and its three planted faults 4 min 4 s. `make check` prints how long each bench's runs took, summed over corners and samples, from their run folders. In that run the costliest were the trim bench (1268 s over 35 runs), the pins bench (476 s over 5), match (399 s over 30), release (306 s), settle (289 s), the model bench (253 s) and stability (238 s), 4646 s in all with the faults' 846 s, against 3337 s in the last run with pcore alone drawn. One operating point, the release bench's at one corner, needed source stepping, and none ended in ngspice's transient fallback.
+.ci/run installs the system packages that it needs and runs `make check`. Its last run, on a clean clone of 0709a0e with an empty HOME on 8 cores, took 18 min 39 s and ended in SIGNOFF PASS for all six configurations, with pytest 1 min 13 s, 326 s of checks summed over the four blocks' configurations and the assembled top's, the 43 rows of dayexcite 9 min 8 s and its three planted faults 4 min 12 s. `make check` prints how long each bench's runs took, summed over corners and samples, from their run folders. In that run the costliest were the trim bench (1339 s over 35 runs), match (427 s over 30), the pins bench (425 s over 5), settle (343 s), the model bench (316 s), stability (254 s), release (251 s) and the pulse bench (245 s), 5119 s in all with the faults' 897 s, against 3337 s in the last run with pcore alone drawn. Two operating points, of the pins and the release bench at one corner each, needed source stepping, and none ended in ngspice's transient fallback.
 
 ## Model
 
