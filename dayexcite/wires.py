@@ -16,8 +16,8 @@ NETS = {
 }
 
 # Magic rounds each capacitance to a few digits, and a block's edge capacitance to the
-# substrate becomes coupling to a wire above it in the assembly. We take a wire's load as
-# negative only below this, in F, and fail there.
+# substrate becomes coupling to a wire above it in the assembly, so a short wire's load can come
+# out slightly negative. Down to minus this, in F, we take it as zero, and below it we fail.
 TOLERANCE = 0.5e-15
 
 CAPACITOR = re.compile(r"^[Cc]\w*\s+(\S+)\s+(\S+)\s+(\S+)")
