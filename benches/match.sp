@@ -21,13 +21,21 @@ rtrim2 trim_drive trim2 1k
 rtrim1 trim_drive trim1 1k
 rtrim0 trim_drive trim0 1k
 
-xdut vdd 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 dayexcite
+* second output off and left open, as a board wired for one output leaves it
+vsecond second_drive 0 0
+renb second_drive enb 1k
+rswap second_drive swap 1k
+
+xdut vdd 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 outb enb swap dayexcite
 
 * The non-overlap latch starts in the state that the pins force in each range (range low: pass
 * switch off, pull-up on). From zero the operating point fails through the latch at fs and
 * -40 C, and its transient fallback leaves the low range output outside its window.
 .param high_range=0
 .nodeset v(xdut.xcontrol.pass_gate)={vdd*(1 - high_range)} v(xdut.xcontrol.pullup_gate)={vdd*high_range}
+* set B off and its cascodes straight, as enb and swap low leave them
+.nodeset v(xdut.xcontrol.pgb_pass_gate)={vdd} v(xdut.xcontrol.pgb_pullup_gate)=0 v(xdut.xcontrol.pghb_pass_gate)={vdd} v(xdut.xcontrol.pghb_pullup_gate)=0
+.nodeset v(xdut.xcontrol.vcs_pass_gate)=0 v(xdut.xcontrol.vcs_pullup_gate)={vdd} v(xdut.xcontrol.vcx_pass_gate)={vdd} v(xdut.xcontrol.vcx_pullup_gate)=0
 * The release detector starts live and the trim logic at code 0. Before the trim ladder lost its
 * leg cascodes, the operating point of some samples fell back to ngspice's transient without
 * these hints, or failed, and they cost nothing now.

@@ -24,21 +24,29 @@ rtrim2 trim_drive trim2 1k
 rtrim1 trim_drive trim1 1k
 rtrim0 trim_drive trim0 1k
 
+* second output off and left open, as a board wired for one output leaves it
+vsecond second_drive 0 0
+renb second_drive enb 1k
+rswap second_drive swap 1k
+
 * the top level of benches/wired.spice, with a zero-volt source at each of nmirror's sink ports
 viref iref iref_sink 0
 vpgd pg pgd_sink 0
 vvcp vcp vcp_sink 0
 vfeed feed feed_sink 0
 xnmirror iref_sink iref vcn pgd_sink vcp_sink feed_sink 0 vdd steer5 dump5 steer4 dump4 steer3 dump3
-+ steer2 dump2 steer1 dump1 steer0 dump0 nmirror
++ steer2 dump2 steer1 dump1 steer0 dump0 vcq nmirror
 xnbias vcn feed iref vdd 0 nbias
-xpcore vdd pg pg pgh vcp out 0 pcore
+xpcore vdd pg pg pgh vcp out 0 pgb pghb vcq vcs vcx outb pcore
 xcontrol range pd vdd 0 iref vcn pg pgh vcp trim5 trim4 trim3 trim2 trim1 trim0 steer5 dump5 steer4 dump4
-+ steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 control
++ steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 enb swap pgb pghb vcq vcs vcx outb control
 
 * The non-overlap latch starts as the pins set it in the low range (pass switch off, pull-up on),
 * the release detector live and the trim logic at code 0, as in the match bench.
 .nodeset v(xcontrol.pass_gate)={vdd} v(xcontrol.pullup_gate)=0
+* set B off and its cascodes straight, as enb and swap low leave them
+.nodeset v(xcontrol.pgb_pass_gate)={vdd} v(xcontrol.pgb_pullup_gate)=0 v(xcontrol.pghb_pass_gate)={vdd} v(xcontrol.pghb_pullup_gate)=0
+.nodeset v(xcontrol.vcs_pass_gate)=0 v(xcontrol.vcs_pullup_gate)={vdd} v(xcontrol.vcx_pass_gate)={vdd} v(xcontrol.vcx_pullup_gate)=0
 .nodeset v(xcontrol.vcn_low)=0 v(xcontrol.pg_release)={vdd}
 .nodeset v(dump5)={vdd} v(dump4)={vdd} v(dump3)={vdd} v(dump2)={vdd} v(dump1)={vdd} v(dump0)={vdd}
 .nodeset v(steer5)=0 v(steer4)=0 v(steer3)=0 v(steer2)=0 v(steer1)=0 v(steer0)=0

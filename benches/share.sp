@@ -3,13 +3,13 @@ dayexcite supply share bench
 
 * top level of benches/wired.spice with each block's vdd port brought out on its own
 .subckt dayexcite_shared vdd vdd_nmirror vdd_nbias vdd_pcore vdd_control vss iref out range pd
-+ trim5 trim4 trim3 trim2 trim1 trim0
++ trim5 trim4 trim3 trim2 trim1 trim0 outb enb swap
 
 * blocks, with both diode joins made here
-xnmirror iref iref vcn pg vcp feed vss vdd_nmirror steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 nmirror
+xnmirror iref iref vcn pg vcp feed vss vdd_nmirror steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 vcq nmirror
 xnbias   vcn feed iref vdd_nbias vss nbias
-xpcore   vdd_pcore pg pg pgh vcp out vss pcore
-xcontrol range pd vdd_control vss iref vcn pg pgh vcp trim5 trim4 trim3 trim2 trim1 trim0 steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 control
+xpcore   vdd_pcore pg pg pgh vcp out vss pgb pghb vcq vcs vcx outb pcore
+xcontrol range pd vdd_control vss iref vcn pg pgh vcp trim5 trim4 trim3 trim2 trim1 trim0 steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 enb swap pgb pghb vcq vcs vcx outb control
 
 * estimated wire loads between blocks, as in benches/wired.spice
 cw_iref iref vss 60f
@@ -45,12 +45,20 @@ rtrim2 trim_drive trim2 1k
 rtrim1 trim_drive trim1 1k
 rtrim0 trim_drive trim0 1k
 
-xdut vdd vdd_nmirror vdd_nbias vdd_pcore vdd_control 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 dayexcite_shared
+* second output off and left open, as a board wired for one output leaves it
+vsecond second_drive 0 0
+renb second_drive enb 1k
+rswap second_drive swap 1k
+
+xdut vdd vdd_nmirror vdd_nbias vdd_pcore vdd_control 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 outb enb swap dayexcite_shared
 
 * The non-overlap latch starts in the state that the pins force in each range (range low: pass
 * switch off, pull-up on). From zero the operating point can fail through the latch at fs and
 * -40 C and fall back to a transient one.
 .nodeset v(xdut.xcontrol.pass_gate)={vdd*(1 - high_range)} v(xdut.xcontrol.pullup_gate)={vdd*high_range}
+* set B off and its cascodes straight, as enb and swap low leave them
+.nodeset v(xdut.xcontrol.pgb_pass_gate)={vdd} v(xdut.xcontrol.pgb_pullup_gate)=0 v(xdut.xcontrol.pghb_pass_gate)={vdd} v(xdut.xcontrol.pghb_pullup_gate)=0
+.nodeset v(xdut.xcontrol.vcs_pass_gate)=0 v(xdut.xcontrol.vcs_pullup_gate)={vdd} v(xdut.xcontrol.vcx_pass_gate)={vdd} v(xdut.xcontrol.vcx_pullup_gate)=0
 
 vout out 0 1.0
 

@@ -20,17 +20,25 @@ rtrim2 trim_drive trim2 1k
 rtrim1 trim_drive trim1 1k
 rtrim0 trim_drive trim0 1k
 
+* second output off and left open, as a board wired for one output leaves it
+vsecond second_drive 0 0
+renb second_drive enb 1k
+rswap second_drive swap 1k
+
 * top level rebuilt from the leaf cells, each diode join opened by a probe
-xnmirror iref ng vcn pgd vcp feed 0 vdd steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 nmirror
+xnmirror iref ng vcn pgd vcp feed 0 vdd steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 vcq nmirror
 xnbias   vcn feed iref vdd 0 nbias
-xpcore   vdd pgd pg pgh vcp out 0 pcore
-xcontrol range pd vdd 0 ng vcn pg pgh vcp trim5 trim4 trim3 trim2 trim1 trim0 steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 control
+xpcore   vdd pgd pg pgh vcp out 0 pgb pghb vcq vcs vcx outb pcore
+xcontrol range pd vdd 0 ng vcn pg pgh vcp trim5 trim4 trim3 trim2 trim1 trim0 steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 enb swap pgb pghb vcq vcs vcx outb control
 
 * The non-overlap latch starts in the state that the pins force in each range (range low: pass
 * switch off, pull-up on). From zero the operating point fails through the latch at fs and
 * -40 C, and its transient fallback leaves the low range output outside its window.
 .param high_range=0
 .nodeset v(xcontrol.pass_gate)={vdd*(1 - high_range)} v(xcontrol.pullup_gate)={vdd*high_range}
+* set B off and its cascodes straight, as enb and swap low leave them
+.nodeset v(xcontrol.pgb_pass_gate)={vdd} v(xcontrol.pgb_pullup_gate)=0 v(xcontrol.pghb_pass_gate)={vdd} v(xcontrol.pghb_pullup_gate)=0
+.nodeset v(xcontrol.vcs_pass_gate)=0 v(xcontrol.vcs_pullup_gate)={vdd} v(xcontrol.vcx_pass_gate)={vdd} v(xcontrol.vcx_pullup_gate)=0
 
 vprobe_n iref ng dc 0 ac 0
 iprobe_n 0 iref dc 0 ac 0

@@ -22,7 +22,12 @@ rtrim2 trim_drive trim2 1k
 rtrim1 trim_drive trim1 1k
 rtrim0 trim_drive trim0 1k
 
-xdut vdd 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 dayexcite
+* second output off and left open, as a board wired for one output leaves it
+vsecond second_drive 0 0
+renb second_drive enb 1k
+rswap second_drive swap 1k
+
+xdut vdd 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 outb enb swap dayexcite
 rload out 0 10k
 cload out 0 50p
 

@@ -21,12 +21,20 @@ rtrim2 trim_drive trim2 1k
 rtrim1 trim_drive trim1 1k
 rtrim0 trim_drive trim0 1k
 
-xdut vdd 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 dayexcite
+* second output off and left open, as a board wired for one output leaves it
+vsecond second_drive 0 0
+renb second_drive enb 1k
+rswap second_drive swap 1k
+
+xdut vdd 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 outb enb swap dayexcite
 
 * The non-overlap latch starts as the pins set it (pass switch off, pull-up on). From zero the
 * operating point with control extracted failed gmin and source stepping at tt and ended in the
 * transient fallback.
 .nodeset v(xdut.xcontrol.pass_gate)={vdd} v(xdut.xcontrol.pullup_gate)=0
+* set B off and its cascodes straight, as enb and swap low leave them
+.nodeset v(xdut.xcontrol.pgb_pass_gate)={vdd} v(xdut.xcontrol.pgb_pullup_gate)=0 v(xdut.xcontrol.pghb_pass_gate)={vdd} v(xdut.xcontrol.pghb_pullup_gate)=0
+.nodeset v(xdut.xcontrol.vcs_pass_gate)=0 v(xdut.xcontrol.vcs_pullup_gate)={vdd} v(xdut.xcontrol.vcx_pass_gate)={vdd} v(xdut.xcontrol.vcx_pullup_gate)=0
 vout out 0 1.0
 
 btemperature temperature 0 v=temper

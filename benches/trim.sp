@@ -29,7 +29,12 @@ rtrim2 trim2_drive trim2 1k
 rtrim1 trim1_drive trim1 1k
 rtrim0 trim0_drive trim0 1k
 
-xdut vdd 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 dayexcite
+* second output off and left open, as a board wired for one output leaves it
+vsecond second_drive 0 0
+renb second_drive enb 1k
+rswap second_drive swap 1k
+
+xdut vdd 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 outb enb swap dayexcite
 
 * node sets, from which every code's operating point converges by Newton's method
 * Every dc and op starts from the devices' initial values, whatever the last analysis found, and
@@ -48,6 +53,9 @@ xdut vdd 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 dayexcite
 .nodeset v(xdut.xcontrol.range_inverted)={vdd*(1 - high_range)} v(xdut.xcontrol.high_stack)={vdd}
 .nodeset v(xdut.xcontrol.high)={vdd*high_range} v(xdut.xcontrol.low)={vdd*(1 - high_range)}
 .nodeset v(xdut.xcontrol.pass_gate)={vdd*(1 - high_range)} v(xdut.xcontrol.pullup_gate)={vdd*high_range}
+* set B off and its cascodes straight, as enb and swap low leave them
+.nodeset v(xdut.xcontrol.pgb_pass_gate)={vdd} v(xdut.xcontrol.pgb_pullup_gate)=0 v(xdut.xcontrol.pghb_pass_gate)={vdd} v(xdut.xcontrol.pghb_pullup_gate)=0
+.nodeset v(xdut.xcontrol.vcs_pass_gate)=0 v(xdut.xcontrol.vcs_pullup_gate)={vdd} v(xdut.xcontrol.vcx_pass_gate)={vdd} v(xdut.xcontrol.vcx_pullup_gate)=0
 .nodeset v(xdut.xcontrol.pass_sensed)={vdd*high_range} v(xdut.xcontrol.pullup_sensed)={vdd*(1 - high_range)}
 .nodeset v(xdut.xcontrol.pass_delayed)={vdd*(1 - high_range)} v(xdut.xcontrol.pullup_delayed)={vdd*high_range}
 .nodeset v(xdut.xcontrol.pass_stack)=0 v(xdut.xcontrol.pullup_stack)=0

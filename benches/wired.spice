@@ -1,14 +1,14 @@
 * dayexcite top level with the wire loads between blocks, for the benches
-* Written by make wires with python3 -m dayexcite.wires from signoff extract of the blocks and the assembly, layout/ and spice/ as at 8d79849. Do not edit.
-.subckt dayexcite vdd vss iref out range pd trim5 trim4 trim3 trim2 trim1 trim0
+* Temporary: loads of the single-output assembly and estimates on the new nets, until make wires runs. Do not edit.
+.subckt dayexcite vdd vss iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 outb enb swap
 
 * blocks, with both diode joins made here
-xnmirror iref iref vcn pg vcp feed vss vdd steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 nmirror
+xnmirror iref iref vcn pg vcp feed vss vdd steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 vcq nmirror
 xnbias   vcn feed iref vdd vss nbias
-xpcore   vdd pg pg pgh vcp out vss pcore
-xcontrol range pd vdd vss iref vcn pg pgh vcp trim5 trim4 trim3 trim2 trim1 trim0 steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 control
+xpcore   vdd pg pg pgh vcp out vss pgb pghb vcq vcs vcx outb pcore
+xcontrol range pd vdd vss iref vcn pg pgh vcp trim5 trim4 trim3 trim2 trim1 trim0 steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 enb swap pgb pghb vcq vcs vcx outb control
 
-* wire loads between blocks, the assembly's capacitance on each net less the blocks' own
+* wire loads between blocks
 cw_iref iref vss 80.19f     ; signoff extract of the blocks and the assembly, layout/ and spice/ as at 8d79849
 cw_vcn vcn vss 59.90f       ; signoff extract of the blocks and the assembly, layout/ and spice/ as at 8d79849
 cw_pg pg vdd 11.40f         ; signoff extract of the blocks and the assembly, layout/ and spice/ as at 8d79849
@@ -28,4 +28,10 @@ cw_steer1 steer1 vss 7.89f  ; signoff extract of the blocks and the assembly, la
 cw_dump1 dump1 vss 10.07f   ; signoff extract of the blocks and the assembly, layout/ and spice/ as at 8d79849
 cw_steer0 steer0 vss 16.85f ; signoff extract of the blocks and the assembly, layout/ and spice/ as at 8d79849
 cw_dump0 dump0 vss 16.93f   ; signoff extract of the blocks and the assembly, layout/ and spice/ as at 8d79849
+cw_pgb pgb vdd 10f
+cw_pghb pghb vdd 10f
+cw_vcq vcq vdd 20f
+cw_vcs vcs vdd 20f
+cw_vcx vcx vdd 20f
+cw_outb outb vss 10f
 .ends dayexcite

@@ -10,10 +10,10 @@ import numpy as np
 
 MODEL = {"pcore": "sg13_hv_pmos", "nmirror": "sg13_hv_nmos"}
 PORTS = ("vdd", "pgd", "pg", "pgh", "vcp", "out")
-NMIRROR_PORTS = ("iref", "ng", "vcn", "pgd", "vcp", "feed", "vss", "vdd")
+NMIRROR_PORTS = ("iref", "ng", "vcn", "pgd", "vcp", "feed", "vss", "vdd", "vcq")
 # nmirror's unit stacks by the port their cascode drives, pgd through a shield
-NMIRROR_GROUPS = {"iref": "R", "pgd": "D", "vcp": "B", "feed": "F"}
-NMIRROR_UNITS = {"R": 1, "D": 2, "B": 1, "F": 1}
+NMIRROR_GROUPS = {"iref": "R", "pgd": "D", "vcp": "B", "feed": "F", "vcq": "Q"}
+NMIRROR_UNITS = {"R": 1, "D": 2, "B": 1, "F": 1, "Q": 1}
 GROUPS = {("pg", "pgd"): "D", ("pg", "out"): "L", ("pgh", "out"): "H"}
 UNITS = {"D": 2, "L": 2, "H": 18}
 
@@ -328,7 +328,7 @@ def report(path):
 
 
 def place_nmirror(records, nets):
-    """Sort nmirror's records into its unit stacks R, D, B and F.
+    """Sort nmirror's records into its unit stacks R, D, B, F and Q.
 
     A mirror finger has its gate on ng and a diffusion on vss, and its other diffusion meets a
     cascode on vcn. The ladder's fingers share the gate and the rail but meet no cascode, so
@@ -397,7 +397,7 @@ def report_nmirror(path):
     """Return the printed table and the failures of nmirror's extraction.
 
     The reference and the diode sinks set the source's current between them, so they must share
-    a centroid. B and F feed bias diodes, where a small offset only moves a bias, and are shown.
+    a centroid. B, F and Q feed bias diodes, where a small offset only moves a bias, and are shown.
     """
     records, nets = read_extraction(path, "nmirror")
     groups, rest = place_nmirror(records, nets)

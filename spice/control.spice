@@ -1,6 +1,7 @@
 * control: range select and power-down switches for the bias nets
 .subckt control range pd vdd vss ng vcn pg pgh vcp trim5 trim4 trim3 trim2 trim1 trim0
 + steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0
++ enb swap pgb pghb vcq vcs vcx outb
 
 * power-down polarity
 Xenable_n enable pd vss vss sg13_hv_nmos w=1u l=0.5u ng=1                            ; logic size, light load on the pin
@@ -93,5 +94,127 @@ Xdump0_n dump0 trim0 vss vss sg13_hv_nmos w=1u l=0.5u ng=1                      
 Xdump0_p dump0 trim0 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1                           ; logic size
 Xsteer0_n steer0 dump0 vss vss sg13_hv_nmos w=1u l=0.5u ng=1                         ; logic size
 Xsteer0_p steer0 dump0 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1                         ; logic size
+
+* second output
+* Set B's gates follow pg and pgh while enb is high and the source is on. swap steers only
+* while set B is on, so it is ignored while enb is low, and vcs and vcx both go to vdd in
+* power-down.
+Xenb_n enb_inverted enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; logic size, light load on the pin
+Xenb_p enb_inverted enb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xb_off_p1 b_off enb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; NAND of enb and enable
+Xb_off_p2 b_off enable vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xb_off_n1 b_off enb b_off_stack vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
+Xb_off_n2 b_off_stack enable vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
+Xb_on_n b_on b_off vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; logic size
+Xb_on_p b_on b_off vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xb_high_inverted_p1 b_high_inverted b_on vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; NAND of b_on and high
+Xb_high_inverted_p2 b_high_inverted high vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xb_high_inverted_n1 b_high_inverted b_on b_high_stack vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
+Xb_high_inverted_n2 b_high_stack high vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
+Xb_high_n b_high b_high_inverted vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; logic size
+Xb_high_p b_high b_high_inverted vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xcross_off_p1 cross_off b_on vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; NAND of b_on and swap
+Xcross_off_p2 cross_off swap vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xcross_off_n1 cross_off b_on cross_stack vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
+Xcross_off_n2 cross_stack swap vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width, light load on the pin
+Xcross_on_n cross_on cross_off vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; logic size
+Xcross_on_p cross_on cross_off vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xstraight_off_p1 straight_off enable vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; NAND of enable and cross_off
+Xstraight_off_p2 straight_off cross_off vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xstraight_off_n1 straight_off enable straight_stack vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
+Xstraight_off_n2 straight_stack cross_off vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
+Xstraight_on_n straight_on straight_off vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; logic size
+Xstraight_on_p straight_on straight_off vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+
+* non-overlap latches of set B's gates and the steering nets, as the range switch's
+
+* pgb onto pg
+Xpgb_pass_gate_p1 pgb_pass_gate b_on vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xpgb_pass_gate_p2 pgb_pass_gate pgb_pullup_delayed vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xpgb_pass_gate_n1 pgb_pass_gate b_on pgb_pass_stack vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
+Xpgb_pass_gate_n2 pgb_pass_stack pgb_pullup_delayed vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
+Xpgb_pullup_gate_p1 pgb_pullup_gate b_off vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xpgb_pullup_gate_p2 pgb_pullup_gate pgb_pass_delayed vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xpgb_pullup_gate_n1 pgb_pullup_gate b_off pgb_pullup_stack vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
+Xpgb_pullup_gate_n2 pgb_pullup_stack pgb_pass_delayed vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
+Xpgb_pass_sense_n pgb_pass_sensed pgb_pass_gate vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; logic size
+Xpgb_pass_sense_p pgb_pass_sensed pgb_pass_gate vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xpgb_pass_delay_n pgb_pass_delayed pgb_pass_sensed vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; logic size
+Xpgb_pass_delay_p pgb_pass_delayed pgb_pass_sensed vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xpgb_pullup_sense_n pgb_pullup_sensed pgb_pullup_gate vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; logic size
+Xpgb_pullup_sense_p pgb_pullup_sensed pgb_pullup_gate vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xpgb_pullup_delay_n pgb_pullup_delayed pgb_pullup_sensed vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; logic size
+Xpgb_pullup_delay_p pgb_pullup_delayed pgb_pullup_sensed vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+
+* pghb onto pg in the high range
+Xpghb_pass_gate_p1 pghb_pass_gate b_high vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xpghb_pass_gate_p2 pghb_pass_gate pghb_pullup_delayed vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xpghb_pass_gate_n1 pghb_pass_gate b_high pghb_pass_stack vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
+Xpghb_pass_gate_n2 pghb_pass_stack pghb_pullup_delayed vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
+Xpghb_pullup_gate_p1 pghb_pullup_gate b_high_inverted vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xpghb_pullup_gate_p2 pghb_pullup_gate pghb_pass_delayed vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xpghb_pullup_gate_n1 pghb_pullup_gate b_high_inverted pghb_pullup_stack vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
+Xpghb_pullup_gate_n2 pghb_pullup_stack pghb_pass_delayed vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
+Xpghb_pass_sense_n pghb_pass_sensed pghb_pass_gate vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; logic size
+Xpghb_pass_sense_p pghb_pass_sensed pghb_pass_gate vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xpghb_pass_delay_n pghb_pass_delayed pghb_pass_sensed vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; logic size
+Xpghb_pass_delay_p pghb_pass_delayed pghb_pass_sensed vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xpghb_pullup_sense_n pghb_pullup_sensed pghb_pullup_gate vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; logic size
+Xpghb_pullup_sense_p pghb_pullup_sensed pghb_pullup_gate vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xpghb_pullup_delay_n pghb_pullup_delayed pghb_pullup_sensed vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; logic size
+Xpghb_pullup_delay_p pghb_pullup_delayed pghb_pullup_sensed vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+
+* vcs onto vcq unless crossed
+Xvcs_pass_gate_p1 vcs_pass_gate straight_on vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xvcs_pass_gate_p2 vcs_pass_gate vcs_pullup_delayed vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xvcs_pass_gate_n1 vcs_pass_gate straight_on vcs_pass_stack vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
+Xvcs_pass_gate_n2 vcs_pass_stack vcs_pullup_delayed vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
+Xvcs_pullup_gate_p1 vcs_pullup_gate straight_off vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xvcs_pullup_gate_p2 vcs_pullup_gate vcs_pass_delayed vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xvcs_pullup_gate_n1 vcs_pullup_gate straight_off vcs_pullup_stack vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
+Xvcs_pullup_gate_n2 vcs_pullup_stack vcs_pass_delayed vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
+Xvcs_pass_sense_n vcs_pass_sensed vcs_pass_gate vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; logic size
+Xvcs_pass_sense_p vcs_pass_sensed vcs_pass_gate vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xvcs_pass_delay_n vcs_pass_delayed vcs_pass_sensed vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; logic size
+Xvcs_pass_delay_p vcs_pass_delayed vcs_pass_sensed vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xvcs_pullup_sense_n vcs_pullup_sensed vcs_pullup_gate vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; logic size
+Xvcs_pullup_sense_p vcs_pullup_sensed vcs_pullup_gate vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xvcs_pullup_delay_n vcs_pullup_delayed vcs_pullup_sensed vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; logic size
+Xvcs_pullup_delay_p vcs_pullup_delayed vcs_pullup_sensed vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+
+* vcx onto vcq when crossed
+Xvcx_pass_gate_p1 vcx_pass_gate cross_on vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xvcx_pass_gate_p2 vcx_pass_gate vcx_pullup_delayed vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xvcx_pass_gate_n1 vcx_pass_gate cross_on vcx_pass_stack vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
+Xvcx_pass_gate_n2 vcx_pass_stack vcx_pullup_delayed vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
+Xvcx_pullup_gate_p1 vcx_pullup_gate cross_off vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xvcx_pullup_gate_p2 vcx_pullup_gate vcx_pass_delayed vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xvcx_pullup_gate_n1 vcx_pullup_gate cross_off vcx_pullup_stack vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
+Xvcx_pullup_gate_n2 vcx_pullup_stack vcx_pass_delayed vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
+Xvcx_pass_sense_n vcx_pass_sensed vcx_pass_gate vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; logic size
+Xvcx_pass_sense_p vcx_pass_sensed vcx_pass_gate vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xvcx_pass_delay_n vcx_pass_delayed vcx_pass_sensed vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; logic size
+Xvcx_pass_delay_p vcx_pass_delayed vcx_pass_sensed vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xvcx_pullup_sense_n vcx_pullup_sensed vcx_pullup_gate vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; logic size
+Xvcx_pullup_sense_p vcx_pullup_sensed vcx_pullup_gate vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xvcx_pullup_delay_n vcx_pullup_delayed vcx_pullup_sensed vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; logic size
+Xvcx_pullup_delay_p vcx_pullup_delayed vcx_pullup_sensed vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+
+* set B's gate switches
+Xpgb_pass pgb pgb_pass_gate pg vdd sg13_hv_pmos w=4u l=1u ng=1 ; 2 units of gate, about 1 pF
+Xpgb_pullup pgb pgb_pullup_gate vdd vdd sg13_hv_pmos w=2u l=1u ng=1 ; the range pull-up's size
+Xpghb_pass pghb pghb_pass_gate pg vdd sg13_hv_pmos w=20u l=1u ng=4 ; 9 pF of H gates, the range pass switch's size
+Xpghb_pullup pghb pghb_pullup_gate vdd vdd sg13_hv_pmos w=2u l=1u ng=1 ; the range pull-up's size
+
+* steering switches
+Xvcs_pass vcs vcs_pass_gate vcq vdd sg13_hv_pmos w=8u l=1u ng=2 ; 14 pF of cascode gates, 2.2 kOhm at ss 125 C against the sink's 1.8 us slew
+Xvcs_pullup vcs vcs_pullup_gate vdd vdd sg13_hv_pmos w=8u l=1u ng=2 ; the vcp pull-up's size, 31 ns on 14 pF
+Xvcx_pass vcx vcx_pass_gate vcq vdd sg13_hv_pmos w=8u l=1u ng=2 ; as vcs's
+Xvcx_pullup vcx vcx_pullup_gate vdd vdd sg13_hv_pmos w=8u l=1u ng=2 ; as vcs's
+
+* outb shunt
+* With enb low an open outb would rise near vdd through set B's off mirror devices, and set B's
+* crossed cascodes would pass its leakage into out. The shunt holds outb at vss instead.
+Xoutb_shunt outb enb_inverted vss vss sg13_hv_nmos w=1u l=2u ng=1 ; tens of nA at a few mV, little leakage at fast_hot while off
 
 .ends control

@@ -1,6 +1,6 @@
 * NMOS high-swing cascode mirror
 .subckt nmirror iref ng vcn pgd vcp feed vss vdd steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2
-+ steer1 dump1 steer0 dump0
++ steer1 dump1 steer0 dump0 vcq
 
 * reference stack
 xmref  nref ng vss vss sg13_hv_nmos w=25u l=8u ng=4 ; not a diode here, ng joins iref at the top level
@@ -17,6 +17,13 @@ xsd2   pgd pgd sd2 vss sg13_hv_nmos w=12.5u l=4u ng=2 ; shield
 * one unit into the PMOS cascode bias diode
 xmb    nb ng vss vss sg13_hv_nmos w=25u l=8u ng=4 ; unit
 xcb    vcp vcn nb vss sg13_hv_nmos w=12.5u l=4u ng=2 ; cascode
+
+* one unit into the steering bias diode
+* A branch of its own at unit current, rather than MPB's split in two halves: every sink and
+* both PMOS bias diodes stay at the unit's size and current, so vcq tracks vcp, and the steering
+* nets' 14 pF slew at 10 uA, about 1.8 us a swap, for 10 uA more supply current.
+xmq    nq ng vss vss sg13_hv_nmos w=25u l=8u ng=4 ; unit
+xcq    vcq vcn nq vss sg13_hv_nmos w=12.5u l=4u ng=2 ; cascode
 
 * one unit into the nbias feed diode
 xmf    nf ng vss vss sg13_hv_nmos w=25u l=8u ng=4 ; unit
