@@ -113,7 +113,7 @@ predict: $(PYTHON)
 # Magic warns once for each finger whose source and drain are one net (the dummies, and
 # control's release capacitor), and a block's script says how many it draws. Any other count
 # means an unexpected warning.
-WARNINGS_pcore := 208
+WARNINGS_pcore := 360
 WARNINGS_nmirror := 26
 WARNINGS_nbias := 2
 WARNINGS_control := 4

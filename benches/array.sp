@@ -10,11 +10,20 @@ cdiode pg 0 2p
 ibias vcp 0 10u
 rbias vcp 0 100meg noisy=0
 cbias vcp 0 2p
+isteer vcq 0 10u
+rsteer vcq 0 100meg noisy=0
+csteer vcq 0 2p
 
 * low range parks the H gates at vdd, as control does
 vhigh_gates pgh vdd 0
-xdut vdd pg pg pgh vcp out 0 pcore
+* set B off and its cascodes straight, as enb and swap low leave them
+vset_b_low pgb vdd 0
+vset_b_high pghb vdd 0
+vstraight vcs vcq 0
+vcrossed vcx vdd 0
+xdut vdd pg pg pgh vcp out 0 pgb pghb vcq vcs vcx outb pcore
 vout out 0 1.0
+voutb outb 0 0
 
 btemperature temperature 0 v=temper
 
