@@ -9,13 +9,19 @@ from pathlib import Path
 import numpy as np
 
 MODEL = {"pcore": "sg13_hv_pmos", "nmirror": "sg13_hv_nmos"}
-PORTS = ("vdd", "pgd", "pg", "pgh", "vcp", "out")
+PORTS = ("vdd", "pgd", "pg", "pgh", "vcp", "out", "pgb", "pghb", "vcq", "vcs", "vcx", "outb")
 NMIRROR_PORTS = ("iref", "ng", "vcn", "pgd", "vcp", "feed", "vss", "vdd", "vcq")
 # nmirror's unit stacks by the port their cascode drives, pgd through a shield
 NMIRROR_GROUPS = {"iref": "R", "pgd": "D", "vcp": "B", "feed": "F", "vcq": "Q"}
 NMIRROR_UNITS = {"R": 1, "D": 2, "B": 1, "F": 1, "Q": 1}
-GROUPS = {("pg", "pgd"): "D", ("pg", "out"): "L", ("pgh", "out"): "H"}
-UNITS = {"D": 2, "L": 2, "H": 18}
+# pcore's units by mirror gate and the gate and drain of each cascode, straight then crossed
+GROUPS = {("pg", ("vcp", "pgd"), ("vdd", "pgd")): "D",
+          ("pg", ("vcs", "out"), ("vcx", "outb")): "LA",
+          ("pgb", ("vcs", "outb"), ("vcx", "out")): "LB",
+          ("pgh", ("vcs", "out"), ("vcx", "outb")): "HA",
+          ("pghb", ("vcs", "outb"), ("vcx", "out")): "HB"}
+UNITS = {"D": 2, "LA": 2, "LB": 2, "HA": 18, "HB": 18}
+BIAS_DIODES = ("vcp", "vcq")
 
 # A correct drawing puts each group's centroid on the array centre to within the rounding of
 # the 5 nm drawing grid, a few nm. Swapping one L unit with a neighbouring H unit moves L by
@@ -213,7 +219,7 @@ def _unplaced(records, reason):
 
 
 def place(records, nets):
-    """Sort the records into groups D, L and H, the dummies and MPB.
+    """Sort the records into groups D, LA, LB, HA and HB, the dummies and the bias diodes.
 
     Returns the records of each group, those of the dummies and the records in a device.
     """
@@ -223,15 +229,15 @@ def place(records, nets):
         root = nets.root(name)
         return ports.get(root, root)
 
-    dummies, mirrors, others = [], {}, []
+    dummies, diodes, mirrors, others = [], {name: 0 for name in BIAS_DIODES}, {}, []
     for record in records:
         gate = net(record.gate)
         first, second = (net(name) for name in record.terminals)
         if gate == first == second == "vdd":
             dummies.append(record)
-        elif gate == "vcp" and {first, second} == {"vdd", "vcp"}:
-            continue  # MPB, beside the array
-        elif "vdd" in (first, second) and gate != "vcp":
+        elif gate in BIAS_DIODES and {first, second} == {"vdd", gate}:
+            diodes[gate] += 1  # MPB or MPQ, outside the array
+        elif "vdd" in (first, second):
             drain = second if first == "vdd" else first
             if drain in PORTS:
                 raise _unplaced([record], f"has gate {gate} between vdd and the port {drain}")
@@ -239,44 +245,45 @@ def place(records, nets):
         else:
             others.append(record)
 
-    # cascodes on the mirror drains
-    cascodes = {inner: [] for inner in mirrors}
+    # cascodes on the mirror drains, by gate and drain
+    cascodes = {inner: {} for inner in mirrors}
     for record in others:
         gate = net(record.gate)
         terminals = [net(name) for name in record.terminals]
         inner = [name for name in terminals if name in mirrors]
-        if len(inner) != 1 or gate != "vcp":
+        if len(inner) != 1:
             raise _unplaced([record], f"has gate {gate} and diffusions {terminals[0]} and "
                             f"{terminals[1]}")
         terminals.remove(inner[0])
-        cascodes[inner[0]].append((record, terminals[0]))
+        cascodes[inner[0]].setdefault((gate, terminals[0]), []).append(record)
 
     groups = {kind: [] for kind in UNITS}
     units = {kind: 0 for kind in UNITS}
     counts = set()
     for inner, mirror in mirrors.items():
-        cascode = cascodes[inner]
-        unit = [record for record, _ in mirror + cascode]
+        pairs = cascodes[inner]
+        unit = [record for record, _ in mirror] + [r for pair in pairs.values() for r in pair]
         gates = {gate for _, gate in mirror}
-        drains = {drain for _, drain in cascode}
-        if not cascode:
+        if not pairs:
             raise _unplaced(unit, f"has no cascode on its drain net {inner}")
-        if len(gates) != 1 or len(drains) != 1:
-            raise _unplaced(unit, f"mixes mirror gates {' '.join(sorted(gates))} or cascode "
-                            f"drains {' '.join(sorted(drains))} on net {inner}")
-        gate, drain = gates.pop(), drains.pop()
-        kind = GROUPS.get((gate, drain))
+        if len(gates) != 1:
+            raise _unplaced(unit, f"mixes mirror gates {' '.join(sorted(gates))} on net {inner}")
+        gate = gates.pop()
+        kind = next((kind for (mirror_gate, *pair), kind in GROUPS.items()
+                     if mirror_gate == gate and set(pair) == set(pairs)), None)
         if kind is None:
-            raise _unplaced(unit, f"has mirror gate {gate} and cascode drain {drain}, which "
-                            "make no group")
+            listed = ", ".join(f"{g} to {d}" for g, d in sorted(pairs))
+            raise _unplaced(unit, f"has mirror gate {gate} and cascodes {listed}, which make "
+                            "no group")
         groups[kind] += unit
         units[kind] += 1
-        counts.add((len(mirror), len(cascode)))
+        counts.add((len(mirror), *(len(pair) for pair in pairs.values())))
 
     wrong = [f"{kind} has {units[kind]} of {count}"
              for kind, count in UNITS.items() if units[kind] != count]
     if wrong:
-        sizes = " or ".join(f"{m} mirror and {c} cascode records" for m, c in sorted(counts))
+        sizes = " or ".join(f"{m} mirror and {' + '.join(map(str, c))} cascode records"
+                            for m, *c in sorted(counts))
         raise CheckError(f"wrong unit count{'s' if len(wrong) > 1 else ''}: "
                          + ", ".join(wrong) + f", in units of {sizes}")
 
@@ -286,13 +293,16 @@ def place(records, nets):
     if len(shapes) != 1:
         listed = ", ".join(f"w {w:g} um l {l:g} um" for w, l in sorted(shapes))
         raise CheckError(f"array devices are not drawn alike: {listed}")
-    if len(counts) != 1 or len({count for pair in counts for count in pair}) != 1:
-        listed = ", ".join(f"{m} and {c}" for m, c in sorted(counts))
+    if len(counts) != 1 or len(set(next(iter(counts)))) != 1:
+        listed = ", ".join(" and ".join(map(str, unit)) for unit in sorted(counts))
         raise CheckError(f"units are not drawn alike: mirror and cascode records {listed}")
     per_device = counts.pop()[0]
-    if len(dummies) % (2 * per_device):
+    if len(dummies) % (3 * per_device):
         raise CheckError(f"{len(dummies)} dummy records do not make whole units of "
-                         f"{2 * per_device}")
+                         f"{3 * per_device}")
+    missing = [name for name, count in diodes.items() if not count]
+    if missing:
+        raise CheckError(f"no bias diode on {' or '.join(missing)}")
     return groups, dummies, per_device
 
 
@@ -312,7 +322,9 @@ def report(path):
     form = "1 record" if per_device == 1 else f"{per_device} records"
     shape = groups["D"][0]
     lines = [f"array centre ({centre[0]:.3f}, {centre[1]:.3f}) um over {devices // per_device} "
-             f"devices, each {form} of w {shape.w:g} um l {shape.l:g} um",
+             f"devices, each {form} of w {shape.w:g} um l {shape.l:g} um, "
+             f"{len(dummies) // (3 * per_device)} dummy units among them and the bias diodes "
+             f"on {' and '.join(BIAS_DIODES)} left out",
              "",
              "| group | units | x (um) | y (um) | distance (um) |",
              "|---|---|---|---|---|"]
