@@ -14,7 +14,7 @@ SHOWN = {
 }
 
 
-def render(gds, png, width=800):
+def render(gds, png, width=800, tallest=1200):
     view = lay.LayoutView()
     view.load_layout(gds, 0)
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
@@ -36,9 +36,12 @@ def render(gds, png, width=800):
     view.set_config("grid-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    # the image takes the block's own proportions, with a little room at the edges
+    # The image takes the block's own proportions, with a little room at the edges. A block
+    # taller than it is wide is drawn narrower, which keeps its file small.
     box = view.active_cellview().layout().top_cell().dbbox()
     height = max(120, round(width * box.height() / box.width()))
+    if height > tallest:
+        width, height = round(tallest * box.width() / box.height()), tallest
     view.save_image(png, width, height)
 
 
