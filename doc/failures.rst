@@ -209,3 +209,8 @@ Options lost at a reset
 -----------------------
 
 The first pulse bench switched the range by `alterparam` and `reset`, and its high range transient then ran without gear integration, rang by 2.5% from step to step and settled to a false 202.3 uA. `reset` puts back the options of the netlist and drops those set in the control section before it, so the bench sets its options again after each reset, as the compliance, match and stability benches do. Its low range operating point at tt also failed every stepping method and ended in the transient fallback, and `nodedamping`, as in the settle bench, made it converge by dynamic gmin stepping.
+
+MPB left off vcp in the redrawn array
+-------------------------------------
+
+The first LVS of pcore drawn with the second output found 56 nets in the layout against 55 in the schematic, with port vcp lacking one gate and one source or drain (`signoff run signoff/pcore.toml --only drc,lvs`). MPB had moved below the left collectors, and its Metal4 line ran onto the vcp collector without a Via3, because the script taps the collectors only where the unit rows' lines cross them. A Via3 where the diode's line meets its collector joined MPB's drain and gate to vcp, and LVS then matched.
