@@ -114,7 +114,7 @@ predict: $(PYTHON)
 # control's release capacitor), and a block's script says how many it draws. Any other count
 # means an unexpected warning.
 WARNINGS_pcore := 208
-WARNINGS_nmirror := 26
+WARNINGS_nmirror := 28
 WARNINGS_nbias := 2
 WARNINGS_control := 4
 WARNINGS_dayexcite := 240

@@ -62,8 +62,9 @@ set tracks {
     top_iref       {63.2 64.0}
     vcp            {64.6 65.4}
     feed           {66.0 66.8}
-    top_vss        {67.4 68.2}
-    top_pgd        {68.8 69.6}
+    vcq            {67.4 68.2}
+    top_vss        {68.8 69.6}
+    top_pgd        {70.2 71.0}
     pin            {-2.0 -1.2}
 }
 set switch_y 0.0
@@ -163,14 +164,18 @@ box values 0 0 0 0
 #
 # Each unit is a column: the mirror device in the bottom row, its cascode and shield in the
 # row above. Units without a shield draw a dummy in its place, and dummy units close the row
-# at both ends, so every unit stack is drawn alike. The reference sits at the centre with a
-# diode sink on either side, so the three share a centroid.
-set order {X F D R D B X}
+# at both ends, so every unit stack is drawn alike. The reference sits between the two diode
+# sinks, so the three share a centroid.
+set order {X F D R D B Q X}
 lassign [size mirror] unit_pitch
 lassign [size cascode] cascode_pitch
 set pair_offset [expr {($unit_pitch - 2 * $cascode_pitch) / 2.0}]
-set centre [expr {[llength $order] * $unit_pitch / 2.0}]
-set drain_line {R top_iref B vcp F feed X top_vss}
+set drain_line {R top_iref B vcp Q vcq F feed X top_vss}
+
+# The ladder and the vss label sit under the diode sinks' centroid, where the assembly's vss
+# trunk lands and the rail's reckoning below takes its feed, rather than under the row's middle.
+set columns [lsearch -all $order D]
+set centre [expr {([tcl::mathop::+ {*}$columns] / 2.0 + 0.5) * $unit_pitch}]
 
 set column 0
 foreach kind $order {
@@ -317,17 +322,19 @@ dict for {line span} $reach {
 # three source stubs, 2.5, 5 and 2.5 uA about its centre. The ladder's 48 steps of 20.8 nA,
 # about 1 uA, come in through the vss collector at the left end. In uA x um x mOhm/um, giving
 # nV, and counting each span's current as if it flowed over the whole span:
-#   fed at the vss label over the reference:
+#   fed at the vss label over the reference, as the assembly feeds it:
 #     reference to the left diode sink:  (10 + 10 + 1) x 34.54 x 2.53  = 1.8 uV
-#     reference to the right diode sink: (10 + 10) x 34.54 x 2.53      = 1.7 uV
-#     reference to the MPB or feed sink: 1.8 + 10 x 34.54 x 2.53       = 2.7 uV
+#     reference to the right diode sink: (10 + 10 + 10) x 34.54 x 2.53 = 2.6 uV
+#     reference to the feed sink:        1.8 + 11 x 34.54 x 2.53       = 2.8 uV
+#     reference to the MPB sink:         2.6 + 20 x 34.54 x 2.53       = 4.4 uV
+#     reference to the Q sink:           4.4 + 10 x 34.54 x 2.53       = 5.2 uV
 #   fed at the left end instead:
-#     left diode sink to the reference:  (10 + 10 + 10) x 34.54 x 2.53 = 2.6 uV
-#     feed sink to the reference:        2.6 + 40 x 34.54 x 2.53       = 6.1 uV
-#   and at the right end the MPB sink sits 6.3 uV from the reference the same way.
+#     left diode sink to the reference:  (10 + 10 + 10 + 10) x 34.54 x 2.53 = 3.5 uV
+#     feed sink to the reference:        3.5 + 50 x 34.54 x 2.53            = 7.9 uV
+# Nothing joins the rail at its right end, past the Q sink.
 # We allow 10 uV between the reference and any sink. The NMOS unit's gm/Id is at most 8.7/V
 # (-40 C), so 10 uV moves a sink's current by 0.009%, under a tenth of the 0.1% sink row. The
-# worst drop, 2.6 uV to a diode sink and 6.3 uV to the MPB or feed sink from an end feed, is
+# worst drop, 3.5 uV to a diode sink and 7.9 uV to the feed sink from a left end feed, is
 # within it. The stubs and vias from each unit to the rail are drawn alike, so their drop is
 # common to all units.
 lassign [dict get $reach rail] x1 x2
@@ -345,13 +352,13 @@ tie_ring {*}$ring
 
 # ports out to the outline, where the assembly joins them
 #
-# The ring's ties reach 0.15 um past its centre line. The vcn, vcp and feed lines run on to
-# the right edge. The switch pins and the vdd, ng, pgd and iref collectors run down to the
+# The ring's ties reach 0.15 um past its centre line. The vcn, vcp, feed and vcq lines run on
+# to the right edge. The switch pins and the vdd, ng, pgd and iref collectors run down to the
 # bottom edge, and the iref collector up to the top edge too.
 lassign $ring x1 y1 x2 y2
 set outline [list [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]]
 lassign $outline left bottom right top
-foreach line {vcn vcp feed} {
+foreach line {vcn vcp feed vcq} {
     lassign [dict get $reach $line] x1 x2
     lassign [track $line] y1 y2
     rectangle metal4 [expr {$x2 + 0.3}] $y1 $right $y2
@@ -419,6 +426,7 @@ foreach {bit source} $legs {
         incr index
     }
 }
+net_label vcq metal4 {*}[line_area vcq] $index
 
 # labels on the nets that the trim bench gives node sets, on the legs' strip 5
 lassign [dict get $strip_span 5] b t
@@ -437,6 +445,6 @@ select top cell
 puts "nmirror: [box values] um"
 gds write nmirror.gds
 # Magic warns once for each dummy finger, whose source and drain are both vss, so it reports
-# 2 dummy units x 8 fingers + 3 dummy shields x 2 + 4 ladder end fingers = 26 warnings.
+# 2 dummy units x 8 fingers + 4 dummy shields x 2 + 4 ladder end fingers = 28 warnings.
 extract all
 quit -noprompt
