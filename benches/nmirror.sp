@@ -34,8 +34,9 @@ viref iref iref_sink 0
 vpgd pg pgd_sink 0
 vvcp vcp vcp_sink 0
 vfeed feed feed_sink 0
+vvcq vcq vcq_sink 0
 xnmirror iref_sink iref vcn pgd_sink vcp_sink feed_sink 0 vdd steer5 dump5 steer4 dump4 steer3 dump3
-+ steer2 dump2 steer1 dump1 steer0 dump0 vcq nmirror
++ steer2 dump2 steer1 dump1 steer0 dump0 vcq_sink nmirror
 xnbias vcn feed iref vdd 0 nbias
 xpcore vdd pg pg pgh vcp out 0 pgb pghb vcq vcs vcx outb pcore
 xcontrol range pd vdd 0 iref vcn pg pgh vcp trim5 trim4 trim3 trim2 trim1 trim0 steer5 dump5 steer4 dump4
@@ -55,13 +56,13 @@ xcontrol range pd vdd 0 iref vcn pg pgh vcp trim5 trim4 trim3 trim2 trim1 trim0 
 * ngspice's transient fallback at slow_cold.
 .nodeset v(xnmirror.l5e)=0 v(xnmirror.l4e)=0 v(xnmirror.l3e)=0 v(xnmirror.l2e)=0
 .nodeset v(xnmirror.l1e)=0 v(xnmirror.l0e)=0 v(xnmirror.lte)=0
-.nodeset v(iref)=0.84 v(vcn)=1.23 v(pg)={vdd - 0.9} v(vcp)={vdd - 1.26} v(feed)={vdd - 1.26}
+.nodeset v(iref)=0.84 v(vcn)=1.23 v(pg)={vdd - 0.9} v(vcp)={vdd - 1.26} v(vcq)={vdd - 1.26} v(feed)={vdd - 1.26}
 
 vout out 0 1.0
 
 btemperature temperature 0 v=temper
 
-.save i(viref) i(vpgd) i(vvcp) i(vfeed) i(vout) v(temperature) v(vdd)
+.save i(viref) i(vpgd) i(vvcp) i(vfeed) i(vvcq) i(vout) v(temperature) v(vdd)
 
 .control
 set num_threads=1
@@ -86,12 +87,15 @@ let reference = i(viref)[1]
 let diode_error_pct = (i(vpgd)[1]/(2*reference) - 1)*100
 let mpb_error_pct = (i(vvcp)[1]/reference - 1)*100
 let feed_error_pct = (i(vfeed)[1]/reference - 1)*100
-let sink_error_pct = max(abs(diode_error_pct), max(abs(mpb_error_pct), abs(feed_error_pct)))
+let vcq_error_pct = (i(vvcq)[1]/reference - 1)*100
+let bias_error_pct = max(abs(mpb_error_pct), max(abs(feed_error_pct), abs(vcq_error_pct)))
+let sink_error_pct = max(abs(diode_error_pct), bias_error_pct)
 let reference_ua = reference*1e6
 echo "reference_ua = $&reference_ua"
 echo "diode_error_pct = $&diode_error_pct"
 echo "mpb_error_pct = $&mpb_error_pct"
 echo "feed_error_pct = $&feed_error_pct"
+echo "vcq_error_pct = $&vcq_error_pct"
 echo "sink_error_pct = $&sink_error_pct"
 .endc
 .end
