@@ -209,3 +209,8 @@ Options lost at a reset
 -----------------------
 
 The first pulse bench switched the range by `alterparam` and `reset`, and its high range transient then ran without gear integration, rang by 2.5% from step to step and settled to a false 202.3 uA. `reset` puts back the options of the netlist and drops those set in the control section before it, so the bench sets its options again after each reset, as the compliance, match and stability benches do. Its low range operating point at tt also failed every stepping method and ended in the transient fallback, and `nodedamping`, as in the settle bench, made it converge by dynamic gmin stepping.
+
+Sink bench operating point lost to a new source
+-----------------------------------------------
+
+With the sink of the steering bias diode drawn in nmirror, we gave its vcq port a zero-volt source in the nmirror bench like the other sinks. In the first sign-off run of the redrawn block the operating point at slow_cold then failed every stepping method and the transient fallback too, and the row had no value. The same layout with vcq wired straight through converged by true gmin stepping, as that corner always had, so the extra branch had tipped a marginal start over. vcq had no node set, although it is a bias diode of the MPB's kind. The bench now starts it at vdd - 1.26 V like vcp, and slow_cold converges by true gmin stepping again, with every sink within 0.02% of the reference (`signoff sim signoff/nmirror.toml nmirror --corner slow_cold`).
