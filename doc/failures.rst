@@ -214,3 +214,8 @@ MPB left off vcp in the redrawn array
 -------------------------------------
 
 The first LVS of pcore drawn with the second output found 56 nets in the layout against 55 in the schematic, with port vcp lacking one gate and one source or drain (`signoff run signoff/pcore.toml --only drc,lvs`). MPB had moved below the left collectors, and its Metal4 line ran onto the vcp collector without a Via3, because the script taps the collectors only where the unit rows' lines cross them. A Via3 where the diode's line meets its collector joined MPB's drain and gate to vcp, and LVS then matched.
+
+Sink bench operating point lost to a new source
+-----------------------------------------------
+
+With the sink of the steering bias diode drawn in nmirror, we gave its vcq port a zero-volt source in the nmirror bench like the other sinks. In the first sign-off run of the redrawn block the operating point at slow_cold then failed every stepping method and the transient fallback too, and the row had no value. The same layout with vcq wired straight through converged by true gmin stepping, as that corner always had, so the extra branch had tipped a marginal start over. vcq had no node set, although it is a bias diode of the MPB's kind. The bench now starts it at vdd - 1.26 V like vcp, and slow_cold converges by true gmin stepping again, with every sink within 0.02% of the reference (`signoff sim signoff/nmirror.toml nmirror --corner slow_cold`).
