@@ -54,6 +54,10 @@ rpd pd_drive pd 1k
 vrange range_drive 0 {vdd*high_range}
 rrange range_drive range 1k
 {trim_pins}
+* second output off and left open, as in every bench of the single output
+vsecond second_drive 0 0
+renb second_drive enb 1k
+rswap second_drive swap 1k
 * The latch starts in the state that the range pin forces, as in every bench.
 .param high_range=0
 """
@@ -62,15 +66,18 @@ NMOS_DECK = """\
 dayexcite model NMOS stage
 {preamble}
 {pins}
-* the NMOS stage loaded with its real next stages, the diode stack and bias diode measured
-xnmirror iref iref vcn pg vcp feed 0 vdd {trim_gates} nmirror
+* the NMOS stage loaded with its real next stages, the diode stack and bias diodes measured
+xnmirror iref iref vcn pg vcp feed 0 vdd {trim_gates} vcq nmirror
 xnbias vcn feed iref vdd 0 nbias
-xpcore vdd diode_top pg pgh bias_top out 0 pcore
+xpcore vdd diode_top pg pgh bias_top out 0 pgb pghb steer_top vcs vcx outb pcore
 vdiode diode_top pg 0
 vbias bias_top vcp 0
-xcontrol range pd vdd 0 iref vcn pg pgh vcp {trim_inputs} {trim_gates} control
+vsteer steer_top vcq 0
+xcontrol range pd vdd 0 iref vcn pg pgh vcp {trim_inputs} {trim_gates} enb swap pgb pghb vcq vcs vcx outb control
 vout out 0 1.0
 .nodeset v(xcontrol.pass_gate)={{vdd}} v(xcontrol.pullup_gate)=0
+.nodeset v(xcontrol.pgb_pass_gate)={{vdd}} v(xcontrol.pgb_pullup_gate)=0 v(xcontrol.pghb_pass_gate)={{vdd}} v(xcontrol.pghb_pullup_gate)=0
+.nodeset v(xcontrol.vcs_pass_gate)=0 v(xcontrol.vcs_pullup_gate)={{vdd}} v(xcontrol.vcx_pass_gate)={{vdd}} v(xcontrol.vcx_pullup_gate)=0
 
 btemperature temperature 0 v=temper
 
@@ -112,20 +119,23 @@ dayexcite model unit cell
 {preamble}
 vdd vdd 0 {{vdd}}
 
-* diode stack and cascode bias fed the currents that the NMOS stage gives them
+* diode stack and both cascode biases fed the currents that the NMOS stage gives them
 idiode pg 0 {diode_current:.9g}
 vdiode diode_top pg 0
 ibias vcp 0 {bias_current:.9g}
 vbias bias_top vcp 0
+isteer vcq 0 {steer_current:.9g}
 
-* H gates at vdd, as control parks them in the low range
-xdut vdd diode_top pg vdd bias_top out 0 pcore
+* H gates at vdd, as control parks them in the low range, and set B off with its pin at vss,
+* where control's shunt holds it
+xdut vdd diode_top pg vdd bias_top out 0 vdd vdd vcq vcq vdd 0 pcore
 vout out 0 1.0
 
 {control}
 op
 echo "pg $&v(pg)" > unit.meta
 echo "vcp $&v(vcp)" >> unit.meta
+echo "vcq $&v(vcq)" >> unit.meta
 echo "diode_current $&i(vdiode)" >> unit.meta
 dc vout {low} {top:.6g} {step}
 let iout = i(vout)
@@ -139,11 +149,12 @@ dayexcite model off unit
 {preamble}
 vdd vdd 0 {{vdd}}
 
-* every gate at vdd, the diode stack's drains held where they work and the bias fed as before
+* every gate at vdd, the diode stack's drains held where they work and the biases fed as before
 vdiode diode_top 0 {pg:.9g}
 ibias vcp 0 {bias_current:.9g}
 vbias bias_top vcp 0
-xdut vdd diode_top vdd vdd bias_top out 0 pcore
+isteer vcq 0 {steer_current:.9g}
+xdut vdd diode_top vdd vdd bias_top out 0 vdd vdd vcq vcq vdd 0 pcore
 vout out 0 1.0
 
 {control}
@@ -159,10 +170,12 @@ dayexcite model transistor sweep
 {preamble}
 .include {root}/benches/wired.spice
 {pins}
-xdut vdd 0 iref out range pd {trim_inputs} dayexcite
+xdut vdd 0 iref out range pd {trim_inputs} outb enb swap dayexcite
 vout out 0 1.0
 hsense sense 0 vout 1
 .nodeset v(xdut.xcontrol.pass_gate)={{vdd*(1 - high_range)}} v(xdut.xcontrol.pullup_gate)={{vdd*high_range}}
+.nodeset v(xdut.xcontrol.pgb_pass_gate)={{vdd}} v(xdut.xcontrol.pgb_pullup_gate)=0 v(xdut.xcontrol.pghb_pass_gate)={{vdd}} v(xdut.xcontrol.pghb_pullup_gate)=0
+.nodeset v(xdut.xcontrol.vcs_pass_gate)=0 v(xdut.xcontrol.vcs_pullup_gate)={{vdd}} v(xdut.xcontrol.vcx_pass_gate)={{vdd}} v(xdut.xcontrol.vcx_pullup_gate)=0
 
 {control}
 alterparam high_range={level}
@@ -222,7 +235,8 @@ def simulate(folder, name, text):
 # what the NMOS stage writes into nmos.meta, each from the second point of its sweep
 NMOS_READINGS = [("temperature_c", "v(temperature)"), ("supply_v", "v(vdd)"),
                  ("iref_current", "i(vreference)"), ("diode_current", "i(vdiode)"),
-                 ("bias_current", "i(vbias)"), ("pg", "v(pg)"), ("vcp", "v(vcp)"),
+                 ("bias_current", "i(vbias)"), ("steer_current", "i(vsteer)"),
+                 ("pg", "v(pg)"), ("vcp", "v(vcp)"), ("vcq", "v(vcq)"),
                  ("vcn", "v(vcn)"), ("iref", "v(iref)")]
 
 
@@ -268,13 +282,15 @@ def run(folder, header, netlist, supply):
                                               trim_alter=trim["trim_alter"],
                                               trim_code=trim["trim_code"], **common))
     nmos = read_meta(folder / "nmos.meta")
-    diode_current, bias_current, pg = (nmos.number(key)
-                                       for key in ("diode_current", "bias_current", "pg"))
+    diode_current, bias_current, steer_current, pg = (
+        nmos.number(key) for key in ("diode_current", "bias_current", "steer_current", "pg"))
 
     # pcore unit cell, live and off
     simulate(folder, "unit", UNIT_DECK.format(diode_current=diode_current,
-                                              bias_current=bias_current, **common))
-    simulate(folder, "off", OFF_DECK.format(pg=pg, bias_current=bias_current, **common))
+                                              bias_current=bias_current,
+                                              steer_current=steer_current, **common))
+    simulate(folder, "off", OFF_DECK.format(pg=pg, bias_current=bias_current,
+                                            steer_current=steer_current, **common))
 
     # transistor sweep and noise of the whole source
     for range_name, level in RANGE_LEVEL.items():
@@ -287,10 +303,10 @@ def fit(folder, corner, supply):
     nmos = read_meta(folder / "nmos.meta")
     unit = read_meta(folder / "unit.meta")
     bias = {key: nmos.number(key) for key in ("pg", "vcp", "vcn", "iref")}
-    for key in ("pg", "vcp"):
-        if abs(unit.number(key) - bias[key]) > 1e-3:
+    for key in ("pg", "vcp", "vcq"):
+        if abs(unit.number(key) - nmos.number(key)) > 1e-3:
             raise BenchError(f"unit cell {key} {unit.number(key):.6f} V is not the whole "
-                             f"source's {bias[key]:.6f} V")
+                             f"source's {nmos.number(key):.6f} V")
     volts, array_low = sweep(folder / "unit_live.dat")
     off_volts, array_off = sweep(folder / "unit_off.dat")
     if volts.shape != off_volts.shape or not np.allclose(volts, off_volts):

@@ -71,6 +71,38 @@ def array(folder):
     return {"span_low_pct": span}
 
 
+def window(folder):
+    """Return each pin's spread over the window with the other pin at 1.0 V, and the spread of
+    out while outb crosses the window.
+
+    window_PIN_RANGE.dat holds the swept pin's current and the held pin's current against the
+    swept pin's voltage, for PIN a (out swept) and b (outb swept). We read nominal_low,
+    nominal_high, window_low and window_top from window.meta.
+    """
+    @functools.cache
+    def meta():
+        return read_meta(folder / "window.meta")
+
+    @functools.cache
+    def sweep(pin, range_name):
+        return read_table(folder / f"window_{pin}_{range_name}.dat")
+
+    def spread(pin, range_name, column):
+        table = sweep(pin, range_name)
+        return span_percent(table[table.scale], table[column], meta().number("window_low"),
+                            meta().number("window_top"), meta().number(f"nominal_{range_name}"))
+
+    figures = {}
+    for range_name in ("low", "high"):
+        for pin in ("a", "b"):
+            figures[f"span_{pin}_{range_name}_pct"] = functools.partial(
+                spread, pin, range_name, "swept")
+        figures[f"crosstalk_{range_name}_pct"] = functools.partial(spread, "b", range_name, "held")
+    figures["crosstalk_pct"] = lambda: max(spread("b", range_name, "held")
+                                           for range_name in ("low", "high"))
+    return figures
+
+
 def _segments(folder, bench):
     """Map each segment of bench.meta to a call that returns its settling time in us.
 
@@ -163,6 +195,43 @@ def release(folder):
     return figures
 
 
+SWAP_PINS = {"out": ("vout", "iout"), "outb": ("voutb", "ioutb")}
+
+
+def swap(folder):
+    """Return the slowest settling of both pins' voltages and the largest overshoot of their
+    currents after the swap edges.
+
+    swap_RANGE.dat holds vout, voutb, iout and ioutb against time, and swap.meta holds band,
+    window and a line segment RANGE EDGE START STOP VOLTAGE CURRENT for each edge, with the
+    nominal voltage and current of each pin.
+    """
+    @functools.cache
+    def segments():
+        meta = read_meta(folder / "swap.meta")
+        found = []
+        seen = set()
+        for range_name, edge, start, stop, voltage, current in meta.rows(
+                "segment", (str, str, float, float, float, float)):
+            if (range_name, edge) in seen:
+                raise DataError(f"{meta.path}: segment {range_name} {edge} given twice")
+            seen.add((range_name, edge))
+            table = read_table(folder / f"swap_{range_name}.dat")
+            time = _scale(table, "time")
+            for pin, (volts, amperes) in SWAP_PINS.items():
+                found.append(((time, table[volts], start, stop, voltage, meta.number("band"),
+                               meta.number("window")),
+                              (time, table[amperes], start, stop, current, meta.number("band"),
+                               meta.number("window"))))
+        if not found:
+            raise DataError(f"{meta.path}: no segment")
+        return found
+
+    return {"swap_us": lambda: 1e6 * max(settle_time(*voltage) for voltage, _ in segments()),
+            "overshoot_pct": lambda: max(overshoot_percent(*current)
+                                         for _, current in segments())}
+
+
 def _case_margin(folder, name, voltage_file, current_file):
     voltage_run = read_table(folder / voltage_file)
     current_run = read_table(folder / current_file)
@@ -195,8 +264,8 @@ def stability(folder):
     return {"pm_deg": worst}
 
 
-BENCHES = {"array": array, "compliance": compliance, "settle": settle, "startup": startup,
-           "stability": stability, "release": release}
+BENCHES = {"array": array, "compliance": compliance, "window": window, "settle": settle,
+           "startup": startup, "stability": stability, "release": release, "swap": swap}
 
 
 def fail(reason, status=1):

@@ -355,6 +355,24 @@ foreach name {vdd pgd pg pgh vcp out vss pgb pghb vcq vcs vcx outb} {
     incr index
 }
 
+# inner nets of the live units, named as spice/pcore.py names them
+# Benches set node sets on these nets, and extraction keeps a net's name only where it is
+# labelled in the top cell.
+set prefixes {D d L la l lb H ha h hb}
+set counts {}
+for {set row 0} {$row < $rows} {incr row} {
+    set y [expr {($rows - 1 - $row) * $unit_height}]
+    for {set column 0} {$column < $columns} {incr column} {
+        set kind [string index [lindex $plan $row] $column]
+        if {$kind eq "X"} continue
+        dict incr counts $kind
+        set x [expr {$column * $pitch_x}]
+        lassign [line inner $y] y1 y2
+        net_label s_[dict get $prefixes $kind][dict get $counts $kind] metal4 \
+            [lindex [strip_x $x 1] 0] $y1 [lindex [strip_x $x 3] 1] $y2
+    }
+}
+
 select top cell
 puts "pcore: [box values] um"
 gds write pcore.gds

@@ -202,10 +202,11 @@ def block_results(folder, p):
     diode = 2 * p.nmos_gain * p.iref_current
     live = output_current(p, "high", volts) / 20
     off = np.full_like(volts, p.off_current[0])
-    bias = "pg 2.4\nvcp 2.04\n"
+    bias = "pg 2.4\nvcp 2.04\nvcq 2.04\n"
     (folder / "nmos.meta").write_text(
         f"temperature_c 27\nsupply_v 3.3\niref_current {p.iref_current}\n"
-        f"diode_current {diode}\nbias_current 1e-5\n{bias}vcn 1.23\niref 0.84\n"
+        f"diode_current {diode}\nbias_current 1e-5\nsteer_current 1e-5\n{bias}vcn 1.23\n"
+        f"iref 0.84\n"
         f"trim_code 16\ndiode_current_zero {diode}\n"
         f"diode_current_trimmed {diode * (1 + 16 * p.trim_step)}\n")
     (folder / "unit.meta").write_text(f"{bias}diode_current {diode}\n")
@@ -282,8 +283,15 @@ def test_bench_fails_on_a_garbled_block_result(tmp_path):
 
 def test_bench_fails_when_the_unit_cell_is_off_bias(tmp_path):
     block_results(tmp_path, parameters())
-    (tmp_path / "unit.meta").write_text("pg 2.41\nvcp 2.04\ndiode_current 2e-5\n")
+    (tmp_path / "unit.meta").write_text("pg 2.41\nvcp 2.04\nvcq 2.04\ndiode_current 2e-5\n")
     with pytest.raises(model_bench.BenchError, match="pg"):
+        model_bench.fit(tmp_path, "tt", 3.3)
+
+
+def test_bench_fails_when_the_unit_cell_steers_off_bias(tmp_path):
+    block_results(tmp_path, parameters())
+    (tmp_path / "unit.meta").write_text("pg 2.4\nvcp 2.04\nvcq 2.06\ndiode_current 2e-5\n")
+    with pytest.raises(model_bench.BenchError, match="vcq"):
         model_bench.fit(tmp_path, "tt", 3.3)
 
 

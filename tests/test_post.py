@@ -143,6 +143,60 @@ def test_array_missing_meta(tmp_path):
     assert status == 1 and figures == {} and "no such file" in err
 
 
+# window -------------------------------------------------------------------------------
+
+WINDOW_META = ["nominal_low 2E-05", "nominal_high 2E-04", "window_low 0.1", "window_top 2.5"]
+
+
+@pytest.fixture
+def window_run(tmp_path):
+    # slopes of 0.1%, 0.2%, 0.3% and 0.4% of nominal per volt for the swept pins, and the held
+    # pin moving by 0.0024% and 0.0048% over the window
+    for pin, range_name, nominal, slope, held in (("a", "low", 20e-6, 1e-3, 1e-5),
+                                                   ("b", "low", 20e-6, 2e-3, 1e-5),
+                                                   ("a", "high", 200e-6, 3e-3, 1e-5),
+                                                   ("b", "high", 200e-6, 4e-3, 2e-5)):
+        write_table(tmp_path / f"window_{pin}_{range_name}.dat", v_sweep=V,
+                    swept=nominal * (1 + slope * (V - 1)), held=nominal * (1 - held * (V - 1)))
+    write_meta(tmp_path / "window.meta", *WINDOW_META)
+    return tmp_path
+
+
+def test_window(window_run):
+    figures, status, err = post("window", window_run)
+    assert status == 0 and err == ""
+    assert figures == pytest.approx({
+        "span_a_low_pct": 0.24, "span_b_low_pct": 0.48, "crosstalk_low_pct": 0.0024,
+        "span_a_high_pct": 0.72, "span_b_high_pct": 0.96, "crosstalk_high_pct": 0.0048,
+        "crosstalk_pct": 0.0048}, rel=1e-6)
+
+
+def test_window_takes_the_larger_crosstalk_in_either_order(window_run):
+    low, high = window_run / "window_b_low.dat", window_run / "window_b_high.dat"
+    text = low.read_text()
+    write_table(low, v_sweep=V, swept=20e-6 * (1 + 2e-3 * (V - 1)), held=20e-6 * (1 - 5e-5 * (V - 1)))
+    figures, status, _ = post("window", window_run)
+    assert status == 0 and figures["crosstalk_pct"] == pytest.approx(0.012, rel=1e-6)
+    assert figures["crosstalk_low_pct"] == pytest.approx(0.012, rel=1e-6)
+    assert text != low.read_text() and high.exists()
+
+
+def test_window_without_a_sweep_fails(window_run):
+    (window_run / "window_b_high.dat").unlink()
+    figures, status, err = post("window", window_run)
+    assert status == 1 and "window_b_high.dat" in err
+    assert "span_b_high_pct" not in figures and "crosstalk_pct" not in figures
+    assert figures["span_a_high_pct"] == pytest.approx(0.72, rel=1e-6)
+
+
+def test_window_with_a_garbled_column(window_run):
+    path = window_run / "window_b_low.dat"
+    path.write_text(path.read_text().replace("held", "kept", 1))
+    figures, status, err = post("window", window_run)
+    assert status == 1 and "crosstalk_low_pct:" in err and "crosstalk_pct:" in err
+    assert "span_b_low_pct" in figures and "crosstalk_low_pct" not in figures
+
+
 # settle and startup ------------------------------------------------------------------
 
 TAU = 0.5e-6
@@ -200,6 +254,75 @@ def test_startup_takes_the_slowest_segment(tmp_path, taus):
     assert status == 0, err
     first, second = taus[0] * np.log(1 / 1e-3), taus[1] * np.log(1 / 2e-3)
     assert figures == {"start_us": pytest.approx(1e6 * max(first, second), rel=0.01)}
+
+
+# swap --------------------------------------------------------------------------------
+
+SWAP_META = ["segment low up 2.005E-06 2.7E-05 0.2 2E-05",
+             "segment low down 2.7005E-05 5.2E-05 0.2 2E-05",
+             "segment high up 2.005E-06 2.7E-05 2.0 2E-04",
+             "segment high down 2.7005E-05 5.2E-05 2.0 2E-04", "band 1E-03", "window 0.02"]
+
+
+def swap_pin(level, tau, kick):
+    """A pin whose current stops for 1 us at each edge, at the start of each segment, and comes
+    back with a first-order overshoot of kick, and whose voltage falls and recovers with tau."""
+    volts = rc_steps(T, [(0, level, 1e-9), (2.005e-6, 0.0, tau), (3.005e-6, level, tau),
+                         (27.005e-6, 0.0, tau), (28.005e-6, level, tau)])
+    amperes = np.full_like(T, level / 1e4)
+    for start in (2.005e-6, 27.005e-6):
+        amperes[(T >= start) & (T < start + 1e-6)] = 0.0
+        after = T >= start + 1e-6
+        amperes[after] = level / 1e4 * (1 + kick * np.exp(-(T[after] - start - 1e-6) / tau))
+    return volts, amperes
+
+
+def swap_settle_us(tau):
+    dipped = np.exp(-1e-6 / tau)
+    return 1e6 * (1e-6 + tau * np.log((1 - dipped) / 1e-3))
+
+
+@pytest.mark.parametrize("slow_pin", ["out", "outb"])
+def test_swap_takes_the_slowest_pin_and_the_largest_overshoot(tmp_path, slow_pin):
+    for range_name, level in (("low", 0.2), ("high", 2.0)):
+        fast, slow = swap_pin(level, TAU, 0.02), swap_pin(level, 2 * TAU, 0.05)
+        pins = {"out": slow, "outb": fast} if slow_pin == "out" else {"out": fast, "outb": slow}
+        write_table(tmp_path / f"swap_{range_name}.dat", time=T, vout=pins["out"][0],
+                    voutb=pins["outb"][0], iout=pins["out"][1], ioutb=pins["outb"][1])
+    write_meta(tmp_path / "swap.meta", *SWAP_META)
+    figures, status, err = post("swap", tmp_path)
+    assert status == 0, err
+    assert figures["swap_us"] == pytest.approx(swap_settle_us(2 * TAU), rel=0.01)
+    assert figures["overshoot_pct"] == pytest.approx(5.0, rel=0.01)
+
+
+def test_swap_without_the_high_range_fails(tmp_path):
+    volts, amperes = swap_pin(0.2, TAU, 0.02)
+    write_table(tmp_path / "swap_low.dat", time=T, vout=volts, voutb=volts, iout=amperes,
+                ioutb=amperes)
+    write_meta(tmp_path / "swap.meta", *SWAP_META)
+    figures, status, err = post("swap", tmp_path)
+    assert status == 1 and figures == {} and "swap_high.dat: no such file" in err
+
+
+def test_swap_with_a_segment_given_twice_fails(tmp_path):
+    volts, amperes = swap_pin(0.2, TAU, 0.02)
+    write_table(tmp_path / "swap_low.dat", time=T, vout=volts, voutb=volts, iout=amperes,
+                ioutb=amperes)
+    write_meta(tmp_path / "swap.meta", SWAP_META[0], SWAP_META[0], *SWAP_META[4:])
+    figures, status, err = post("swap", tmp_path)
+    assert status == 1 and figures == {} and "given twice" in err
+
+
+def test_swap_pin_that_never_recovers_reads_its_whole_segment(tmp_path):
+    for range_name, level in (("low", 0.2), ("high", 2.0)):
+        volts, amperes = swap_pin(level, TAU, 0.02)
+        dead = np.where(T < 27.005e-6, volts, 0.0)
+        write_table(tmp_path / f"swap_{range_name}.dat", time=T, vout=volts, voutb=dead,
+                    iout=amperes, ioutb=amperes)
+    write_meta(tmp_path / "swap.meta", *SWAP_META)
+    figures, status, err = post("swap", tmp_path)
+    assert figures["swap_us"] == pytest.approx(24.995)
 
 
 # release -----------------------------------------------------------------------------
