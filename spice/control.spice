@@ -99,41 +99,41 @@ Xsteer0_p steer0 dump0 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1                    
 * Set B's gates follow pg and pgh while enb is high and the source is on. swap steers only
 * while set B is on, so it is ignored while enb is low, and vcs and vcx both go to vdd in
 * power-down.
-Xenb_n enb_inverted enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; logic size, light load on the pin
-Xenb_p enb_inverted enb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
-Xb_off_p1 b_off enb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; NAND of enb and enable
-Xb_off_p2 b_off enable vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
-Xb_off_n1 b_off enb b_off_stack vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
-Xb_off_n2 b_off_stack enable vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
-Xb_on_n b_on b_off vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; logic size
-Xb_on_p b_on b_off vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
-Xb_high_inverted_p1 b_high_inverted b_on vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; NAND of b_on and high
-Xb_high_inverted_p2 b_high_inverted high vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xenb_n enb_inverted enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1                        ; logic size, light load on the pin
+Xenb_p enb_inverted enb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1                        ; logic size
+Xb_off_p1 b_off enb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1                            ; NAND of enb and enable
+Xb_off_p2 b_off enable vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1                         ; logic size
+Xb_off_n1 b_off enb b_off_stack vss sg13_hv_nmos w=2u l=0.5u ng=1                    ; series pair, double width
+Xb_off_n2 b_off_stack enable vss vss sg13_hv_nmos w=2u l=0.5u ng=1                   ; series pair, double width
+Xb_on_n b_on b_off vss vss sg13_hv_nmos w=1u l=0.5u ng=1                             ; logic size
+Xb_on_p b_on b_off vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1                             ; logic size
+Xb_high_inverted_p1 b_high_inverted b_on vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1       ; NAND of b_on and high
+Xb_high_inverted_p2 b_high_inverted high vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1       ; logic size
 Xb_high_inverted_n1 b_high_inverted b_on b_high_stack vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
-Xb_high_inverted_n2 b_high_stack high vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
-Xb_high_n b_high b_high_inverted vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; logic size
-Xb_high_p b_high b_high_inverted vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
-Xcross_off_p1 cross_off b_on vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; NAND of b_on and swap
-Xcross_off_p2 cross_off swap vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
-Xcross_off_n1 cross_off b_on cross_stack vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
-Xcross_off_n2 cross_stack swap vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width, light load on the pin
-Xcross_on_n cross_on cross_off vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; logic size
-Xcross_on_p cross_on cross_off vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
-Xstraight_off_p1 straight_off enable vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; NAND of enable and cross_off
-Xstraight_off_p2 straight_off cross_off vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xb_high_inverted_n2 b_high_stack high vss vss sg13_hv_nmos w=2u l=0.5u ng=1          ; series pair, double width
+Xb_high_n b_high b_high_inverted vss vss sg13_hv_nmos w=1u l=0.5u ng=1               ; logic size
+Xb_high_p b_high b_high_inverted vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1               ; logic size
+Xcross_off_p1 cross_off b_on vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1                   ; NAND of b_on and swap
+Xcross_off_p2 cross_off swap vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1                   ; logic size
+Xcross_off_n1 cross_off b_on cross_stack vss sg13_hv_nmos w=2u l=0.5u ng=1           ; series pair, double width
+Xcross_off_n2 cross_stack swap vss vss sg13_hv_nmos w=2u l=0.5u ng=1                 ; series pair, double width, light load on the pin
+Xcross_on_n cross_on cross_off vss vss sg13_hv_nmos w=1u l=0.5u ng=1                 ; logic size
+Xcross_on_p cross_on cross_off vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1                 ; logic size
+Xstraight_off_p1 straight_off enable vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1           ; NAND of enable and cross_off
+Xstraight_off_p2 straight_off cross_off vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1        ; logic size
 Xstraight_off_n1 straight_off enable straight_stack vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
-Xstraight_off_n2 straight_stack cross_off vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
-Xstraight_on_n straight_on straight_off vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ; logic size
-Xstraight_on_p straight_on straight_off vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xstraight_off_n2 straight_stack cross_off vss vss sg13_hv_nmos w=2u l=0.5u ng=1      ; series pair, double width
+Xstraight_on_n straight_on straight_off vss vss sg13_hv_nmos w=1u l=0.5u ng=1        ; logic size
+Xstraight_on_p straight_on straight_off vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1        ; logic size
 
 * non-overlap latches of set B's gates and the steering nets, as the range switch's
 
 * pgb onto pg
-Xpgb_pass_gate_p1 pgb_pass_gate b_on vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xpgb_pass_gate_p1 pgb_pass_gate b_on vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1           ; logic size
 Xpgb_pass_gate_p2 pgb_pass_gate pgb_pullup_delayed vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
 Xpgb_pass_gate_n1 pgb_pass_gate b_on pgb_pass_stack vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
 Xpgb_pass_gate_n2 pgb_pass_stack pgb_pullup_delayed vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
-Xpgb_pullup_gate_p1 pgb_pullup_gate b_off vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xpgb_pullup_gate_p1 pgb_pullup_gate b_off vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1      ; logic size
 Xpgb_pullup_gate_p2 pgb_pullup_gate pgb_pass_delayed vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
 Xpgb_pullup_gate_n1 pgb_pullup_gate b_off pgb_pullup_stack vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
 Xpgb_pullup_gate_n2 pgb_pullup_stack pgb_pass_delayed vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
@@ -147,7 +147,7 @@ Xpgb_pullup_delay_n pgb_pullup_delayed pgb_pullup_sensed vss vss sg13_hv_nmos w=
 Xpgb_pullup_delay_p pgb_pullup_delayed pgb_pullup_sensed vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
 
 * pghb onto pg in the high range
-Xpghb_pass_gate_p1 pghb_pass_gate b_high vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xpghb_pass_gate_p1 pghb_pass_gate b_high vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1       ; logic size
 Xpghb_pass_gate_p2 pghb_pass_gate pghb_pullup_delayed vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
 Xpghb_pass_gate_n1 pghb_pass_gate b_high pghb_pass_stack vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
 Xpghb_pass_gate_n2 pghb_pass_stack pghb_pullup_delayed vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
@@ -165,7 +165,7 @@ Xpghb_pullup_delay_n pghb_pullup_delayed pghb_pullup_sensed vss vss sg13_hv_nmos
 Xpghb_pullup_delay_p pghb_pullup_delayed pghb_pullup_sensed vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
 
 * vcs onto vcq unless crossed
-Xvcs_pass_gate_p1 vcs_pass_gate straight_on vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xvcs_pass_gate_p1 vcs_pass_gate straight_on vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1    ; logic size
 Xvcs_pass_gate_p2 vcs_pass_gate vcs_pullup_delayed vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
 Xvcs_pass_gate_n1 vcs_pass_gate straight_on vcs_pass_stack vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
 Xvcs_pass_gate_n2 vcs_pass_stack vcs_pullup_delayed vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
@@ -183,11 +183,11 @@ Xvcs_pullup_delay_n vcs_pullup_delayed vcs_pullup_sensed vss vss sg13_hv_nmos w=
 Xvcs_pullup_delay_p vcs_pullup_delayed vcs_pullup_sensed vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
 
 * vcx onto vcq when crossed
-Xvcx_pass_gate_p1 vcx_pass_gate cross_on vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xvcx_pass_gate_p1 vcx_pass_gate cross_on vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1       ; logic size
 Xvcx_pass_gate_p2 vcx_pass_gate vcx_pullup_delayed vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
 Xvcx_pass_gate_n1 vcx_pass_gate cross_on vcx_pass_stack vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
 Xvcx_pass_gate_n2 vcx_pass_stack vcx_pullup_delayed vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
-Xvcx_pullup_gate_p1 vcx_pullup_gate cross_off vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
+Xvcx_pullup_gate_p1 vcx_pullup_gate cross_off vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1  ; logic size
 Xvcx_pullup_gate_p2 vcx_pullup_gate vcx_pass_delayed vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
 Xvcx_pullup_gate_n1 vcx_pullup_gate cross_off vcx_pullup_stack vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
 Xvcx_pullup_gate_n2 vcx_pullup_stack vcx_pass_delayed vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ; series pair, double width
@@ -201,20 +201,22 @@ Xvcx_pullup_delay_n vcx_pullup_delayed vcx_pullup_sensed vss vss sg13_hv_nmos w=
 Xvcx_pullup_delay_p vcx_pullup_delayed vcx_pullup_sensed vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 ; logic size
 
 * set B's gate switches
-Xpgb_pass pgb pgb_pass_gate pg vdd sg13_hv_pmos w=4u l=1u ng=1 ; 2 units of gate, about 1 pF
-Xpgb_pullup pgb pgb_pullup_gate vdd vdd sg13_hv_pmos w=2u l=1u ng=1 ; the range pull-up's size
-Xpghb_pass pghb pghb_pass_gate pg vdd sg13_hv_pmos w=20u l=1u ng=4 ; 9 pF of H gates, the range pass switch's size
-Xpghb_pullup pghb pghb_pullup_gate vdd vdd sg13_hv_pmos w=2u l=1u ng=1 ; the range pull-up's size
+Xpgb_pass pgb pgb_pass_gate pg vdd sg13_hv_pmos w=4u l=1u ng=1                       ; 2 units of gate, about 1 pF
+Xpgb_pullup pgb pgb_pullup_gate vdd vdd sg13_hv_pmos w=2u l=1u ng=1                  ; the range pull-up's size
+Xpghb_pass pghb pghb_pass_gate pg vdd sg13_hv_pmos w=20u l=1u ng=4                   ; 9 pF of H gates, the range pass switch's size
+Xpghb_pullup pghb pghb_pullup_gate vdd vdd sg13_hv_pmos w=2u l=1u ng=1               ; the range pull-up's size
 
 * steering switches
-Xvcs_pass vcs vcs_pass_gate vcq vdd sg13_hv_pmos w=8u l=1u ng=2 ; 14 pF of cascode gates, 2.2 kOhm at ss 125 C against the sink's 1.8 us slew
-Xvcs_pullup vcs vcs_pullup_gate vdd vdd sg13_hv_pmos w=8u l=1u ng=2 ; the vcp pull-up's size, 31 ns on 14 pF
-Xvcx_pass vcx vcx_pass_gate vcq vdd sg13_hv_pmos w=8u l=1u ng=2 ; as vcs's
-Xvcx_pullup vcx vcx_pullup_gate vdd vdd sg13_hv_pmos w=8u l=1u ng=2 ; as vcs's
+* The pull-ups have the range pull-up's size. At the vcp pull-up's size their gates rose so
+* slowly that each still carried up to 110 nA at fast_hot when its pass switch closed.
+Xvcs_pass vcs vcs_pass_gate vcq vdd sg13_hv_pmos w=8u l=1u ng=2                      ; 14 pF of cascode gates, 2.2 kOhm at ss 125 C against the sink's 1.8 us slew
+Xvcs_pullup vcs vcs_pullup_gate vdd vdd sg13_hv_pmos w=2u l=1u ng=1                  ; 9 kOhm at ss 125 C, 130 ns on 14 pF, well inside vcq's 1.8 us
+Xvcx_pass vcx vcx_pass_gate vcq vdd sg13_hv_pmos w=8u l=1u ng=2                      ; as vcs's
+Xvcx_pullup vcx vcx_pullup_gate vdd vdd sg13_hv_pmos w=2u l=1u ng=1                  ; as vcs's
 
 * outb shunt
 * With enb low an open outb would rise near vdd through set B's off mirror devices, and set B's
 * crossed cascodes would pass its leakage into out. The shunt holds outb at vss instead.
-Xoutb_shunt outb enb_inverted vss vss sg13_hv_nmos w=1u l=2u ng=1 ; tens of nA at a few mV, little leakage at fast_hot while off
+Xoutb_shunt outb enb_inverted vss vss sg13_hv_nmos w=1u l=2u ng=1                    ; under 1 mV against 100 nA, 14 pA at fast_hot while off
 
 .ends control

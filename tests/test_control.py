@@ -13,6 +13,8 @@ SEQUENCE = CASES / "control_sequence.sp"
 HANDOVER = CASES / "control_handover.sp"
 LOAD = CASES / "control_load.sp"
 RELEASE = CASES / "control_release.sp"
+SECOND = CASES / "control_second.sp"
+SECOND_HANDOVER = CASES / "control_second_handover.sp"
 SEQUENCE_COLUMNS = [
     "time", "v(vdd)", "v(range)", "v(pd)", "v(pg)", "v(pgh)", "v(vcp)", "v(ng)", "v(vcn)",
     "pass_drain", "pullup_drain", "pg_pullup_drain", "vcp_pullup_drain", "ng_pulldown_drain", "vcn_pulldown_drain",
@@ -21,15 +23,45 @@ HANDOVER_COLUMNS = [
     "time", "v(vdd)", "v(falling)", "v(rising)", "falling_pass", "falling_pullup", "rising_pass", "rising_pullup",
 ]
 RELEASE_COLUMNS = ["time", "v(vdd)", "v(pd)", "v(vcn)", "v(pg)", "pg_pullup_drain"]
+SECOND_PINS = ["v(pd)", "v(range)", "v(enb)", "v(swap)"]
+SECOND_COLUMNS = ["time", "v(vdd)"] + SECOND_PINS + [
+    "v(pg)", "v(pgb)", "v(pghb)", "v(vcq)", "v(vcs)", "v(vcx)", "v(outb)", "outb_shunt_drain",
+]
+# the pairs that each block of the handover deck moves
+SECOND_BLOCKS = {
+    "enb_rising": ["pgb", "pghb", "vcs", "vcx"],
+    "enb_falling": ["pgb", "pghb", "vcs", "vcx"],
+    "swap_rising": ["vcs", "vcx"],
+    "swap_falling": ["vcs", "vcx"],
+}
+SECOND_HANDOVER_COLUMNS = (
+    ["time", "v(vdd)"] + [f"v({block}_{block.split('_')[0]})" for block in SECOND_BLOCKS]
+    + [f"{block}_{pair}_{switch}" for block, pairs in SECOND_BLOCKS.items() for pair in pairs for switch in ["pass", "pullup"]]
+    + [f"v(x{block}.{pair}_{switch}_gate)" for block, pairs in SECOND_BLOCKS.items() for pair in pairs for switch in ["pass", "pullup"]]
+)
+# process, supply and temperature of the five corners
+CORNERS = {
+    "tt": ("mos_tt", 3.3, 27),
+    "slow_cold": ("mos_ss", 3.0, -40),
+    "slow_hot": ("mos_ss", 3.0, 125),
+    "fast_cold": ("mos_ff", 3.6, -40),
+    "fast_hot": ("mos_ff", 3.6, 125),
+}
 
 # limits
 RAIL_MARGIN = 0.1
+# also set B's gates and the steering nets from the net that each follows
 PGH_ERROR = 5e-3
 OFF_CURRENT = 1e-9
 PG_DISTURBANCE = 50e-3
 SETTLE_FRACTION = 0.01
 SETTLE_TIME = 1e-6
 SAMPLE_LEAD = 100e-9
+# Set B's leakage stand-in puts about 100 nA into outb while the shunt is on.
+OUTB_HELD = 10e-3
+# A tenth of the pair's rotated mismatch row on the low range (0.01% of 20 uA). The shunt sits
+# on outb alone, so rotation does not take its leakage out.
+SHUNT_LEAKAGE = 0.2e-9
 # above the detector's trip at every corner and below the stand-in's 1.2 V
 VCN_UP = 0.9
 # The NMOS side settles within 0.35 us of vcn passing the detector.
@@ -217,6 +249,59 @@ def observe_release(wave):
     }
 
 
+def expected_sources(pd, high, enb, swap):
+    """The net that each of set B's gates and each steering net follows in a state of the pins."""
+    set_b = enb and not pd
+    crossed = set_b and swap
+    return {
+        "v(pgb)": "v(pg)" if set_b else "v(vdd)",
+        "v(pghb)": "v(pg)" if set_b and high else "v(vdd)",
+        "v(vcs)": "v(vcq)" if not pd and not crossed else "v(vdd)",
+        "v(vcx)": "v(vcq)" if crossed else "v(vdd)",
+    }
+
+
+def observe_second(wave):
+    time = wave["time"]
+    half = 0.5 * wave["v(vdd)"][0]
+    edges = sorted(moment for pin in SECOND_PINS for moment, _ in crossings(time, wave[pin], half))
+    # Pins that change together cross half supply within a few ns of each other.
+    moments = [moment for index, moment in enumerate(edges) if index == 0 or moment - edges[index - 1] > SAMPLE_LEAD]
+    samples = [moment - SAMPLE_LEAD for moment in moments] + [float(time[-1])]
+    states = []
+    for moment in samples:
+        levels = {name: float(np.interp(moment, time, wave[name])) for name in SECOND_COLUMNS[1:]}
+        pd, high, enb, swap = (levels[pin] > half for pin in SECOND_PINS)
+        states.append({"time": moment, "pd": pd, "high": high, "enb": enb, "swap": swap, "levels": levels})
+    # The deck counts once through every state of the four pins.
+    seen = {(state["pd"], state["high"], state["enb"], state["swap"]) for state in states}
+    if len(states) != 16 or len(seen) != 16:
+        raise SimulationError(f"expected 16 different states of pd, range, enb and swap, found {len(seen)} in {len(states)}")
+    return states
+
+
+def observe_second_handover(wave):
+    time = wave["time"]
+    half = 0.5 * wave["v(vdd)"][0]
+    observed = {}
+    for block, pairs in SECOND_BLOCKS.items():
+        pin, direction = block.split("_")
+        edges = crossings(time, wave[f"v({block}_{pin})"], half)
+        if [rising for _, rising in edges] != [direction == "rising"]:
+            raise SimulationError(f"unexpected input on the {block} block: {edges}")
+        for pair in pairs:
+            passing = np.abs(wave[f"{block}_{pair}_pass"])
+            pulling = np.abs(wave[f"{block}_{pair}_pullup"])
+            # Both gates of each pair must swing once, the other way from each other.
+            swings = [crossings(time, wave[f"v(x{block}.{pair}_{switch}_gate)"], half) for switch in ["pass", "pullup"]]
+            if [len(swing) for swing in swings] != [1, 1] or swings[0][0][1] == swings[1][0][1]:
+                raise SimulationError(f"the {pair} switches do not hand over on the {block} block: {swings}")
+            both = np.minimum(passing, pulling)
+            worst = int(np.argmax(both))
+            observed[(block, pair)] = {"overlap": float(both[worst]), "delay": float(time[worst] - edges[0][0])}
+    return observed
+
+
 @pytest.fixture(scope="module")
 def sequence(tmp_path_factory):
     try:
@@ -237,6 +322,27 @@ def handover(tmp_path_factory):
 def release(tmp_path_factory):
     try:
         return observe_release(simulate(RELEASE, RELEASE_COLUMNS, tmp_path_factory.mktemp("release")))
+    except SimulationError as error:
+        pytest.fail(str(error))
+
+
+@pytest.fixture(scope="module", params=list(CORNERS))
+def second(request, tmp_path_factory):
+    process, supply, temperature = CORNERS[request.param]
+    try:
+        return observe_second(simulate(
+            SECOND, SECOND_COLUMNS, tmp_path_factory.mktemp(f"second_{request.param}"), process, supply, temperature))
+    except SimulationError as error:
+        pytest.fail(str(error))
+
+
+@pytest.fixture(scope="module", params=list(CORNERS))
+def second_handover(request, tmp_path_factory):
+    process, supply, temperature = CORNERS[request.param]
+    try:
+        return observe_second_handover(simulate(
+            SECOND_HANDOVER, SECOND_HANDOVER_COLUMNS, tmp_path_factory.mktemp(f"second_handover_{request.param}"),
+            process, supply, temperature))
     except SimulationError as error:
         pytest.fail(str(error))
 
@@ -320,7 +426,70 @@ def test_pg_pullup_off_once_released(release):
     assert abs(current) < OFF_CURRENT, f"pg pull-up carries {current:.3e} A at the end"
 
 
-def report(sequence, handover, release):
+def describe(state):
+    pins = ", ".join(f"{pin} {'high' if state[key] else 'low'}"
+                     for pin, key in [("pd", "pd"), ("range", "high"), ("enb", "enb"), ("swap", "swap")])
+    return f"{pins} at {state['time'] * 1e6:.2f} us"
+
+
+def followed(states, nets):
+    misses = []
+    for state in states:
+        levels = state["levels"]
+        sources = expected_sources(state["pd"], state["high"], state["enb"], state["swap"])
+        for net in nets:
+            error = levels[net] - levels[sources[net]]
+            if abs(error) > PGH_ERROR:
+                misses.append(f"{net} {error * 1e3:.2f} mV from {sources[net]} with {describe(state)}")
+    return misses
+
+
+def test_set_b_gates_follow_enb_and_range(second):
+    misses = followed(second, ["v(pgb)", "v(pghb)"])
+    assert not misses, "; ".join(misses)
+
+
+def test_steering_nets_follow_enb_and_swap(second):
+    misses = followed(second, ["v(vcs)", "v(vcx)"])
+    assert not misses, "; ".join(misses)
+
+
+def test_swap_ignored_while_enb_is_low(second):
+    chosen = [state for state in second if not state["enb"] and not state["pd"]]
+    assert {state["swap"] for state in chosen} == {False, True}
+    misses = followed(chosen, ["v(vcs)", "v(vcx)"])
+    assert not misses, "; ".join(misses)
+
+
+def test_steering_nets_at_vdd_in_power_down(second):
+    chosen = [state for state in second if state["pd"]]
+    assert {(state["enb"], state["swap"]) for state in chosen} == {(False, False), (False, True), (True, False), (True, True)}
+    misses = followed(chosen, ["v(vcs)", "v(vcx)"])
+    assert not misses, "; ".join(misses)
+
+
+def test_shunt_holds_outb_while_enb_is_low(second):
+    misses = [f"outb at {state['levels']['v(outb)'] * 1e3:.2f} mV with {describe(state)}"
+              for state in second if not state["enb"] and abs(state["levels"]["v(outb)"]) > OUTB_HELD]
+    assert not misses, "; ".join(misses)
+
+
+def test_shunt_leaks_little_while_enb_is_high(second):
+    misses = [f"shunt carries {state['levels']['outb_shunt_drain']:.3e} A with outb at {state['levels']['v(outb)']:.3f} V "
+              f"and {describe(state)}"
+              for state in second if state["enb"] and abs(state["levels"]["outb_shunt_drain"]) > SHUNT_LEAKAGE]
+    assert not misses, "; ".join(misses)
+
+
+@pytest.mark.parametrize("block,pair", [(block, pair) for block, pairs in SECOND_BLOCKS.items() for pair in pairs])
+def test_second_switches_never_both_conduct(second_handover, block, pair):
+    observed = second_handover[(block, pair)]
+    assert observed["overlap"] < OFF_CURRENT, (
+        f"both {pair} switches carry {observed['overlap']:.3e} A, {observed['delay'] * 1e9:.2f} ns after the {block} edge"
+    )
+
+
+def report(sequence, handover, release, second, second_handover):
     print("state       time/us  vdd/V   pg/V    pgh/V   vcp/V   ng/V    vcn/V")
     for state in sequence["states"]:
         levels = state["levels"]
@@ -342,6 +511,17 @@ def report(sequence, handover, release):
     released = release["pg_released"]
     print(f"release: vcn up at {release['vcn_up'] * 1e6:.2f} us, pg at least {release['pg_lowest_held']:.4f} V until then, "
           + (f"released {(released - release['vcn_up']) * 1e9:.0f} ns later" if released is not None else "never released"))
+    print("pd range enb swap  time/us  pg/V    pgb/V   pghb/V  vcq/V   vcs/V   vcx/V   outb/V   shunt/A")
+    for state in second:
+        levels = state["levels"]
+        print(
+            "  ".join(f"{int(state[key])}" for key in ["pd", "high", "enb", "swap"])
+            + f"     {state['time'] * 1e6:6.2f}  "
+            + "  ".join(f"{levels[name]:6.4f}" for name in ["v(pg)", "v(pgb)", "v(pghb)", "v(vcq)", "v(vcs)", "v(vcx)", "v(outb)"])
+            + f"  {levels['outb_shunt_drain']:.2e}"
+        )
+    for (block, pair), observed in second_handover.items():
+        print(f"{block} {pair} handover: smaller switch current at most {observed['overlap']:.3e} A")
 
 
 if __name__ == "__main__":
@@ -351,4 +531,7 @@ if __name__ == "__main__":
         observe_sequence(simulate(SEQUENCE, SEQUENCE_COLUMNS, Path(workdir) / "sequence", process, supply, temperature)),
         observe_handover(simulate(HANDOVER, HANDOVER_COLUMNS, Path(workdir) / "handover", process, supply, temperature)),
         observe_release(simulate(RELEASE, RELEASE_COLUMNS, Path(workdir) / "release", process, supply, temperature)),
+        observe_second(simulate(SECOND, SECOND_COLUMNS, Path(workdir) / "second", process, supply, temperature)),
+        observe_second_handover(simulate(
+            SECOND_HANDOVER, SECOND_HANDOVER_COLUMNS, Path(workdir) / "second_handover", process, supply, temperature)),
     )

@@ -13,8 +13,13 @@ Rpd pd_drive pd 1k
 Vrange range_drive 0 0
 Rrange range_drive range 1k
 
-X1 range pd vdd 0 ng vcn pg pgh vcp 0 0 0 0 0 0 steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 control
-Xload vdd pg pgh vcp ng vcn control_load
+* second output off
+Vsecond second_drive 0 0
+Renb second_drive enb 1k
+Rswap second_drive swap 1k
+
+X1 range pd vdd 0 ng vcn pg pgh vcp 0 0 0 0 0 0 steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 enb swap pgb pghb vcq vcs vcx outb control
+Xload vdd pg pgh vcp ng vcn pgb pghb vcq vcs vcx outb control_load
 
 * The stand-in loop stays dead for 3 us after the release, then vcn rises to its bias.
 Vdead dead 0 pwl(0 {supply} 4u {supply} 4.005u 0)

@@ -13,8 +13,13 @@ Rpd pd_drive pd 1k
 Vrange range_drive 0 pwl(0 {supply} 0.5u {supply} 0.505u 0 6.5u 0 6.505u {supply} 9u {supply} 9.005u 0)
 Rrange range_drive range 1k
 
-X1 range pd vdd 0 ng vcn pg pgh vcp 0 0 0 0 0 0 steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 control
-Xload vdd pg pgh vcp ng vcn control_load
+* second output off
+Vsecond second_drive 0 0
+Renb second_drive enb 1k
+Rswap second_drive swap 1k
+
+X1 range pd vdd 0 ng vcn pg pgh vcp 0 0 0 0 0 0 steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 enb swap pgb pghb vcq vcs vcx outb control
+Xload vdd pg pgh vcp ng vcn pgb pghb vcq vcs vcx outb control_load
 
 .control
 set num_threads=1
