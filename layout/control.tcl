@@ -1,4 +1,4 @@
-# control, the range, power-down and trim logic of dayexcite, drawn from spice/control.spice
+# control, the range, power-down, trim and second output logic of dayexcite, drawn from spice/control.spice
 set root [file dirname [file dirname [file normalize [info script]]]]
 set build [file join $root build layout]
 file mkdir $build
@@ -9,7 +9,8 @@ source [file join $root layout common.tcl]
 # Devices, left to right, each as name, width per finger, length, fingers, the nets of its
 # source and drain strips from the left, and its gate net. The PMOS row sits above the NMOS
 # row. Both start with the trim inverters, so that each bit's three nets share their tracks
-# with the other bits', and go on with the logic, the switches and the release capacitor.
+# with the other bits', go on with the logic, the switches and the release capacitor, and end
+# with the second output's logic and switches.
 set pmos_row {}
 set nmos_row {}
 foreach bit {5 4 3 2 1 0} {
@@ -63,23 +64,81 @@ lappend nmos_row {*}{
     release_cap      10   10  4 {vss vss vss vss vss}        pg_release
 }
 
-# Metal4 tracks above the NMOS row, numbered upwards, each net on one. Nets whose spans lie
-# apart share a track.
-set tracks {
-    vss 0  vdd 1
-    pd 2  range 2  high_stack 2  pass_stack 2  pullup_stack 2  pass_sensed 2  pullup_sensed 2
-    pgh 2  vcp 2
-    enable 3  disable 4
-    range_inverted 5  low 5  pass_delayed 5  pg 5
-    high 6  pullup_delayed 6  vcn 6
-    pass_gate 7  ng 7
-    pullup_gate 8  vcn_low 9  pg_release 10
+# The second output's logic, each gate before the latch that it drives, and each latch as the
+# range switch's with its pass switch and pull-up. Each of the four nets comes with the nets
+# that its latch reads, its pass switch's size and source, and the gates that come before it.
+# The shunt sits by the enb inverter.
+lappend pmos_row {*}{
+    enb_p            2    0.5 1 {enb_inverted vdd}           enb
+    b_off_p1         2    0.5 1 {b_off vdd}                  enb
+    b_off_p2         2    0.5 1 {b_off vdd}                  enable
+    b_on_p           2    0.5 1 {b_on vdd}                   b_off
 }
-foreach bit {5 4 3 2 1 0} {
-    dict set tracks trim$bit 2
-    dict set tracks dump$bit 3
-    dict set tracks steer$bit 4
+lappend nmos_row {*}{
+    enb_n            1    0.5 1 {enb_inverted vss}           enb
+    outb_shunt       1    2   1 {outb vss}                   enb_inverted
+    b_off_n1         2    0.5 1 {b_off b_off_stack}          enb
+    b_off_n2         2    0.5 1 {b_off_stack vss}            enable
+    b_on_n           1    0.5 1 {b_on vss}                   b_off
 }
+foreach {net on off pass pmos nmos} {
+    pgb  b_on        b_off           {4 1 1 {pg pgb}} {} {}
+    pghb b_high      b_high_inverted {5 1 4 {pg pghb pg pghb pg}} {
+        b_high_inverted_p1 2  0.5 1 {b_high_inverted vdd}    b_on
+        b_high_inverted_p2 2  0.5 1 {b_high_inverted vdd}    high
+        b_high_p         2    0.5 1 {b_high vdd}             b_high_inverted
+    } {
+        b_high_inverted_n1 2  0.5 1 {b_high_inverted b_high_stack} b_on
+        b_high_inverted_n2 2  0.5 1 {b_high_stack vss}       high
+        b_high_n         1    0.5 1 {b_high vss}             b_high_inverted
+    }
+    vcx  cross_on    cross_off       {4 1 2 {vcq vcx vcq}} {
+        cross_off_p1     2    0.5 1 {cross_off vdd}          b_on
+        cross_off_p2     2    0.5 1 {cross_off vdd}          swap
+        cross_on_p       2    0.5 1 {cross_on vdd}           cross_off
+    } {
+        cross_off_n1     2    0.5 1 {cross_off cross_stack}  b_on
+        cross_off_n2     2    0.5 1 {cross_stack vss}        swap
+        cross_on_n       1    0.5 1 {cross_on vss}           cross_off
+    }
+    vcs  straight_on straight_off    {4 1 2 {vcq vcs vcq}} {
+        straight_off_p1  2    0.5 1 {straight_off vdd}       enable
+        straight_off_p2  2    0.5 1 {straight_off vdd}       cross_off
+        straight_on_p    2    0.5 1 {straight_on vdd}        straight_off
+    } {
+        straight_off_n1  2    0.5 1 {straight_off straight_stack} enable
+        straight_off_n2  2    0.5 1 {straight_stack vss}     cross_off
+        straight_on_n    1    0.5 1 {straight_on vss}        straight_off
+    }
+} {
+    lappend pmos_row {*}$pmos {*}[subst {
+        ${net}_pass_gate_p1     2 0.5 1 {${net}_pass_gate vdd}      $on
+        ${net}_pass_gate_p2     2 0.5 1 {${net}_pass_gate vdd}      ${net}_pullup_delayed
+        ${net}_pullup_gate_p1   2 0.5 1 {${net}_pullup_gate vdd}    $off
+        ${net}_pullup_gate_p2   2 0.5 1 {${net}_pullup_gate vdd}    ${net}_pass_delayed
+        ${net}_pass_sense_p     2 0.5 1 {${net}_pass_sensed vdd}    ${net}_pass_gate
+        ${net}_pass_delay_p     2 0.5 1 {${net}_pass_delayed vdd}   ${net}_pass_sensed
+        ${net}_pullup_sense_p   2 0.5 1 {${net}_pullup_sensed vdd}  ${net}_pullup_gate
+        ${net}_pullup_delay_p   2 0.5 1 {${net}_pullup_delayed vdd} ${net}_pullup_sensed
+        ${net}_pass             $pass                               ${net}_pass_gate
+        ${net}_pullup           2 1 1 {$net vdd}                    ${net}_pullup_gate
+    }]
+    lappend nmos_row {*}$nmos {*}[subst {
+        ${net}_pass_gate_n1     2 0.5 1 {${net}_pass_gate ${net}_pass_stack}     $on
+        ${net}_pass_gate_n2     2 0.5 1 {${net}_pass_stack vss}                  ${net}_pullup_delayed
+        ${net}_pullup_gate_n1   2 0.5 1 {${net}_pullup_gate ${net}_pullup_stack} $off
+        ${net}_pullup_gate_n2   2 0.5 1 {${net}_pullup_stack vss}                ${net}_pass_delayed
+        ${net}_pass_sense_n     1 0.5 1 {${net}_pass_sensed vss}                 ${net}_pass_gate
+        ${net}_pass_delay_n     1 0.5 1 {${net}_pass_delayed vss}                ${net}_pass_sensed
+        ${net}_pullup_sense_n   1 0.5 1 {${net}_pullup_sensed vss}               ${net}_pullup_gate
+        ${net}_pullup_delay_n   1 0.5 1 {${net}_pullup_delayed vss}              ${net}_pullup_sensed
+    }]
+}
+
+# Metal4 tracks above the NMOS row, numbered upwards, each net on one. vss and vdd run the
+# whole length on the lowest two. The other nets take their tracks once the rows have been
+# walked without drawing, each the lowest track whose nets lie 0.3 um clear of its span.
+set tracks {vss 0 vdd 1}
 
 # The generator's ring centre lines: a device placed at its corner spans 1.02 um plus its
 # finger pitch for each finger, and 1.4 um more than its width. The gate contacts sit 0.33 um
@@ -96,8 +155,17 @@ proc ring_height {w} {
     return [expr {$w + ($w < $thin ? 1.6 : 1.4)}]
 }
 
+# nothing is drawn while planning the tracks
+set planning 1
+rename rectangle paint_rectangle
+proc rectangle {layer x1 y1 x2 y2} {
+    global planning
+    if {!$planning} {paint_rectangle $layer $x1 $y1 $x2 $y2}
+}
+
 proc device {kind name x y w l nf} {
-    global thin
+    global thin planning
+    if {$planning} return
     generate sg13_hv_$kind $name $x $y \
         [list w $w l $l nf $nf gate_to_polycont [expr {$w < $thin ? 0.43 : 0.33}]]
 }
@@ -118,6 +186,9 @@ proc reach {net x} {
 
 # Metal3 stub from Via2 at y down or up to its track, for the PMOS row
 proc stub3 {net x y} {
+    global planning
+    reach $net $x
+    if {$planning} return
     set t [track_y $net]
     rectangle via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     # at least 0.75 um long for the minimum area (M3.d)
@@ -126,12 +197,14 @@ proc stub3 {net x y} {
     set short [expr {max(0.0, 0.75 - ($y2 - $y1)) / 2.0}]
     rectangle metal3 [expr {$x - 0.1}] [expr {$y1 - $short}] [expr {$x + 0.1}] [expr {$y2 + $short}]
     rectangle via3 [expr {$x - 0.1}] [expr {$t - 0.1}] [expr {$x + 0.1}] [expr {$t + 0.1}]
-    reach $net $x
 }
 
 # Via2 to Via4 stacked at y, then a Metal5 stub up to its track, for the NMOS row. The
 # Metal3 and Metal4 pads reach 0.15 um2 for the minimum area (M3.d, M4.d).
 proc stub5 {net x y} {
+    global planning metal5
+    reach $net $x
+    if {$planning} return
     set t [track_y $net]
     foreach via {via2 via3 via4} {
         rectangle $via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
@@ -141,8 +214,6 @@ proc stub5 {net x y} {
     }
     rectangle metal5 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$t + 0.15}]
     rectangle via4 [expr {$x - 0.1}] [expr {$t - 0.1}] [expr {$x + 0.1}] [expr {$t + 0.1}]
-    reach $net $x
-    global metal5
     lappend metal5 $net $x [expr {$t + 0.15}]
 }
 
@@ -204,17 +275,44 @@ load control_cells
 box values 0 0 0 0
 set metal5 {}
 
+# a track's span over its stub ends, at least 0.5 um long for the minimum area (M4.d)
+proc span {xs} {
+    set x1 [expr {min([tcl::mathfunc::min {*}$xs] - 0.2, [tcl::mathfunc::max {*}$xs] - 0.3)}]
+    return [list $x1 [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $x1 + 0.5)}]]
+}
+
 # rows, the NMOS ring tops at y 0 and the PMOS rings 1 um clear of them in nwell
 set pmos_edge 1.77
-lassign [row nmos $nmos_row 0 0] nmos_right nmos_bottoms
-lassign [row pmos $pmos_row 0 $pmos_edge] pmos_right pmos_bottoms
+proc rows {} {
+    global nmos_row pmos_row pmos_edge
+    lassign [row nmos $nmos_row 0 0] nmos_right nmos_bottoms
+    lassign [row pmos $pmos_row 0 $pmos_edge] pmos_right pmos_bottoms
+    return [list $nmos_right $nmos_bottoms $pmos_right $pmos_bottoms]
+}
+
+# track planning, from the left
+rows
+set starts [lsort -real -index 1 [lmap {net xs} $stub_ends {list $net [lindex [span $xs] 0]}]]
+set track_ends {}
+foreach start $starts {
+    lassign $start net x1
+    if {[dict exists $tracks $net]} continue
+    set track 2
+    while {[dict exists $track_ends $track] && [dict get $track_ends $track] + 0.3 > $x1} {
+        incr track
+    }
+    dict set tracks $net $track
+    dict set track_ends $track [lindex [span [dict get $stub_ends $net]] 1]
+}
+puts "control: [expr {[tcl::mathfunc::max {*}[dict values $tracks]] + 1}] tracks"
+set stub_ends {}
+set planning 0
+lassign [rows] nmos_right nmos_bottoms pmos_right pmos_bottoms
 
 # tracks
 set spans {}
 dict for {net xs} $stub_ends {
-    # at least 0.5 um long for the minimum area (M4.d)
-    set x1 [expr {min([tcl::mathfunc::min {*}$xs] - 0.2, [tcl::mathfunc::max {*}$xs] - 0.3)}]
-    set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $x1 + 0.5)}]
+    lassign [span $xs] x1 x2
     set t [track_y $net]
     rectangle metal4 $x1 [expr {$t - 0.15}] $x2 [expr {$t + 0.15}]
     dict set spans $net [list $x1 $x2]
@@ -250,7 +348,8 @@ foreach {x y} $nmos_bottoms {
 # 0.22 um from every other stub that reaches its track's level, and 0.7 um between centres
 # from the other risers, so that the assembly can widen them to 0.4 um.
 set ports {range pd vdd vss ng vcn pg pgh vcp trim5 trim4 trim3 trim2 trim1 trim0
-    steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0}
+    steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0
+    enb swap pgb pghb vcq vcs vcx outb}
 set edge [expr {$top + 0.15}]
 set risers {}
 proc clear {net x} {
@@ -313,7 +412,9 @@ foreach net $ports {
     incr index
 }
 foreach net {enable disable range_inverted high_stack high low pass_gate pullup_gate pass_stack
-        pullup_stack pass_sensed pullup_sensed pass_delayed pullup_delayed vcn_low pg_release} {
+        pullup_stack pass_sensed pullup_sensed pass_delayed pullup_delayed vcn_low pg_release
+        pgb_pass_gate pgb_pullup_gate pghb_pass_gate pghb_pullup_gate
+        vcs_pass_gate vcs_pullup_gate vcx_pass_gate vcx_pullup_gate} {
     lassign [dict get $spans $net] x1 x2
     set x [expr {($x1 + $x2) / 2.0}]
     set t [track_y $net]
