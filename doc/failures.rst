@@ -209,3 +209,18 @@ Options lost at a reset
 -----------------------
 
 The first pulse bench switched the range by `alterparam` and `reset`, and its high range transient then ran without gear integration, rang by 2.5% from step to step and settled to a false 202.3 uA. `reset` puts back the options of the netlist and drops those set in the control section before it, so the bench sets its options again after each reset, as the compliance, match and stability benches do. Its low range operating point at tt also failed every stepping method and ended in the transient fallback, and `nodedamping`, as in the settle bench, made it converge by dynamic gmin stepping.
+
+Steering pull-ups still on when their pass switches closed
+----------------------------------------------------------
+
+The first cut of the second output's logic gave the pull-ups of vcs and vcx the vcp pull-up's size, 8 um by 1 um in two fingers. In our runs of control's unit test deck for the handover of the four new switch pairs, both vcx switches carried 111 nA at once on a swap edge at fast_hot, and both vcs switches 72 nA, against the tests' 1 nA conduction limit. At tt the same overlap was 0.32 nA. The latch lets the pass switch close once the pull-up's gate has passed half supply and two inverters. The range pull-up's 2 um gate gets from there to vdd within those two inverter delays, but the 8 um gate, driven by the same small NAND, was still about 0.35 V below vdd when the pass switch began to pull the net down, and the pull-up conducted in weak inversion. The steering pull-ups now have the range pull-up's size. The worst overlap of the four new pairs over the five corners is then 0.42 nA, the off pass switch's leakage at fast_hot. A pull-up brings 14 pF to vdd in about 130 ns at ss 125 C, well inside the 1.8 us that vcq takes to come down at a swap.
+
+Handover deck with four copies of control
+-----------------------------------------
+
+The unit test deck for the new switches holds four copies of control, one for each edge of enb and swap. At fast_cold its first operating point failed every stepping method and the transient fallback, and ngspice stopped. The truth table deck, with one copy, ended in the transient fallback at both cold corners. Both decks now set node sets on the latches in the state that their pins start in, as the benches do, and converge by dynamic gmin stepping at all five corners.
+
+Tracks above the outline
+------------------------
+
+The first drawing of the second output put all its gates ahead of the four latches. Their outputs then ran the length of the new rows, and the script's log showed 19 Metal4 tracks, the top ones above the tie ring and outside the outline. Moving the release's two 10 um PMOS loads to the end of the PMOS row, to keep the rows in line under the switches, made it 25, because the NMOS row's 42 um release capacitor then put the new NMOS devices 34 um right of their PMOS partners. With the loads where they were, each gate placed just before the latch that it drives and the tracks assigned from the left, the rows stay within 15 um of each other and the nets fit on 15 tracks under today's top edge.
