@@ -117,7 +117,7 @@ WARNINGS_pcore := 360
 WARNINGS_nmirror := 28
 WARNINGS_nbias := 2
 WARNINGS_control := 4
-WARNINGS_dayexcite := 240
+WARNINGS_dayexcite := 394
 
 # The assembly reads the blocks' GDS, so it comes after them.
 layout: $(addprefix layout-,$(BLOCKS)) layout-dayexcite

@@ -51,9 +51,8 @@ btemperature temperature 0 v=temper
 
 .control
 set num_threads=1
-* Both rows are coarse against the default tolerance, and with reltol of 1e-6 the low range's
-* first point failed every stepping method at tt and fell back to a transient. abstol reaches
-* the femtoamperes that outb can source.
+* Both rows are coarse against the default tolerance. abstol reaches the femtoamperes that outb
+* can source.
 option abstol=1e-15
 
 * Vectors made before the first analysis live in the constant plot, where every later plot

@@ -23,27 +23,33 @@ rtrim2 trim_drive trim2 1k
 rtrim1 trim_drive trim1 1k
 rtrim0 trim_drive trim0 1k
 
-* second output off and left open, as a board wired for one output leaves it
-vsecond second_drive 0 0
-renb second_drive enb 1k
-rswap second_drive swap 1k
+* Set B is off and outb open, as a board wired for one output leaves them, unless pair is 1,
+* when set B is on and outb goes into 10 kOhm.
+.param pair=0
+venb enb_drive 0 {vdd*pair}
+renb enb_drive enb 1k
+vswap swap_drive 0 0
+rswap swap_drive swap 1k
 
 xdut vdd 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 outb enb swap dayexcite
 
 * The non-overlap latch starts as the pins set it (pass switch off, pull-up on). From zero the
 * operating point can fail through the latch at fs and -40 C and fall back to a transient one.
 .nodeset v(xdut.xcontrol.pass_gate)={vdd} v(xdut.xcontrol.pullup_gate)=0
-* set B off and its cascodes straight, as enb and swap low leave them
-.nodeset v(xdut.xcontrol.pgb_pass_gate)={vdd} v(xdut.xcontrol.pgb_pullup_gate)=0 v(xdut.xcontrol.pghb_pass_gate)={vdd} v(xdut.xcontrol.pghb_pullup_gate)=0
+* set B as enb leaves it, its cascodes straight
+.nodeset v(xdut.xcontrol.pgb_pass_gate)={vdd*(1 - pair)} v(xdut.xcontrol.pgb_pullup_gate)={vdd*pair}
+.nodeset v(xdut.xcontrol.pghb_pass_gate)={vdd*(1 - 0)} v(xdut.xcontrol.pghb_pullup_gate)={vdd*0}
 .nodeset v(xdut.xcontrol.vcs_pass_gate)=0 v(xdut.xcontrol.vcs_pullup_gate)={vdd} v(xdut.xcontrol.vcx_pass_gate)={vdd} v(xdut.xcontrol.vcx_pullup_gate)=0
 
 * 10 kOhm sensor
 vsense out sensor 0
 rload sensor 0 10k
+vsenseb outb sensor_b 0
+rloadb sensor_b 0 {pair > 0.5 ? 10k : 1e13}
 
 btemperature temperature 0 v=temper
 
-.save i(vsense) i(vdd) v(temperature) v(vdd)
+.save i(vsense) i(vsenseb) i(vdd) v(temperature) v(vdd)
 
 .control
 set num_threads=1
@@ -71,10 +77,12 @@ meas tran iout_low avg i(vsense) from=1u to=2u
 meas tran iout_low_top max i(vsense) from=1u to=2u
 meas tran iout_low_bottom min i(vsense) from=1u to=2u
 meas tran supply_low avg i(vdd) from=1u to=2u
+meas tran ioutb_low avg i(vsenseb) from=1u to=2u
 meas tran iout_high avg i(vsense) from=10u to=12u
 meas tran iout_high_top max i(vsense) from=10u to=12u
 meas tran iout_high_bottom min i(vsense) from=10u to=12u
 meas tran supply_high avg i(vdd) from=10u to=12u
+meas tran ioutb_high avg i(vsenseb) from=10u to=12u
 
 * An average over a window beyond the run's end reads zero without an error.
 let stop = time[length(time) - 1]
@@ -90,8 +98,9 @@ end
 
 let iout_low_ua = iout_low*1e6
 let iout_high_ua = iout_high*1e6
-let overhead_low_ua = (-supply_low - iout_low)*1e6
-let overhead_high_ua = (-supply_high - iout_high)*1e6
+* less both outputs, outb carrying nothing while set B is off
+let overhead_low_ua = (-supply_low - iout_low - ioutb_low)*1e6
+let overhead_high_ua = (-supply_high - iout_high - ioutb_high)*1e6
 echo "iout_low_ua = $&iout_low_ua"
 echo "iout_high_ua = $&iout_high_ua"
 echo "overhead_low_ua = $&overhead_low_ua"

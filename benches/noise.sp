@@ -21,22 +21,33 @@ rtrim2 trim_drive trim2 1k
 rtrim1 trim_drive trim1 1k
 rtrim0 trim_drive trim0 1k
 
-* second output off and left open, as a board wired for one output leaves it
-vsecond second_drive 0 0
-renb second_drive enb 1k
-rswap second_drive swap 1k
+* Set B is off and outb open, as a board wired for one output leaves them, unless pair is 1,
+* when set B is on and outb sits at 1.0 V, and the noise is outb's.
+.param pair=0
+venb enb_drive 0 {vdd*pair}
+renb enb_drive enb 1k
+vswap swap_drive 0 0
+rswap swap_drive swap 1k
 
 xdut vdd 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 outb enb swap dayexcite
 
 * The non-overlap latch starts as the pins set it (pass switch off, pull-up on). From zero the
 * operating point can fail through the latch at fs and -40 C and fall back to a transient one.
 .nodeset v(xdut.xcontrol.pass_gate)={vdd} v(xdut.xcontrol.pullup_gate)=0
-* set B off and its cascodes straight, as enb and swap low leave them
-.nodeset v(xdut.xcontrol.pgb_pass_gate)={vdd} v(xdut.xcontrol.pgb_pullup_gate)=0 v(xdut.xcontrol.pghb_pass_gate)={vdd} v(xdut.xcontrol.pghb_pullup_gate)=0
+* set B as enb leaves it, its cascodes straight
+.nodeset v(xdut.xcontrol.pgb_pass_gate)={vdd*(1 - pair)} v(xdut.xcontrol.pgb_pullup_gate)={vdd*pair}
+.nodeset v(xdut.xcontrol.pghb_pass_gate)={vdd*(1 - 0)} v(xdut.xcontrol.pghb_pullup_gate)={vdd*0}
 .nodeset v(xdut.xcontrol.vcs_pass_gate)=0 v(xdut.xcontrol.vcs_pullup_gate)={vdd} v(xdut.xcontrol.vcx_pass_gate)={vdd} v(xdut.xcontrol.vcx_pullup_gate)=0
 
 vout out 0 1.0
-hsense sense 0 vout 1
+voutb outb_bias 0 {pair}
+routb outb outb_bias {pair > 0.5 ? 1 : 1e13}
+
+* the sense voltage follows out's current, or outb's when pair is 1
+hsense_a sense_a 0 vout 1
+hsense_b sense_b 0 voutb 1
+esense_a sense sense_mid sense_a 0 {1 - pair}
+esense_b sense_mid 0 sense_b 0 {pair}
 
 btemperature temperature 0 v=temper
 

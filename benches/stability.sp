@@ -20,10 +20,13 @@ rtrim2 trim_drive trim2 1k
 rtrim1 trim_drive trim1 1k
 rtrim0 trim_drive trim0 1k
 
-* second output off and left open, as a board wired for one output leaves it
-vsecond second_drive 0 0
-renb second_drive enb 1k
-rswap second_drive swap 1k
+* Set B is off and outb open, as a board wired for one output leaves them, unless pair is 1,
+* when set B is on and outb sits at 1.0 V.
+.param pair=0
+venb enb_drive 0 {vdd*pair}
+renb enb_drive enb 1k
+vswap swap_drive 0 0
+rswap swap_drive swap 1k
 
 * top level rebuilt from the leaf cells, each diode join opened by a probe
 xnmirror iref ng vcn pgd vcp feed 0 vdd steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 vcq nmirror
@@ -36,8 +39,9 @@ xcontrol range pd vdd 0 ng vcn pg pgh vcp trim5 trim4 trim3 trim2 trim1 trim0 st
 * -40 C, and its transient fallback leaves the low range output outside its window.
 .param high_range=0
 .nodeset v(xcontrol.pass_gate)={vdd*(1 - high_range)} v(xcontrol.pullup_gate)={vdd*high_range}
-* set B off and its cascodes straight, as enb and swap low leave them
-.nodeset v(xcontrol.pgb_pass_gate)={vdd} v(xcontrol.pgb_pullup_gate)=0 v(xcontrol.pghb_pass_gate)={vdd} v(xcontrol.pghb_pullup_gate)=0
+* set B as enb leaves it, its cascodes straight
+.nodeset v(xcontrol.pgb_pass_gate)={vdd*(1 - pair)} v(xcontrol.pgb_pullup_gate)={vdd*pair}
+.nodeset v(xcontrol.pghb_pass_gate)={vdd*(1 - pair*high_range)} v(xcontrol.pghb_pullup_gate)={vdd*pair*high_range}
 .nodeset v(xcontrol.vcs_pass_gate)=0 v(xcontrol.vcs_pullup_gate)={vdd} v(xcontrol.vcx_pass_gate)={vdd} v(xcontrol.vcx_pullup_gate)=0
 
 vprobe_n iref ng dc 0 ac 0
@@ -67,6 +71,8 @@ cw_steer0 steer0 0 16.85f
 cw_dump0 dump0 0 16.93f
 
 vout out 0 1.0
+voutb outb_bias 0 {pair}
+routb outb outb_bias {pair > 0.5 ? 1 : 1e13}
 
 btemperature temperature 0 v=temper
 

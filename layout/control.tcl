@@ -81,6 +81,7 @@ lappend nmos_row {*}{
     b_off_n2         2    0.5 1 {b_off_stack vss}            enable
     b_on_n           1    0.5 1 {b_on vss}                   b_off
 }
+set pullups {pgb {2 1 1} pghb {2 1 1} vcx {1 5 1} vcs {1 5 1}}
 foreach {net on off pass pmos nmos} {
     pgb  b_on        b_off           {4 1 1 {pg pgb}} {} {}
     pghb b_high      b_high_inverted {5 1 4 {pg pghb pg pghb pg}} {
@@ -121,7 +122,7 @@ foreach {net on off pass pmos nmos} {
         ${net}_pullup_sense_p   2 0.5 1 {${net}_pullup_sensed vdd}  ${net}_pullup_gate
         ${net}_pullup_delay_p   2 0.5 1 {${net}_pullup_delayed vdd} ${net}_pullup_sensed
         ${net}_pass             $pass                               ${net}_pass_gate
-        ${net}_pullup           2 1 1 {$net vdd}                    ${net}_pullup_gate
+        ${net}_pullup           [dict get $pullups $net] {$net vdd} ${net}_pullup_gate
     }]
     lappend nmos_row {*}$nmos {*}[subst {
         ${net}_pass_gate_n1     2 0.5 1 {${net}_pass_gate ${net}_pass_stack}     $on
@@ -367,7 +368,8 @@ proc clear {net x} {
 proc nearest {xs centre} {
     return [lmap pair [lsort -real -index 0 [lmap x $xs {list [expr {abs($x - $centre)}] $x}]] {lindex $pair 1}]
 }
-foreach net $ports {
+# outb's track spans the shunt alone, so its riser is placed first.
+foreach net [concat outb [lsearch -all -inline -not -exact $ports outb]] {
     lassign [dict get $spans $net] x1 x2
     set centre [expr {($x1 + $x2) / 2.0}]
     set own {}

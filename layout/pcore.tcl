@@ -262,7 +262,9 @@ for {set row 0} {$row < $rows} {incr row} {
         }
         lassign [dict get $collectors $net] x1 x2
         if {$net in {out outb}} {
-            rectangle metal4 -0.5 $y1 [expr {$port ? $edge_right : $x2}] $y2
+            # outb's port line runs to the left edge too, where control's shunt joins it
+            set start [expr {$port && $net eq "outb" ? $edge_left : -0.5}]
+            rectangle metal4 $start $y1 [expr {$port ? $edge_right : $x2}] $y2
         } else {
             rectangle metal4 [expr {$port ? $edge_left : $x1}] $y1 [expr {$right - 0.2}] $y2
         }

@@ -207,12 +207,15 @@ Xpghb_pass pghb pghb_pass_gate pg vdd sg13_hv_pmos w=20u l=1u ng=4              
 Xpghb_pullup pghb pghb_pullup_gate vdd vdd sg13_hv_pmos w=2u l=1u ng=1               ; the range pull-up's size
 
 * steering switches
-* The pull-ups have the range pull-up's size. At the vcp pull-up's size their gates rose so
-* slowly that each still carried up to 110 nA at fast_hot when its pass switch closed.
+* The pull-ups are weak on purpose. At a swap vcs rises as vcx falls, and each cascode's gate
+* couples into its pin. The range pull-up's size raised vcs in 130 ns and the low range pin
+* current overshot by 14% at tt. At W/L 0.2 the net rises over about half a microsecond and the
+* overshoot stays under 2% at every corner. At the vcp pull-up's size their gates rose so slowly
+* that each still carried up to 110 nA at fast_hot when its pass switch closed.
 Xvcs_pass vcs vcs_pass_gate vcq vdd sg13_hv_pmos w=8u l=1u ng=2                      ; 14 pF of cascode gates, 2.2 kOhm at ss 125 C against the sink's 1.8 us slew
-Xvcs_pullup vcs vcs_pullup_gate vdd vdd sg13_hv_pmos w=2u l=1u ng=1                  ; 9 kOhm at ss 125 C, 130 ns on 14 pF, well inside vcq's 1.8 us
+Xvcs_pullup vcs vcs_pullup_gate vdd vdd sg13_hv_pmos w=1u l=5u ng=1                   ; tens of uA, half a microsecond on 14 pF
 Xvcx_pass vcx vcx_pass_gate vcq vdd sg13_hv_pmos w=8u l=1u ng=2                      ; as vcs's
-Xvcx_pullup vcx vcx_pullup_gate vdd vdd sg13_hv_pmos w=2u l=1u ng=1                  ; as vcs's
+Xvcx_pullup vcx vcx_pullup_gate vdd vdd sg13_hv_pmos w=1u l=5u ng=1                   ; as vcs's
 
 * outb shunt
 * With enb low an open outb would rise near vdd through set B's off mirror devices, and set B's

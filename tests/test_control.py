@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -52,6 +53,10 @@ CORNERS = {
 RAIL_MARGIN = 0.1
 # also set B's gates and the steering nets from the net that each follows
 PGH_ERROR = 5e-3
+# A steering net at vdd only has to hold its cascodes off, whose sources sit 0.2 V to 0.3 V
+# below vdd. Its weak pull-up leaves it up to 31 mV low at slow_hot against the off pass
+# switch's leakage.
+STEERING_OFF = 50e-3
 OFF_CURRENT = 1e-9
 PG_DISTURBANCE = 50e-3
 SETTLE_FRACTION = 0.01
@@ -302,49 +307,62 @@ def observe_second_handover(wave):
     return observed
 
 
+# The thirteen runs take minutes one after the other, so they all start at once on their own
+# cores. Each ngspice run keeps to one thread.
 @pytest.fixture(scope="module")
-def sequence(tmp_path_factory):
-    try:
-        return observe_sequence(simulate(SEQUENCE, SEQUENCE_COLUMNS, tmp_path_factory.mktemp("sequence")))
-    except SimulationError as error:
-        pytest.fail(str(error))
+def runs(tmp_path_factory):
+    jobs = {
+        "sequence": (SEQUENCE, SEQUENCE_COLUMNS, tmp_path_factory.mktemp("sequence"), None),
+        "handover": (HANDOVER, HANDOVER_COLUMNS, tmp_path_factory.mktemp("handover"), None),
+        "release": (RELEASE, RELEASE_COLUMNS, tmp_path_factory.mktemp("release"), None),
+    }
+    for corner in CORNERS:
+        jobs[("second", corner)] = (SECOND, SECOND_COLUMNS,
+                                    tmp_path_factory.mktemp(f"second_{corner}"), corner)
+        jobs[("second_handover", corner)] = (SECOND_HANDOVER, SECOND_HANDOVER_COLUMNS,
+                                             tmp_path_factory.mktemp(f"second_handover_{corner}"),
+                                             corner)
+
+    def run(job):
+        deck, columns, folder, corner = job
+        try:
+            return simulate(deck, columns, folder, *(CORNERS[corner] if corner else ()))
+        except SimulationError as error:
+            return error
+
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        return dict(zip(jobs, pool.map(run, jobs.values())))
+
+
+def result(runs, key):
+    if isinstance(runs[key], SimulationError):
+        pytest.fail(str(runs[key]))
+    return runs[key]
 
 
 @pytest.fixture(scope="module")
-def handover(tmp_path_factory):
-    try:
-        return observe_handover(simulate(HANDOVER, HANDOVER_COLUMNS, tmp_path_factory.mktemp("handover")))
-    except SimulationError as error:
-        pytest.fail(str(error))
+def sequence(runs):
+    return observe_sequence(result(runs, "sequence"))
 
 
 @pytest.fixture(scope="module")
-def release(tmp_path_factory):
-    try:
-        return observe_release(simulate(RELEASE, RELEASE_COLUMNS, tmp_path_factory.mktemp("release")))
-    except SimulationError as error:
-        pytest.fail(str(error))
+def handover(runs):
+    return observe_handover(result(runs, "handover"))
+
+
+@pytest.fixture(scope="module")
+def release(runs):
+    return observe_release(result(runs, "release"))
 
 
 @pytest.fixture(scope="module", params=list(CORNERS))
-def second(request, tmp_path_factory):
-    process, supply, temperature = CORNERS[request.param]
-    try:
-        return observe_second(simulate(
-            SECOND, SECOND_COLUMNS, tmp_path_factory.mktemp(f"second_{request.param}"), process, supply, temperature))
-    except SimulationError as error:
-        pytest.fail(str(error))
+def second(request, runs):
+    return observe_second(result(runs, ("second", request.param)))
 
 
 @pytest.fixture(scope="module", params=list(CORNERS))
-def second_handover(request, tmp_path_factory):
-    process, supply, temperature = CORNERS[request.param]
-    try:
-        return observe_second_handover(simulate(
-            SECOND_HANDOVER, SECOND_HANDOVER_COLUMNS, tmp_path_factory.mktemp(f"second_handover_{request.param}"),
-            process, supply, temperature))
-    except SimulationError as error:
-        pytest.fail(str(error))
+def second_handover(request, runs):
+    return observe_second_handover(result(runs, ("second_handover", request.param)))
 
 
 def states_of(sequence, kind):
@@ -439,7 +457,8 @@ def followed(states, nets):
         sources = expected_sources(state["pd"], state["high"], state["enb"], state["swap"])
         for net in nets:
             error = levels[net] - levels[sources[net]]
-            if abs(error) > PGH_ERROR:
+            allowed = STEERING_OFF if net in ("v(vcs)", "v(vcx)") and sources[net] == "v(vdd)" else PGH_ERROR
+            if abs(error) > allowed:
                 misses.append(f"{net} {error * 1e3:.2f} mV from {sources[net]} with {describe(state)}")
     return misses
 
