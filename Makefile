@@ -11,7 +11,7 @@ export PIP_NO_CACHE_DIR := 1
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: wires sim check compliance range match crossings release pulse share model predict layout lef picture centroid plots datasheet
+.PHONY: wired wires sim check compliance range match crossings release pulse share model predict layout lef picture centroid plots datasheet
 
 space := $(subst ,, )
 comma := ,
@@ -40,6 +40,7 @@ check: $(PYTHON)
 	$(MAKE) layout
 	$(MAKE) centroid
 	for block in $(BLOCKS) dayexcite_top; do signoff run signoff/$$block.toml || exit 1; done
+	$(MAKE) wired
 	signoff run $(CONFIG)
 	$(PYTHON) -m dayexcite.convergence $(addprefix build/signoff/,$(BLOCKS) dayexcite_top) build/signoff/dayexcite --no-transient trim
 	$(PYTHON) -m dayexcite.datasheet --output build/electrical.rst
@@ -98,14 +99,21 @@ model: layout $(PYTHON)
 	$(call extracted,results/model.txt,1)
 	test "$$(grep -c '^parameters ' results/model.txt)" = 5
 
-# the benches' top level, with the loads between blocks from the extraction of each block and of
-# the assembly, in the flat netlists that signoff extract writes into build/extracted/
+# The benches' top level, with the load of every net between blocks taken from the extracted
+# netlists that the sign-off runs of the blocks and the assembly leave. make check builds it
+# after those runs, and the main configuration holds benches/wired.spice equal to it.
+WIRED := build/wired/wired.spice
+WIRED_RUN := the extracted netlists of the blocks' and the assembly's sign-off runs
+
+wired: $(PYTHON)
+	$(PYTHON) -m dayexcite.wires --top build/signoff/dayexcite_top/netlists/dayexcite.spice \
+	    --blocks 'build/signoff/{block}/netlists/{block}.spice' --run "$(WIRED_RUN)" --output $(WIRED)
+
+# the committed copy, renewed after a change to a block or the assembly
 wires: layout $(PYTHON)
-	for block in $(BLOCKS); do signoff extract signoff/$$block.toml $$block || exit 1; done
-	signoff extract signoff/dayexcite_top.toml dayexcite
-	$(PYTHON) -m dayexcite.wires --top build/extracted/dayexcite.spice --blocks build/extracted \
-	    --run "signoff extract of the blocks and the assembly, layout/ and spice/ as at $$(git log -1 --format=%h -- layout spice)$$(git diff --quiet HEAD -- layout spice || echo ' with changes')" \
-	    --output benches/wired.spice
+	for block in $(BLOCKS) dayexcite_top; do signoff run signoff/$$block.toml --only pex || exit 1; done
+	$(MAKE) wired
+	cp $(WIRED) benches/wired.spice
 
 predict: $(PYTHON)
 	$(PYTHON) -m dayexcite.predict $(MODEL_RUN) --record results/predictions.txt --plots doc

@@ -1,4 +1,5 @@
 dayexcite supply share bench
+.include $ROOT/benches/wired.spice
 .include $ROOT/benches/fixture.spice
 
 * top level of benches/wired.spice with each block's vdd port brought out on its own
@@ -11,13 +12,8 @@ xnbias   vcn feed iref vdd_nbias vss nbias
 xpcore   vdd_pcore pg pg pgh vcp out vss pgb pghb vcq vcs vcx outb pcore
 xcontrol range pd vdd_control vss iref vcn pg pgh vcp trim5 trim4 trim3 trim2 trim1 trim0 steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 enb swap pgb pghb vcq vcs vcx outb control
 
-* estimated wire loads between blocks, as in benches/wired.spice
-cw_iref iref vss 60f
-cw_vcn  vcn  vss 80f
-cw_pg   pg   vdd 60f
-cw_vcp  vcp  vdd 60f
-cw_feed feed vdd 20f
-cw_out  out  vss 100f
+* wire loads of benches/wired.spice
+xloads vdd vss iref vcn pg pgh vcp feed out steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 pgb pghb vcq vcs vcx outb wire_loads
 .ends dayexcite_shared
 
 * supplies, one zero-volt source for each block, the reference on its own

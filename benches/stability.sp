@@ -1,4 +1,5 @@
 dayexcite stability bench
+.include $ROOT/benches/wired.spice
 .include $ROOT/benches/fixture.spice
 
 vdd vdd 0 {vdd}
@@ -50,25 +51,7 @@ vprobe_p pgd pg dc 0 ac 0
 iprobe_p 0 pgd dc 0 ac 0
 
 * wire loads of benches/wired.spice, on the driving side of each join
-cw_iref iref 0 80.19f
-cw_vcn vcn 0 59.90f
-cw_pg pgd vdd 11.40f
-cw_pgh pgh vdd 9.03f
-cw_vcp vcp vdd 19.63f
-cw_feed feed vdd 43.90f
-cw_out out 0 0.33f
-cw_steer5 steer5 0 32.01f
-cw_dump5 dump5 0 44.13f
-cw_steer4 steer4 0 36.74f
-cw_dump4 dump4 0 32.34f
-cw_steer3 steer3 0 24.89f
-cw_dump3 dump3 0 20.84f
-cw_steer2 steer2 0 12.81f
-cw_dump2 dump2 0 10.41f
-cw_steer1 steer1 0 7.89f
-cw_dump1 dump1 0 10.07f
-cw_steer0 steer0 0 16.85f
-cw_dump0 dump0 0 16.93f
+xloads vdd 0 iref vcn pgd pgh vcp feed out steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 pgb pghb vcq vcs vcx outb wire_loads
 
 vout out 0 1.0
 voutb outb_bias 0 {pair}

@@ -13,7 +13,9 @@ NETS = {
     "iref": "vss", "vcn": "vss", "pg": "vdd", "pgh": "vdd", "vcp": "vdd", "feed": "vdd",
     "out": "vss",
     **{f"{kind}{bit}": "vss" for bit in range(5, -1, -1) for kind in ("steer", "dump")},
+    "pgb": "vdd", "pghb": "vdd", "vcq": "vdd", "vcs": "vdd", "vcx": "vdd", "outb": "vss",
 }
+LOADS = "wire_loads"
 
 # Magic rounds each capacitance to a few digits, and a block's edge capacitance to the
 # substrate becomes coupling to a wire above it in the assembly, so a short wire's load can come
@@ -120,7 +122,8 @@ def loads(top_path, block_paths, netlist_path):
 
 
 def wired(netlist_path, result, run):
-    """Return the benches' top level: the IP netlist with a load on every net between blocks."""
+    """Return the benches' top level: the wire loads as a subcircuit of their own, for benches
+    that build the top level themselves, and the IP netlist with an instance of it."""
     text = Path(netlist_path).read_text()
     lines = text.splitlines()
     if not lines or not lines[0].startswith("*"):
@@ -128,34 +131,41 @@ def wired(netlist_path, result, run):
     ends = [k for k, line in enumerate(lines) if line.split()[:2] == [".ends", TOP]]
     if len(ends) != 1:
         raise WireError(f"{netlist_path}: expected one .ends {TOP}")
-    head = ["* dayexcite top level with the wire loads between blocks, for the benches",
-            f"* Written by make wires with python3 -m dayexcite.wires from {run}. Do not edit."]
+    ports = ["vdd", "vss", *NETS]
     body = [f"cw_{net} {net} {rail} {result[net][2] * 1e15:.2f}f ; {run}"
             for net, rail in NETS.items()]
     width = max(len(line.split(";")[0]) for line in body)
     body = [f"{line.split(' ; ')[0]:<{width}}; {line.split(' ; ')[1]}" for line in body]
-    return "\n".join(head + lines[1:ends[0]]
-                     + ["", "* wire loads between blocks, the assembly's capacitance on each net "
-                        "less the blocks' own"] + body + lines[ends[0]:]) + "\n"
+    head = ["* dayexcite top level with the wire loads between blocks, for the benches",
+            f"* Written by python3 -m dayexcite.wires from {run}. Do not edit.",
+            "",
+            "* wire loads between blocks, the assembly's capacitance on each net less the blocks' own",
+            f".subckt {LOADS} {' '.join(ports)}"] + body + [f".ends {LOADS}", ""]
+    instance = f"x{LOADS} {' '.join(ports)} {LOADS}"
+    return "\n".join(head + lines[1:ends[0]] + ["", "* wire loads", instance]
+                     + lines[ends[0]:]) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dayexcite.wires")
-    parser.add_argument("--top", required=True, help="signoff extract of the assembled top")
+    parser.add_argument("--top", required=True, help="extracted netlist of the assembled top")
     parser.add_argument("--blocks", required=True,
-                        help="folder of each block's signoff extract, BLOCK.spice")
+                        help="each block's extracted netlist, with {block} for its name")
     parser.add_argument("--netlist", default="spice/dayexcite.spice")
     parser.add_argument("--run", required=True, help="the extraction run, named in each line")
     parser.add_argument("--output", required=True)
     arguments = parser.parse_args(argv)
+    if "{block}" not in arguments.blocks:
+        parser.error("--blocks must name each block's netlist with {block}")
     try:
         result = loads(arguments.top,
-                       {block: Path(arguments.blocks) / f"{block}.spice" for block in BLOCKS},
+                       {block: Path(arguments.blocks.format(block=block)) for block in BLOCKS},
                        arguments.netlist)
         text = wired(arguments.netlist, result, arguments.run)
     except WireError as error:
         print(f"wires: {error}", file=sys.stderr)
         return 1
+    Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.output).write_text(text)
     print("| net | assembly (fF) | blocks (fF) | load (fF) |\n|---|---|---|---|")
     for net, (top, own, load) in result.items():

@@ -203,7 +203,7 @@ The function bench judges the output in power-down, in the low range and in the 
 A track drawn before its taps
 -----------------------------
 
-The first LVS of the assembled top found control's vdd port unconnected. The assembly script drew its Metal4 tracks from the spans of the taps drawn so far, and the vdd and vss via stacks came after the tracks, so both tracks stopped short of them. The vss track was short too, but LVS could not see it, because Magic joins every substrate tie into one node and the blocks' tie rings all reach vss through the substrate. The script now draws the tracks last. We then traced the metal alone with KLayout, outside the project's checks, and found every block's port label on its intended net, with vss one metal net. control's first risers to its top edge also landed 0.44 um apart, too close to widen to 0.4 um in the channel, where the kit asks 0.24 um between wide lines, so they now keep 0.7 um apart.
+The first LVS of the assembled top found control's vdd port unconnected. The assembly script drew its Metal4 tracks from the spans of the taps drawn so far, and the vdd and vss via stacks came after the tracks, so both tracks stopped short of them. The vss track was short too. We wrote then that LVS could not see that, because Magic joins every substrate tie into one node. That was wrong. The sign-off's LVS names a device whose net reaches the rest of that net only through the well or substrate, so leaving control's vss riser out of layout/dayexcite.tcl fails `signoff run signoff/dayexcite_top.toml --only lvs`. On the assembly with the second output it failed with "the device at (384.84, 14.81) reaches the rest of its net only through the well or substrate: join them with metal", which is in control. A second planted fault of the assembly now leaves control's vss riser out, and LVS catches it. The script now draws the tracks last. We then traced the metal alone with KLayout, outside the project's checks, and found every block's port label on its intended net, with vss one metal net. control's first risers to its top edge also landed 0.44 um apart, too close to widen to 0.4 um in the channel, where the kit asks 0.24 um between wide lines, so they now keep 0.7 um apart.
 
 Options lost at a reset
 -----------------------

@@ -24,10 +24,22 @@ def test_the_benches_top_level_names_its_run_on_every_load(tmp_path):
     result = loads(CASES / "wires_top.spice", BLOCKS, CASES / "wires_ip.spice")
     text = wired(CASES / "wires_ip.spice", result, "the made-up run")
     lines = [line for line in text.splitlines() if line.startswith("cw_")]
-    assert len(lines) == len(NETS) == 19
+    assert len(lines) == len(NETS) == 25
     assert all(line.endswith("; the made-up run") for line in lines)
     assert "cw_pgh pgh vdd 1.00f" in text and "cw_dump0 dump0 vss 1.00f" in text
+    assert "cw_vcq vcq vdd 1.00f" in text and "cw_outb outb vss 1.00f" in text
     assert text.splitlines()[-1] == ".ends dayexcite"
+    # the loads once, in their own subcircuit, which the top level instantiates
+    ports = "vdd vss " + " ".join(NETS)
+    assert f".subckt wire_loads {ports}" in text
+    assert f"xwire_loads {ports} wire_loads" in text.split(".subckt dayexcite")[1]
+    assert text.index(".ends wire_loads") < text.index(".subckt dayexcite")
+
+
+def test_a_load_on_a_net_of_three_blocks():
+    # vcq joins nmirror, pcore and control, 10 fF each, and the assembly adds 1 fF
+    result = loads(CASES / "wires_top.spice", BLOCKS, CASES / "wires_ip.spice")
+    assert result["vcq"] == pytest.approx((31e-15, 30e-15, 1e-15))
 
 
 def test_a_load_below_the_blocks_own_fails(tmp_path):
@@ -57,8 +69,29 @@ def test_command_fails_without_a_block(tmp_path, capsys):
     for block, path in BLOCKS.items():
         if block != "nbias":
             shutil.copy(path, blocks / f"{block}.spice")
-    status = main(["--top", str(CASES / "wires_top.spice"), "--blocks", str(blocks),
+    status = main(["--top", str(CASES / "wires_top.spice"), "--blocks", str(blocks / "{block}.spice"),
                    "--netlist", str(CASES / "wires_ip.spice"), "--run", "x",
                    "--output", str(tmp_path / "wired.spice")])
     assert status == 1 and "nbias.spice: no such file" in capsys.readouterr().err
     assert not (tmp_path / "wired.spice").exists()
+
+
+def test_command_writes_from_a_pattern_of_block_paths(tmp_path, capsys):
+    for block, path in BLOCKS.items():
+        folder = tmp_path / block / "netlists"
+        folder.mkdir(parents=True)
+        shutil.copy(path, folder / f"{block}.spice")
+    output = tmp_path / "built" / "wired.spice"
+    status = main(["--top", str(CASES / "wires_top.spice"),
+                   "--blocks", str(tmp_path / "{block}" / "netlists" / "{block}.spice"),
+                   "--netlist", str(CASES / "wires_ip.spice"), "--run", "the made-up run",
+                   "--output", str(output)])
+    assert status == 0 and "| vcq | 31.00 | 30.00 | 1.00 |" in capsys.readouterr().out
+    assert "Written by python3 -m dayexcite.wires from the made-up run." in output.read_text()
+
+
+def test_command_needs_a_block_pattern(tmp_path):
+    with pytest.raises(SystemExit):
+        main(["--top", str(CASES / "wires_top.spice"), "--blocks", str(tmp_path),
+              "--netlist", str(CASES / "wires_ip.spice"), "--run", "x",
+              "--output", str(tmp_path / "wired.spice")])

@@ -1,6 +1,6 @@
 * control, extracted by Magic
 * made up for tests/test_wires.py: 10 fF on every port net of a block, 1 fF more on each net between blocks in the top
-.subckt control range pd vdd vss ng vcn pg pgh vcp trim5 trim4 trim3 trim2 trim1 trim0 steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0
+.subckt control range pd vdd vss ng vcn pg pgh vcp trim5 trim4 trim3 trim2 trim1 trim0 steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 enb swap pgb pghb vcq vcs vcx outb
 Cw0 range vss 1e-14
 Cw1 pd vss 1e-14
 Cw2 vdd vss 1e-14
@@ -28,4 +28,12 @@ Cw23 dump1 vss 1e-14
 Cw24 steer0 vss 1e-14
 Cw25 dump0 vss 1e-14
 Cw26 inner vss 5e-15
+Cw27 enb vss 1e-14
+Cw28 swap vss 1e-14
+Cw29 pgb vss 1e-14
+Cw30 pghb vss 1e-14
+Cw31 vcq vss 1e-14
+Cw32 vcs vss 1e-14
+Cw33 vcx vss 1e-14
+Cw34 outb vss 1e-14
 .ends control

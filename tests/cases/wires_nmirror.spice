@@ -1,6 +1,6 @@
 * nmirror, extracted by Magic
 * made up for tests/test_wires.py: 10 fF on every port net of a block, 1 fF more on each net between blocks in the top
-.subckt nmirror iref ng vcn pgd vcp feed vss vdd steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0
+.subckt nmirror iref ng vcn pgd vcp feed vss vdd steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 vcq
 Cw0 iref vss 1e-14
 Cw1 ng vss 1e-14
 Cw2 vcn vss 1e-14
@@ -21,4 +21,5 @@ Cw16 dump1 vss 1e-14
 Cw17 steer0 vss 1e-14
 Cw18 dump0 vss 1e-14
 Cw19 inner vss 5e-15
+Cw20 vcq vss 1e-14
 .ends nmirror

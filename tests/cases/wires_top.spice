@@ -1,6 +1,6 @@
 * dayexcite, extracted by Magic
 * made up for tests/test_wires.py: 10 fF on every port net of a block, 1 fF more on each net between blocks in the top
-.subckt dayexcite vdd vss iref out range pd trim5 trim4 trim3 trim2 trim1 trim0
+.subckt dayexcite vdd vss iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 outb enb swap
 Cw0 iref vss 4.1e-14
 Cw1 vcn vss 3.1e-14
 Cw2 pg vss 4.1e-14
@@ -29,4 +29,12 @@ Cw24 trim3 vss 1e-14
 Cw25 trim2 vss 1e-14
 Cw26 trim1 vss 1e-14
 Cw27 trim0 vss 1e-14
+Cw28 pgb vss 2.1e-14
+Cw29 pghb vss 2.1e-14
+Cw30 vcq vss 3.1e-14
+Cw31 vcs vss 2.1e-14
+Cw32 vcx vss 2.1e-14
+Cw33 outb vss 2.1e-14
+Cw34 enb vss 1e-14
+Cw35 swap vss 1e-14
 .ends dayexcite
