@@ -45,9 +45,17 @@ xdut vdd 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 outb enb swap d
 * each ladder leg is held at vss until the rest has converged.
 .param high_range=0
 .param start_iref=0.84 start_vcn=1.23 start_pg_drop=0.9 start_vcp_drop=1.26 start_feed_drop=1.26
+.param start_inner_drop=0.22 start_vcq_drop=1.26
 .nodeset v(iref)={start_iref} v(xdut.vcn)={start_vcn} v(xdut.pg)={vdd - start_pg_drop}
 .nodeset v(xdut.vcp)={vdd - start_vcp_drop} v(xdut.feed)={vdd - start_feed_drop}
 .nodeset v(xdut.pgh)={vdd - start_pg_drop*high_range}
+* The live units' inner nets and the steering bias, which the blocks label for these node sets.
+* Without them every operating point fell to gmin stepping, 2 to 11 s each with every block
+* extracted.
+.nodeset v(xdut.xpcore.s_d1)={vdd - start_inner_drop} v(xdut.xpcore.s_d2)={vdd - start_inner_drop}
+.nodeset v(xdut.xpcore.s_la1)={vdd - start_inner_drop} v(xdut.xpcore.s_la2)={vdd - start_inner_drop}
+.nodeset v(xdut.vcq)={vdd - start_vcq_drop} v(xdut.vcs)={vdd - start_vcq_drop}
+.nodeset v(xdut.vcx)={vdd} v(xdut.pgb)={vdd} v(xdut.pghb)={vdd} v(outb)=0
 .nodeset v(xdut.xcontrol.enable)={vdd} v(xdut.xcontrol.disable)=0
 .nodeset v(xdut.xcontrol.vcn_low)=0 v(xdut.xcontrol.pg_release)={vdd}
 .nodeset v(xdut.xcontrol.range_inverted)={vdd*(1 - high_range)} v(xdut.xcontrol.high_stack)={vdd}
@@ -64,7 +72,7 @@ xdut vdd 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 outb enb swap d
 
 * KLU factors this matrix in about half the time of the default solver. No noise analysis here.
 .options klu
-.save i(vout) v(temperature) v(vdd) v(iref) v(xdut.vcn) v(xdut.pg) v(xdut.vcp) v(xdut.feed)
+.save i(vout) v(temperature) v(vdd) v(iref) v(xdut.vcn) v(xdut.pg) v(xdut.vcp) v(xdut.feed) v(xdut.xpcore.s_d1) v(xdut.vcq)
 
 vout out 0 1.0
 
@@ -73,7 +81,7 @@ btemperature temperature 0 v=temper
 .control
 set num_threads=1
 
-option reltol=1e-6 abstol=1e-14 nodedamping
+option reltol=1e-6 abstol=1e-14
 * Vectors made before the first analysis live in the constant plot, where every later plot
 * still sees them.
 let currents = vector(64)
@@ -99,8 +107,9 @@ let drift_trimmed = vector(4)
 let drift_zero = vector(4)
 
 * node sets learned at code 0
-* nodedamping scales down any Newton step of more than 10 V. Without it some codes in some
-* samples still fell to gmin stepping from the learned node sets.
+* Node damping, which scales down any Newton step of more than 10 V, helped some samples before
+* the second output. With it every code now falls to gmin stepping from the learned node sets,
+* so we leave it out.
 op
 let start = i(vout)
 if (start lt live_low_min) | (start gt live_low_max)
@@ -116,14 +125,19 @@ let start = v(vdd) - v(xdut.vcp)
 alterparam start_vcp_drop = $&start
 let start = v(vdd) - v(xdut.feed)
 alterparam start_feed_drop = $&start
+let start = v(vdd) - v(xdut.xpcore.s_d1)
+alterparam start_inner_drop = $&start
+let start = v(vdd) - v(xdut.vcq)
+alterparam start_vcq_drop = $&start
 destroy all
 reset
-option reltol=1e-6 abstol=1e-14 nodedamping
+option reltol=1e-6 abstol=1e-14
 
 * every code at the run's own temperature and supply
 * Each code is an operating point of its own from the node sets, so no code depends on the one
-* before. An operating point damps Newton's steps, where a sweep does not. A reading from ngspice's
-* transient fallback can be 0.1% off, and make check fails a trim run that used it.
+* before. A sweep of the code from one code to the next fell to gmin stepping at a third of its
+* points. A reading from ngspice's transient fallback can be 0.1% off, and make check fails a
+* trim run that used it.
 while index lt 64
   let code_now = index - 32
   alter vcode dc = $&code_now
@@ -169,7 +183,7 @@ if (abs(temperature_c - 27) gt 1e-3) | (abs(supply_v - 3.3) gt 1e-6)
   let code_now = 0
   alterparam vdd = 3.3
   reset
-  option reltol=1e-6 abstol=1e-14 nodedamping
+  option reltol=1e-6 abstol=1e-14
   option temp=27
   while searching
     alter vcode dc = $&code_now
@@ -290,7 +304,7 @@ echo "added_drift_pct = $&added_drift_pct"
 alterparam vdd = 3.3
 alterparam high_range = 1
 reset
-option reltol=1e-6 abstol=1e-14 nodedamping
+option reltol=1e-6 abstol=1e-14
 option temp=27
 alter vcode dc = $&code_best
 op
@@ -308,7 +322,7 @@ destroy all
 * tenths of a percent, so a shift beyond solver noise voids the run.
 alterparam high_range = 0
 reset
-option reltol=1e-6 abstol=1e-14 nodedamping
+option reltol=1e-6 abstol=1e-14
 option temp=27
 op
 let reload_shift_pct = (i(vout)/current_zero - 1)*100
