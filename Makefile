@@ -134,10 +134,10 @@ layout-dayexcite: $(addprefix layout-,$(BLOCKS))
 
 layout-%:
 	mkdir -p build/layout
-	rm -f build/layout/$*.gds build/layout/$*.ext
+	rm -f build/layout/$*.gds build/layout/$*.ext build/layout/$*.spice
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
-	@if ! test -s build/layout/$*.gds || ! test -s build/layout/$*.ext; then \
-	    grep -i error build/layout/$*.log; echo "layout: $*.gds or $*.ext not written" >&2; exit 1; \
+	@if ! test -s build/layout/$*.gds || ! test -s build/layout/$*.ext || ! test -s build/layout/$*.spice; then \
+	    grep -i error build/layout/$*.log; echo "layout: $*.gds, $*.ext or $*.spice not written" >&2; exit 1; \
 	fi
 	@grep '^$*:' build/layout/$*.log
 	@if test -n "$(WARNINGS_$*)"; then \

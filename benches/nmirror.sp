@@ -48,6 +48,11 @@ xcontrol range pd vdd 0 iref vcn pg pgh vcp trim5 trim4 trim3 trim2 trim1 trim0 
 * set B off and its cascodes straight, as enb and swap low leave them
 .nodeset v(xcontrol.pgb_pass_gate)={vdd} v(xcontrol.pgb_pullup_gate)=0 v(xcontrol.pghb_pass_gate)={vdd} v(xcontrol.pghb_pullup_gate)=0
 .nodeset v(xcontrol.vcs_pass_gate)=0 v(xcontrol.vcs_pullup_gate)={vdd} v(xcontrol.vcx_pass_gate)={vdd} v(xcontrol.vcx_pullup_gate)=0
+* The live units' inner nets and the steering nets, near where they settle. Without them
+* every operating point fell to gmin stepping with every block extracted.
+.nodeset v(pgh)={vdd}
+.nodeset v(xpcore.s_d1)={vdd - 0.25} v(xpcore.s_d2)={vdd - 0.25} v(xpcore.s_la1)={vdd - 0.25} v(xpcore.s_la2)={vdd - 0.25}
+.nodeset v(vcq)={vdd - 1.26} v(vcs)={vdd - 1.26} v(vcx)={vdd} v(pgb)={vdd} v(pghb)={vdd}
 .nodeset v(xcontrol.vcn_low)=0 v(xcontrol.pg_release)={vdd}
 .nodeset v(dump5)={vdd} v(dump4)={vdd} v(dump3)={vdd} v(dump2)={vdd} v(dump1)={vdd} v(dump0)={vdd}
 .nodeset v(steer5)=0 v(steer4)=0 v(steer3)=0 v(steer2)=0 v(steer1)=0 v(steer0)=0
@@ -64,6 +69,9 @@ btemperature temperature 0 v=temper
 
 .save i(viref) i(vpgd) i(vvcp) i(vfeed) i(vvcq) i(vout) v(temperature) v(vdd)
 
+
+* KLU factors this matrix in about half the time of the default solver.
+.options klu
 .control
 set num_threads=1
 option reltol=1e-6 abstol=1e-14

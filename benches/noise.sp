@@ -38,6 +38,13 @@ xdut vdd 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 outb enb swap d
 .nodeset v(xdut.xcontrol.pgb_pass_gate)={vdd*(1 - pair)} v(xdut.xcontrol.pgb_pullup_gate)={vdd*pair}
 .nodeset v(xdut.xcontrol.pghb_pass_gate)={vdd*(1 - 0)} v(xdut.xcontrol.pghb_pullup_gate)={vdd*0}
 .nodeset v(xdut.xcontrol.vcs_pass_gate)=0 v(xdut.xcontrol.vcs_pullup_gate)={vdd} v(xdut.xcontrol.vcx_pass_gate)={vdd} v(xdut.xcontrol.vcx_pullup_gate)=0
+* The live units' inner nets and the steering nets, near where they settle. Without them
+* every operating point fell to gmin stepping with every block extracted.
+.nodeset v(iref)=0.84 v(xdut.vcn)=1.23 v(xdut.pg)={vdd - 0.9} v(xdut.vcp)={vdd - 1.26} v(xdut.feed)={vdd - 1.26}
+.nodeset v(xdut.pgh)={vdd}
+.nodeset v(xdut.xpcore.s_d1)={vdd - 0.25} v(xdut.xpcore.s_d2)={vdd - 0.25} v(xdut.xpcore.s_la1)={vdd - 0.25} v(xdut.xpcore.s_la2)={vdd - 0.25}
+.nodeset v(xdut.xpcore.s_lb1)={vdd - 0.65 + 0.4*pair} v(xdut.xpcore.s_lb2)={vdd - 0.65 + 0.4*pair}
+.nodeset v(xdut.vcq)={vdd - 1.26} v(xdut.vcs)={vdd - 1.26} v(xdut.vcx)={vdd} v(xdut.pgb)={vdd - 0.9*pair}
 
 vout out 0 1.0
 voutb outb_bias 0 {pair}

@@ -24,10 +24,12 @@ rtrim2 trim_drive trim2 1k
 rtrim1 trim_drive trim1 1k
 rtrim0 trim_drive trim0 1k
 
-* second output off and left open, as a board wired for one output leaves it
-vsecond second_drive 0 0
-renb second_drive enb 1k
-rswap second_drive swap 1k
+* Set B is off and outb open, as a board wired for one output leaves them, until 156 us. Then enb
+* rises with outb's lead closed into 10 kOhm, and the lead is broken from 181 us to 201 us.
+venb enb_drive 0 pwl(0 0 156u 0 156.005u {vdd})
+renb enb_drive enb 1k
+vswap swap_drive 0 0
+rswap swap_drive swap 1k
 
 xdut vdd 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 outb enb swap dayexcite
 
@@ -37,6 +39,12 @@ xdut vdd 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 outb enb swap d
 * set B off and its cascodes straight, as enb and swap low leave them
 .nodeset v(xdut.xcontrol.pgb_pass_gate)={vdd} v(xdut.xcontrol.pgb_pullup_gate)=0 v(xdut.xcontrol.pghb_pass_gate)={vdd} v(xdut.xcontrol.pghb_pullup_gate)=0
 .nodeset v(xdut.xcontrol.vcs_pass_gate)=0 v(xdut.xcontrol.vcs_pullup_gate)={vdd} v(xdut.xcontrol.vcx_pass_gate)={vdd} v(xdut.xcontrol.vcx_pullup_gate)=0
+* The live units' inner nets and the steering nets, near where they settle. Without them
+* every operating point fell to gmin stepping with every block extracted.
+.nodeset v(iref)=0.84 v(xdut.vcn)=1.23 v(xdut.pg)={vdd - 0.9} v(xdut.vcp)={vdd - 1.26} v(xdut.feed)={vdd - 1.26}
+.nodeset v(xdut.pgh)={vdd}
+.nodeset v(xdut.xpcore.s_d1)={vdd - 0.25} v(xdut.xpcore.s_d2)={vdd - 0.25} v(xdut.xpcore.s_la1)={vdd - 0.25} v(xdut.xpcore.s_la2)={vdd - 0.25}
+.nodeset v(xdut.vcq)={vdd - 1.26} v(xdut.vcs)={vdd - 1.26} v(xdut.vcx)={vdd} v(xdut.pgb)={vdd} v(xdut.pghb)={vdd}
 
 * 10 kOhm sensor, opened from 61 us to 81 us and shorted from 106 us to 126 us
 vsense out sensor 0
@@ -46,9 +54,15 @@ rload load 0 10k
 vshort short_control 0 pwl(0 0 106u 0 106.005u 1 126u 1 126.005u 0)
 sshort sensor 0 short_control 0 loadswitch
 
+* outb's sensor, 10 kOhm, on a lead that is open until 156 us and broken from 181 us to 201 us
+vsenseb outb sensor_b 0
+vlead lead_control 0 pwl(0 0 156u 0 156.005u 1 181u 1 181.005u 0 201u 0 201.005u 1)
+slead sensor_b load_b lead_control 0 loadswitch
+rloadb load_b 0 10k
+
 btemperature temperature 0 v=temper
 
-.save i(vsense) i(vdd) v(out) v(temperature) v(vdd)
+.save i(vsense) i(vsenseb) i(vdd) v(out) v(temperature) v(vdd)
 
 .control
 set num_threads=1
@@ -60,7 +74,7 @@ set num_threads=1
 * release, with the reference fixture's soft compliance. Gear integration goes through, as in the
 * function bench.
 option method=gear
-tran 20n 156u
+tran 20n 226u
 let temperature_c = v(temperature)[0]
 echo "temperature_c = $&temperature_c"
 let supply_v = v(vdd)[0]
@@ -72,10 +86,14 @@ meas tran vout_open avg v(out) from=71u to=76u
 meas tran iout_open_back avg i(vsense) from=101u to=106u
 meas tran iout_short avg i(vsense) from=116u to=121u
 meas tran iout_short_back avg i(vsense) from=151u to=156u
+meas tran iout_pair avg i(vsense) from=171u to=176u
+meas tran ioutb_pair avg i(vsenseb) from=171u to=176u
+meas tran iout_lead_broken avg i(vsense) from=191u to=196u
+meas tran ioutb_back avg i(vsenseb) from=221u to=226u
 
 * An average over a window beyond the run's end reads zero without an error.
 let stop = time[length(time) - 1]
-if stop < 156u
+if stop < 226u
   echo "Error: the transient stopped at $&stop s, before the last average"
 end
 
@@ -92,5 +110,17 @@ echo "open_vout_v = $&vout_open"
 echo "open_back_ua = $&open_back_ua"
 echo "short_ua = $&short_ua"
 echo "short_back_ua = $&short_back_ua"
+
+* outb's lead broken with enb high, and its return
+* While the lead is broken, set B's live units feed the crossed cascodes, and some of their
+* current reaches out.
+let pair_out_ua = iout_pair*1e6
+let pair_outb_ua = ioutb_pair*1e6
+let lead_broken_out_na = (iout_lead_broken - iout_pair)*1e9
+let lead_back_ua = ioutb_back*1e6
+echo "pair_out_ua = $&pair_out_ua"
+echo "pair_outb_ua = $&pair_outb_ua"
+echo "lead_broken_out_na = $&lead_broken_out_na"
+echo "lead_back_ua = $&lead_back_ua"
 .endc
 .end

@@ -55,11 +55,20 @@ xdut vdd vdd_nmirror vdd_nbias vdd_pcore vdd_control 0 iref out range pd trim5 t
 * set B off and its cascodes straight, as enb and swap low leave them
 .nodeset v(xdut.xcontrol.pgb_pass_gate)={vdd} v(xdut.xcontrol.pgb_pullup_gate)=0 v(xdut.xcontrol.pghb_pass_gate)={vdd} v(xdut.xcontrol.pghb_pullup_gate)=0
 .nodeset v(xdut.xcontrol.vcs_pass_gate)=0 v(xdut.xcontrol.vcs_pullup_gate)={vdd} v(xdut.xcontrol.vcx_pass_gate)={vdd} v(xdut.xcontrol.vcx_pullup_gate)=0
+* The live units' inner nets and the steering nets, near where they settle. Without them
+* every operating point fell to gmin stepping with every block extracted.
+.nodeset v(iref)=0.84 v(xdut.vcn)=1.23 v(xdut.pg)={vdd - 0.9} v(xdut.vcp)={vdd - 1.26} v(xdut.feed)={vdd - 1.26}
+.nodeset v(xdut.pgh)={vdd - 0.9*high_range}
+.nodeset v(xdut.xpcore.s_d1)={vdd - 0.25} v(xdut.xpcore.s_d2)={vdd - 0.25} v(xdut.xpcore.s_la1)={vdd - 0.25} v(xdut.xpcore.s_la2)={vdd - 0.25}
+.nodeset v(xdut.vcq)={vdd - 1.26} v(xdut.vcs)={vdd - 1.26} v(xdut.vcx)={vdd} v(xdut.pgb)={vdd} v(xdut.pghb)={vdd}
 
 vout out 0 1.0
 
 btemperature temperature 0 v=temper
 
+
+* KLU factors this matrix in about half the time of the default solver.
+.options klu
 .control
 set num_threads=1
 option reltol=1e-7 abstol=1e-15

@@ -44,6 +44,13 @@ xcontrol range pd vdd 0 ng vcn pg pgh vcp trim5 trim4 trim3 trim2 trim1 trim0 st
 .nodeset v(xcontrol.pgb_pass_gate)={vdd*(1 - pair)} v(xcontrol.pgb_pullup_gate)={vdd*pair}
 .nodeset v(xcontrol.pghb_pass_gate)={vdd*(1 - pair*high_range)} v(xcontrol.pghb_pullup_gate)={vdd*pair*high_range}
 .nodeset v(xcontrol.vcs_pass_gate)=0 v(xcontrol.vcs_pullup_gate)={vdd} v(xcontrol.vcx_pass_gate)={vdd} v(xcontrol.vcx_pullup_gate)=0
+* The live units' inner nets and the steering nets, near where they settle. Without them
+* every operating point fell to gmin stepping with every block extracted.
+.nodeset v(iref)=0.84 v(vcn)=1.23 v(pg)={vdd - 0.9} v(vcp)={vdd - 1.26} v(feed)={vdd - 1.26}
+.nodeset v(pgh)={vdd - 0.9*high_range}
+.nodeset v(xpcore.s_d1)={vdd - 0.25} v(xpcore.s_d2)={vdd - 0.25} v(xpcore.s_la1)={vdd - 0.25} v(xpcore.s_la2)={vdd - 0.25}
+.nodeset v(xpcore.s_lb1)={vdd - 0.65 + 0.4*pair} v(xpcore.s_lb2)={vdd - 0.65 + 0.4*pair}
+.nodeset v(vcq)={vdd - 1.26} v(vcs)={vdd - 1.26} v(vcx)={vdd} v(pgb)={vdd - 0.9*pair}
 
 vprobe_n iref ng dc 0 ac 0
 iprobe_n 0 iref dc 0 ac 0
@@ -59,6 +66,9 @@ routb outb outb_bias {pair > 0.5 ? 1 : 1e13}
 
 btemperature temperature 0 v=temper
 
+
+* KLU factors this matrix in about half the time of the default solver.
+.options klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -36,6 +36,14 @@ xdut vdd 0 iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 outb enb swap d
 .nodeset v(xdut.xcontrol.pghb_pass_gate)={vdd*(1 - high_range)} v(xdut.xcontrol.pghb_pullup_gate)={vdd*high_range}
 .nodeset v(xdut.xcontrol.vcs_pass_gate)={vdd*swapped} v(xdut.xcontrol.vcs_pullup_gate)={vdd*(1 - swapped)}
 .nodeset v(xdut.xcontrol.vcx_pass_gate)={vdd*(1 - swapped)} v(xdut.xcontrol.vcx_pullup_gate)={vdd*swapped}
+* The live units' inner nets and the steering nets, near where they settle. Without them
+* every operating point fell to gmin stepping with every block extracted.
+.nodeset v(iref)=0.84 v(xdut.vcn)=1.23 v(xdut.pg)={vdd - 0.9} v(xdut.vcp)={vdd - 1.26} v(xdut.feed)={vdd - 1.26}
+.nodeset v(xdut.pgh)={vdd - 0.9*high_range}
+.nodeset v(xdut.xpcore.s_d1)={vdd - 0.25} v(xdut.xpcore.s_d2)={vdd - 0.25} v(xdut.xpcore.s_la1)={vdd - 0.25} v(xdut.xpcore.s_la2)={vdd - 0.25}
+.nodeset v(xdut.xpcore.s_lb1)={vdd - 0.25} v(xdut.xpcore.s_lb2)={vdd - 0.25}
+.nodeset v(xdut.vcq)={vdd - 1.26} v(xdut.vcs)={vdd - 1.26*(1 - swapped)} v(xdut.vcx)={vdd - 1.26*swapped}
+.nodeset v(xdut.pgb)={vdd - 0.9} v(xdut.pghb)={vdd - 0.9*high_range}
 .nodeset v(xdut.xcontrol.vcn_low)=0 v(xdut.xcontrol.pg_release)={vdd}
 .nodeset v(xdut.dump5)={vdd} v(xdut.dump4)={vdd} v(xdut.dump3)={vdd} v(xdut.dump2)={vdd} v(xdut.dump1)={vdd} v(xdut.dump0)={vdd}
 .nodeset v(xdut.steer5)=0 v(xdut.steer4)=0 v(xdut.steer3)=0 v(xdut.steer2)=0 v(xdut.steer1)=0 v(xdut.steer0)=0

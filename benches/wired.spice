@@ -3,13 +3,13 @@
 
 * wire loads between blocks, the assembly's capacitance on each net less the blocks' own
 .subckt wire_loads vdd vss iref vcn pg pgh vcp feed out steer5 dump5 steer4 dump4 steer3 dump3 steer2 dump2 steer1 dump1 steer0 dump0 pgb pghb vcq vcs vcx outb
-cw_iref iref vss 54.84f     ; the extracted netlists of the blocks' and the assembly's sign-off runs
+cw_iref iref vss 54.82f     ; the extracted netlists of the blocks' and the assembly's sign-off runs
 cw_vcn vcn vss 35.68f       ; the extracted netlists of the blocks' and the assembly's sign-off runs
-cw_pg pg vdd 27.26f         ; the extracted netlists of the blocks' and the assembly's sign-off runs
-cw_pgh pgh vdd 35.15f       ; the extracted netlists of the blocks' and the assembly's sign-off runs
-cw_vcp vcp vdd 25.71f       ; the extracted netlists of the blocks' and the assembly's sign-off runs
-cw_feed feed vdd 37.38f     ; the extracted netlists of the blocks' and the assembly's sign-off runs
-cw_out out vss 0.36f        ; the extracted netlists of the blocks' and the assembly's sign-off runs
+cw_pg pg vdd 26.89f         ; the extracted netlists of the blocks' and the assembly's sign-off runs
+cw_pgh pgh vdd 35.06f       ; the extracted netlists of the blocks' and the assembly's sign-off runs
+cw_vcp vcp vdd 25.63f       ; the extracted netlists of the blocks' and the assembly's sign-off runs
+cw_feed feed vdd 37.36f     ; the extracted netlists of the blocks' and the assembly's sign-off runs
+cw_out out vss 0.00f        ; the extracted netlists of the blocks' and the assembly's sign-off runs
 cw_steer5 steer5 vss 38.73f ; the extracted netlists of the blocks' and the assembly's sign-off runs
 cw_dump5 dump5 vss 45.23f   ; the extracted netlists of the blocks' and the assembly's sign-off runs
 cw_steer4 steer4 vss 37.86f ; the extracted netlists of the blocks' and the assembly's sign-off runs
@@ -22,12 +22,12 @@ cw_steer1 steer1 vss 9.63f  ; the extracted netlists of the blocks' and the asse
 cw_dump1 dump1 vss 10.50f   ; the extracted netlists of the blocks' and the assembly's sign-off runs
 cw_steer0 steer0 vss 17.51f ; the extracted netlists of the blocks' and the assembly's sign-off runs
 cw_dump0 dump0 vss 18.41f   ; the extracted netlists of the blocks' and the assembly's sign-off runs
-cw_pgb pgb vdd 25.50f       ; the extracted netlists of the blocks' and the assembly's sign-off runs
-cw_pghb pghb vdd 13.62f     ; the extracted netlists of the blocks' and the assembly's sign-off runs
-cw_vcq vcq vdd 30.78f       ; the extracted netlists of the blocks' and the assembly's sign-off runs
-cw_vcs vcs vdd 4.68f        ; the extracted netlists of the blocks' and the assembly's sign-off runs
-cw_vcx vcx vdd 5.59f        ; the extracted netlists of the blocks' and the assembly's sign-off runs
-cw_outb outb vss 11.93f     ; the extracted netlists of the blocks' and the assembly's sign-off runs
+cw_pgb pgb vdd 25.45f       ; the extracted netlists of the blocks' and the assembly's sign-off runs
+cw_pghb pghb vdd 13.52f     ; the extracted netlists of the blocks' and the assembly's sign-off runs
+cw_vcq vcq vdd 30.75f       ; the extracted netlists of the blocks' and the assembly's sign-off runs
+cw_vcs vcs vdd 4.43f        ; the extracted netlists of the blocks' and the assembly's sign-off runs
+cw_vcx vcx vdd 5.32f        ; the extracted netlists of the blocks' and the assembly's sign-off runs
+cw_outb outb vss 10.12f     ; the extracted netlists of the blocks' and the assembly's sign-off runs
 .ends wire_loads
 
 .subckt dayexcite vdd vss iref out range pd trim5 trim4 trim3 trim2 trim1 trim0 outb enb swap

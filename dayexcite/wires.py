@@ -17,10 +17,13 @@ NETS = {
 }
 LOADS = "wire_loads"
 
-# Magic rounds each capacitance to a few digits, and a block's edge capacitance to the
-# substrate becomes coupling to a wire above it in the assembly, so a short wire's load can come
-# out slightly negative. Down to minus this, in F, we take it as zero, and below it we fail.
+# Magic rounds each capacitance to a few digits, and a block's fringe capacitance to the
+# substrate at its edge becomes coupling to what the assembly draws beside it, so a short wire's
+# load can come out slightly negative. On pcore's out, whose wire in the assembly is 0.4 fF, that
+# took 1.9 fF of its 1.06 pF. Down to minus TOLERANCE plus SHARE of the blocks' own capacitance
+# on the net we take the load as zero, and below it we fail.
 TOLERANCE = 0.5e-15
+SHARE = 0.005
 
 CAPACITOR = re.compile(r"^[Cc]\w*\s+(\S+)\s+(\S+)\s+(\S+)")
 
@@ -94,16 +97,25 @@ def net_capacitance(capacitors, net_of):
 
 
 def loads(top_path, block_paths, netlist_path):
-    """Return {net: (top farads, blocks' farads, load farads)} for every net between blocks."""
-    _, top_capacitors = read_subcircuit(top_path, TOP)
-    top = net_capacitance(top_capacitors, lambda name: name)
+    """Return {net: (top farads, blocks' farads, load farads)} for every net between blocks.
+
+    The assembly's extraction may name a net between blocks by one of the blocks' labels on it,
+    as xnmirror.vcn, which we read as the IP net that the block's port joins.
+    """
     nets_of = instances(netlist_path)
-    own = {}
+    ports_of = {block: read_subcircuit(block_paths[block], block) for block in BLOCKS}
+    by_label = {}
     for block in BLOCKS:
-        ports, capacitors = read_subcircuit(block_paths[block], block)
+        ports, _ = ports_of[block]
         if len(ports) != len(nets_of[block]):
             raise WireError(f"{block_paths[block]}: {len(ports)} ports, the IP netlist gives "
                             f"{block} {len(nets_of[block])}")
+        by_label.update({f"x{block}.{port}": net for port, net in zip(ports, nets_of[block])})
+    _, top_capacitors = read_subcircuit(top_path, TOP)
+    top = net_capacitance(top_capacitors, lambda name: by_label.get(name, name))
+    own = {}
+    for block in BLOCKS:
+        ports, capacitors = ports_of[block]
         mapping = dict(zip(ports, nets_of[block]))
         # a block's inner nets stay its own
         for net, value in net_capacitance(capacitors,
@@ -114,7 +126,7 @@ def loads(top_path, block_paths, netlist_path):
         if net not in top:
             raise WireError(f"{top_path}: no capacitance on net {net}")
         load = top[net] - own.get(net, 0.0)
-        if load < -TOLERANCE:
+        if load < -(TOLERANCE + SHARE * own.get(net, 0.0)):
             raise WireError(f"net {net}: {top[net] * 1e15:.2f} fF in the assembly is less than "
                             f"the blocks' own {own.get(net, 0.0) * 1e15:.2f} fF")
         result[net] = (top[net], own.get(net, 0.0), max(load, 0.0))

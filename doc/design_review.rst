@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn, by reviewers who had no part in it and who worked concrete cases through it by hand. A second set of cases came from a later reading of the plan and the specification, a third (F) from a review of the first landing on the schematic and of the drawn core, a fourth (T) from a review of the plan for the trim, the power-down release and the drawing of the other blocks, and a fifth (V) from a review of the plan for the cost of verification and the assembled top level. This table carries every finding forward with the part of the project that now covers it. Severity is the reviewers' own.
+The plan was reviewed against the specification before any circuit was drawn, by reviewers who had no part in it and who worked concrete cases through it by hand. A second set of cases came from a later reading of the plan and the specification, a third (F) from a review of the first landing on the schematic and of the drawn core, a fourth (T) from a review of the plan for the trim, the power-down release and the drawing of the other blocks, a fifth (V) from a review of the plan for the cost of verification and the assembled top level, and a sixth (D) from a review of the plan for the second output with rotation. This table carries every finding forward with the part of the project that now covers it. Severity is the reviewers' own.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,28 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - minor
      - The fixture's current falls along a smooth step to zero at 0.3 V below its supply, at every temperature, with no junction (Reference clamp stopping the time step, in the failures notes).
      - The startup row at every corner, and the comparison of both fixtures at a DC point with reltol 1e-6 at every corner, within 0.00003% of 20 uA, in the failures notes.
+   * - D1
+     - With enb low and swap high, steering that followed swap alone sent set A's 20 uA to outb through its crossed cascodes while set B was off, so outb carried 20 uA and out only leakage.
+     - serious
+     - control steers only while enb and swap are both high (cross_on is b_on and swap, b_on being enb and not pd), so swap is ignored while enb is low.
+     - The dual_off bench at every corner: pair_off_b holds what outb sources into 10 kOhm under 200 nA, and pair_off_a_low, pair_off_a_low_swap, pair_off_a_high and pair_off_a_high_swap hold out in the function window, in both ranges and both swap states. control's own test walks all sixteen states of pd, range, enb and swap at every corner.
+   * - D2
+     - Switching the steering nets between vcp and vdd put about 14 pF of cascode gates on a net that carries 0.8 pF, so a swap lifted vcp by 0.8 V to 1.2 V, cut off the diode stack's cascode and let the diode sink pull pg down, and both pins lost their current and then overshot.
+     - serious
+     - The steering nets switch between vdd and vcq, a bias net of its own from MPQ, a diode of MPB's kind on its own 10 uA sink in nmirror. vcp, MPB and the diode stack's cascode are never switched. We took a branch of its own over halving the MPB branch, so every sink and both bias diodes stay at the unit's size and current. The steering pull-ups are weak (W/L 0.2), so that vcs rises about as fast as vcx falls and their coupling into the pins cancels.
+     - The swap bench at every corner, with the rows pair_swap (settling of both pins within 20 us) and pair_swap_overshoot (pin current at most 10% beyond its final value), and its printed moves of vcp, vcq and pg.
+   * - D3
+     - Steering cascodes narrowed at the unit's length to cut their charge would need twice the saturation voltage at a quarter width, which takes the slow_cold headroom from 0.34 V to about 0.54 V and the slow_hot window top past the flatness row.
+     - serious
+     - Both steering cascodes keep the unit's size, 34 um by 3 um.
+     - The locked headroom and flatness rows, the stretch output resistance row, and pair_flatness_a_low, pair_flatness_a_high, pair_flatness_b_low and pair_flatness_b_high of the window bench with enb high.
+   * - D4
+     - With enb low and outb left open, set B's off mirror devices pull outb and set B's inner nodes near vdd, and set B's crossed cascodes pass up to 58 nA of set B's leakage into out at fast_hot, which the model does not predict within its 0.05% row.
+     - serious
+     - A small NMOS shunt in control (1 um by 2 um, its gate on enb inverted) holds outb at vss while enb is low.
+     - Every locked row, whose benches leave outb open with enb and swap low. control's own test holds outb within 10 mV of vss against a 100 nA stand-in for set B's leakage. The pins bench breaks outb's lead with enb high and holds its return to the function window in pair_pins_lead_back.
+   * - D5
+     - CI time. A dual bench with five points in each of 35 runs, the swap transient, a planted fault rerunning a 30-sample row, stability with enb high, and a larger pcore came to about 9,700 CPU seconds, or 35 minutes.
+     - serious
+     - The dual bench reads four points a run, with enb high. Its thirty samples at tt feed pair_sigma_low, pair_sigma_high, pair_rotated_low and pair_rotated_high. The enb low points are a bench of their own (dual_off) at the five corners without mismatch, and the window sweeps another (window). The planted fault (an LA unit's crossed cascode on vcs) is caught by pair_difference_low, one run a corner without mismatch. Stability, noise and supply current with enb high run the existing benches through their pair parameter.
+     - The CPU seconds of each bench, from the run folders of make check, in the README's section on CI, and the wall time of CI on a clean clone.

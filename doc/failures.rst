@@ -223,7 +223,7 @@ With the sink of the steering bias diode drawn in nmirror, we gave its vcq port 
 Steering pull-ups still on when their pass switches closed
 ----------------------------------------------------------
 
-The first cut of the second output's logic gave the pull-ups of vcs and vcx the vcp pull-up's size, 8 um by 1 um in two fingers. In our runs of control's unit test deck for the handover of the four new switch pairs, both vcx switches carried 111 nA at once on a swap edge at fast_hot, and both vcs switches 72 nA, against the tests' 1 nA conduction limit. At tt the same overlap was 0.32 nA. The latch lets the pass switch close once the pull-up's gate has passed half supply and two inverters. The range pull-up's 2 um gate gets from there to vdd within those two inverter delays, but the 8 um gate, driven by the same small NAND, was still about 0.35 V below vdd when the pass switch began to pull the net down, and the pull-up conducted in weak inversion. The steering pull-ups now have the range pull-up's size. The worst overlap of the four new pairs over the five corners is then 0.42 nA, the off pass switch's leakage at fast_hot. A pull-up brings 14 pF to vdd in about 130 ns at ss 125 C, well inside the 1.8 us that vcq takes to come down at a swap.
+The first cut of the second output's logic gave the pull-ups of vcs and vcx the vcp pull-up's size, 8 um by 1 um in two fingers. In our runs of control's unit test deck for the handover of the four new switch pairs, both vcx switches carried 111 nA at once on a swap edge at fast_hot, and both vcs switches 72 nA, against the tests' 1 nA conduction limit. At tt the same overlap was 0.32 nA. The latch lets the pass switch close once the pull-up's gate has passed half supply and two inverters. The range pull-up's 2 um gate gets from there to vdd within those two inverter delays, but the 8 um gate, driven by the same small NAND, was still about 0.35 V below vdd when the pass switch began to pull the net down, and the pull-up conducted in weak inversion. The steering pull-ups then took the range pull-up's size (and later a weaker one, in Swap overshoot from the steering pull-ups). The worst overlap of the four new pairs over the five corners is then 0.42 nA, the off pass switch's leakage at fast_hot. A pull-up brings 14 pF to vdd in about 130 ns at ss 125 C, well inside the 1.8 us that vcq takes to come down at a swap.
 
 Handover deck with four copies of control
 -----------------------------------------
@@ -234,3 +234,18 @@ Tracks above the outline
 ------------------------
 
 The first drawing of the second output put all its gates ahead of the four latches. Their outputs then ran the length of the new rows, and the script's log showed 19 Metal4 tracks, the top ones above the tie ring and outside the outline. Moving the release's two 10 um PMOS loads to the end of the PMOS row, to keep the rows in line under the switches, made it 25, because the NMOS row's 42 um release capacitor then put the new NMOS devices 34 um right of their PMOS partners. With the loads where they were, each gate placed just before the latch that it drives and the tracks assigned from the left, the rows stay within 15 um of each other and the nets fit on 15 tracks under today's top edge.
+
+Swap overshoot from the steering pull-ups
+-----------------------------------------
+
+The first swap bench, on the schematic at tt, read a pin current overshoot of 59% in the low range with the steering pull-ups at 8 um by 1 um, and 14% at 2 um by 1 um, against the 10% row, while both pins settled within 4.1 us. The current peaked within 5 ns of the swap edge. The pull-up raised vcs by 1.26 V in about 30 ns to 130 ns, and the gates of the 40 cascodes on it coupled that edge into both pins, while vcx on the other side came down only as fast as the vcq sink's 10 uA allows, so nothing cancelled it. The charge is the same in both ranges, so the low range shows it tenfold. A pull-up of W/L 0.2 (1 um by 5 um) raises vcs over about half a microsecond, about as fast as vcx falls, and the overshoot is 1.2% to 1.8% over tt, slow_cold, fast_cold and fast_hot, with both pins settled within 4.05 us (`signoff sim signoff/dayexcite.toml swap --schematic`). A pull-up of W/L 0.03 took it to 0.1%, but left vcs 0.4 V to 0.8 V short of vdd 5 us after power-down at slow_cold in control's own test. At slow_hot the W/L 0.2 pull-up holds the net 31 mV below vdd against the off pass switch's leakage, which still leaves the off cascodes 0.2 V beyond their sources, and control's test now judges a steering net at vdd by that.
+
+Operating points without a conductance floor
+--------------------------------------------
+
+With the second output in place, the whole source's first operating point failed every stepping method and fell back to a transient in several new benches at tt on the schematic: the dual_off bench in the low range, the swap bench after a change of the steering pull-ups' size, and the function bench with set B on. Node sets on every unit's inner node did not help. A resistor of 1 TOhm from each of pcore's 42 inner nodes to ground did, and so did `option rshunt`, while `option gmin=1e-10` changed nothing. ngspice adds its gmin across the junctions of its own devices, but the kit's MOS models are compiled (OSDI) and get none, so a node that touches only channels that are off has no conductance floor. Each off unit's inner node is such a node, held between an off mirror device and its cascodes only by subthreshold current, and with thirty-eight of them in the low range the last step of gmin stepping, which removes the added conductance, failed. The main configuration now sets `rshunt=1e13` for every simulation, 10 TOhm from every node to ground, ten times less than ngspice's own gmin. It moved the function bench's readings at tt by at most 0.5 nA in the supply current and left both output currents unchanged to six digits.
+
+Flatness at fast_hot with the crossed cascodes
+----------------------------------------------
+
+With the second output, the low range's flatness at fast_hot rose from 0.071% of 20 uA to 0.150% on the schematic, still under the 0.2% row (`signoff sim signoff/dayexcite.toml compliance --corner fast_hot --schematic`). The current at 0.1 V is 30 nA above that at the top of the window. We read each device's currents at 0.1 V and 2.8 V on the output. Each of set B's 20 crossed cascodes has its drain on out and its gate on vcx at vdd, and its gate-induced drain leakage is 0.56 nA at 0.1 V and 0.04 pA at 2.8 V, 11 nA over the window in all, with about 4 nA more of their drain junctions. The straight cascodes, whose gates sit on vcq, add 0.13 nA each as the H cascodes on vcp always did. This is the term that the H cascodes were kept off vdd for in the first design. An off level below vdd for the steering nets would lower it, at the cost of a bias net of its own, and we have not taken it. The model takes it from its block simulation of pcore, which holds vcx at vdd, and meets its row at fast_hot (0.011% of 20 uA on the schematic).

@@ -33,3 +33,15 @@ proc net_label {name layer x1 y1 x2 y2 {index ""}} {
         port make $index
     }
 }
+
+# The extracted netlist that the benches simulate, written after extract all
+# Each finger of a generated device extracts as a device of its own, so the whole source came to
+# 1186 instances, 360 of them pcore's dummy fingers. Merged, the fingers of a device become one
+# instance with m, as the schematic's ng has them, and the kit's mismatch scales with m.
+proc merged_netlist {cell} {
+    ext2spice format ngspice
+    ext2spice merge aggressive
+    ext2spice cthresh 0
+    ext2spice subcircuit top on
+    ext2spice -o $cell.spice
+}

@@ -429,4 +429,5 @@ gds write control.gds
 # Magic warns once for each finger of the release capacitor, whose source and drain are
 # both vss, so it reports 4 warnings.
 extract all
+merged_netlist control
 quit -noprompt

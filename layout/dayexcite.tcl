@@ -326,4 +326,5 @@ close $handle
 # Magic warns once for each finger whose source and drain are one net, so it reports the
 # blocks' 360 + 28 + 2 + 4 = 394 warnings.
 extract all
+merged_netlist dayexcite
 quit -noprompt

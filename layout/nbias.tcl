@@ -148,4 +148,5 @@ gds write nbias.gds
 # Magic warns once for each dummy finger, whose source and drain are both feed, so it reports
 # 2 warnings.
 extract all
+merged_netlist nbias
 quit -noprompt

@@ -447,4 +447,5 @@ gds write nmirror.gds
 # Magic warns once for each dummy finger, whose source and drain are both vss, so it reports
 # 2 dummy units x 8 fingers + 4 dummy shields x 2 + 4 ladder end fingers = 28 warnings.
 extract all
+merged_netlist nmirror
 quit -noprompt

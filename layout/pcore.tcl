@@ -381,4 +381,5 @@ gds write pcore.gds
 # Magic warns once for each dummy finger, whose source and drain are both vdd, so it reports
 # 30 units x 3 devices x 4 fingers = 360 warnings.
 extract all
+merged_netlist pcore
 quit -noprompt

@@ -95,3 +95,31 @@ def test_command_needs_a_block_pattern(tmp_path):
         main(["--top", str(CASES / "wires_top.spice"), "--blocks", str(tmp_path),
               "--netlist", str(CASES / "wires_ip.spice"), "--run", "x",
               "--output", str(tmp_path / "wired.spice")])
+
+
+def test_a_net_named_by_a_block_label_is_the_ip_net_of_that_port(tmp_path):
+    # Magic's own extraction of the assembly names vcn by nbias's label and pgd's net by
+    # nmirror's, which join the IP nets vcn and pg
+    top = tmp_path / "top.spice"
+    top.write_text((CASES / "wires_top.spice").read_text()
+                   .replace("Cw1 vcn vss", "Cw1 xnbias.vcn vss")
+                   .replace("Cw2 pg vss", "Cw2 xnmirror.pgd vss"))
+    result = loads(top, BLOCKS, CASES / "wires_ip.spice")
+    assert result["vcn"] == pytest.approx((31e-15, 30e-15, 1e-15))
+    assert result["pg"][0] == pytest.approx(41e-15)
+
+
+@pytest.mark.parametrize("top_ff, passes", [(998, True), (994, False)])
+def test_a_large_net_may_lose_a_share_of_its_capacitance(tmp_path, top_ff, passes):
+    # pcore's out at 1000 fF: down to 0.5 fF and 0.5% of it, 5.5 fF, a negative load reads zero
+    blocks = dict(BLOCKS)
+    blocks["pcore"] = tmp_path / "pcore.spice"
+    blocks["pcore"].write_text(BLOCKS["pcore"].read_text().replace("Cw5 out vss 1e-14", "Cw5 out vss 1e-12"))
+    top = tmp_path / "top.spice"
+    top.write_text((CASES / "wires_top.spice").read_text()
+                   .replace("Cw19 out vss 1.1e-14", f"Cw19 out vss {top_ff}e-15"))
+    if passes:
+        assert loads(top, blocks, CASES / "wires_ip.spice")["out"][2] == 0.0
+    else:
+        with pytest.raises(WireError, match="net out"):
+            loads(top, blocks, CASES / "wires_ip.spice")
