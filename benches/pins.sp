@@ -25,7 +25,7 @@ rtrim1 trim_drive trim1 1k
 rtrim0 trim_drive trim0 1k
 
 * Set B is off and outb open, as a board wired for one output leaves them, until 156 us. Then enb
-* rises with outb's lead closed into 10 kOhm, and the lead is broken from 181 us to 201 us.
+* rises with outb's lead closed into 10 kOhm, and outb's lead is broken from 181 us to 201 us.
 venb enb_drive 0 pwl(0 0 156u 0 156.005u {vdd})
 renb enb_drive enb 1k
 vswap swap_drive 0 0
@@ -54,7 +54,7 @@ rload load 0 10k
 vshort short_control 0 pwl(0 0 106u 0 106.005u 1 126u 1 126.005u 0)
 sshort sensor 0 short_control 0 loadswitch
 
-* outb's sensor, 10 kOhm, on a lead that is open until 156 us and broken from 181 us to 201 us
+* outb's sensor, 10 kOhm, on its own lead, open until 156 us and broken from 181 us to 201 us
 vsenseb outb sensor_b 0
 vlead lead_control 0 pwl(0 0 156u 0 156.005u 1 181u 1 181.005u 0 201u 0 201.005u 1)
 slead sensor_b load_b lead_control 0 loadswitch
@@ -112,7 +112,7 @@ echo "short_ua = $&short_ua"
 echo "short_back_ua = $&short_back_ua"
 
 * outb's lead broken with enb high, and its return
-* While the lead is broken, set B's live units feed the crossed cascodes, and some of their
+* While outb's lead is broken, set B's live units feed the crossed cascodes, and some of their
 * current reaches out.
 let pair_out_ua = iout_pair*1e6
 let pair_outb_ua = ioutb_pair*1e6

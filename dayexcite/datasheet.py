@@ -44,6 +44,7 @@ class Line:
     run: str
     figure: str
     spread: str = "corners"     # corners, typical, samples, sigma, area or band
+    setting: str = ""           # a parameter the row sets, as in the run folders' names: pair_1
 
 
 LINES = [
@@ -128,6 +129,42 @@ LINES = [
          "model.agree_high_pct"),
     Line("Area of the drawn array pcore", "with its dummy ring, the cascode bias diode and "
          "the substrate ring", "um2", "array", "pcore", "area"),
+    Line("Second output current, low range", "enb high, swap low, both pins at 1.0 V", "uA",
+         "sign-off", "dual.iout_b_low_ua"),
+    Line("Second output current, high range", "as above", "uA", "sign-off",
+         "dual.iout_b_high_ua"),
+    Line("Difference of the outputs, low range", "out less outb without mismatch, the larger of "
+         "both swap states, in % of 20 uA", "%", "sign-off", "dual.difference_low_pct"),
+    Line("Difference of the outputs, high range", "as above, in % of 200 uA", "%", "sign-off",
+         "dual.difference_high_pct"),
+    Line("Difference of the outputs, sigma, low range", "30 fixed-seed samples at tt, swap low",
+         "uA", "sign-off", "dual.difference_low_ua", "sigma"),
+    Line("Difference of the outputs, sigma, high range", "as above", "uA", "sign-off",
+         "dual.difference_high_ua", "sigma"),
+    Line("Mismatch left by rotation, low range", "mean of out less outb over both swap states, "
+         "30 samples at tt, in % of 20 uA", "%", "sign-off", "dual.rotated_low_pct", "samples"),
+    Line("Mismatch left by rotation, high range", "as above, in % of 200 uA", "%", "sign-off",
+         "dual.rotated_high_pct", "samples"),
+    Line("Flatness of outb, low range", "enb high, out at 1.0 V, spread in % of 20 uA", "%",
+         "sign-off", "window.span_b_low_pct"),
+    Line("Flatness of outb, high range", "as above, in % of 200 uA", "%", "sign-off",
+         "window.span_b_high_pct"),
+    Line("Change of out while outb crosses the window", "enb high, the larger of both ranges, "
+         "in % of the range value", "%", "sign-off", "window.crosstalk_pct"),
+    Line("Current from outb with enb low", "into 10 kOhm, both ranges and swap states", "nA",
+         "sign-off", "dual_off.iout_b_off_na"),
+    Line("Swap settling", "both pins into 10 kOhm parallel to 50 pF, to 0.1%, both edges and "
+         "ranges", "us", "sign-off", "swap.swap_us"),
+    Line("Pin current overshoot at a swap", "as above, in % of the final value", "%", "sign-off",
+         "swap.overshoot_pct"),
+    Line("Supply current beyond both outputs, low range", "enb high, code 0", "uA", "sign-off",
+         "function.overhead_low_ua", "typical", "pair_1"),
+    Line("Supply current beyond both outputs, high range", "enb high, code 0", "uA", "sign-off",
+         "function.overhead_high_ua", "typical", "pair_1"),
+    Line("Current noise of outb, low range", "1 kHz, enb high", "pA/rtHz", "sign-off",
+         "noise.in_1k_pa", "typical", "pair_1"),
+    Line("Phase margin of the diode loops with enb high", "both loops, both ranges", "deg",
+         "sign-off", "stability.pm_deg", "corners", "pair_1"),
 ]
 
 
@@ -287,11 +324,12 @@ def area(core_run, cell):
 
 def spread_of(line, run, core_run, records):
     """Min, typ and max of a line, None where the line has none."""
+    suffix = f"_{line.setting}" if line.setting else ""
     if line.spread == "corners":
-        values = run_figure(run, line.figure, CORNERS)
-        return min(values.values()), values["tt"], max(values.values())
+        values = run_figure(run, line.figure, [corner + suffix for corner in CORNERS])
+        return min(values.values()), values["tt" + suffix], max(values.values())
     if line.spread == "typical":
-        return None, run_figure(run, line.figure, ["tt"])["tt"], None
+        return None, run_figure(run, line.figure, ["tt" + suffix])["tt" + suffix], None
     if line.spread == "samples":
         values = run_figure(run, line.figure, live_samples(run, line.figure.split(".")[0])[0])
         return min(values.values()), None, max(values.values())

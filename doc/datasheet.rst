@@ -6,21 +6,21 @@ dayexcite is a two-range excitation current source for RTDs and resistive bridge
 Design
 ------
 
-An NMOS high-swing cascode mirror copies the reference into four sinks. Two feed the PMOS diode stack, one the PMOS cascode bias diode and one the feed of the NMOS cascode bias. The PMOS array mirrors the diode stack into 2 L units for the low range, and 18 H units more for the high range. A start-up follower leaves the self-biased loop's dead state, and the control block switches the H gates and powers the source down. A current-divider ladder in nmirror, fed from ng like a unit, steers a fraction of a unit into the diode stack or takes it off the reference, which trims both ranges together by one static code.
+An NMOS high-swing cascode mirror copies the reference into five sinks. Two feed the PMOS diode stack, one the PMOS cascode bias diode MPB, one the steering bias diode MPQ and one the feed of the NMOS cascode bias. The PMOS array mirrors the diode stack into two sets of units, A and B, each of 2 L units for the low range and 18 H units more for the high range. Every unit has two cascodes, one to out and one to outb, on the steering nets vcs and vcx, and control joins one of them to MPQ's bias and pulls the other to vdd. Set A reaches out and set B outb, or the other way round while swap is high, and set B is off while enb is low. A start-up follower leaves the self-biased loop's dead state, and the control block switches the H gates, set B's gates and the steering nets, and powers the source down. A current-divider ladder in nmirror, fed from ng like a unit, steers a fraction of a unit into the diode stack or takes it off the reference, which trims both ranges together by one static code.
 
 .. code-block:: text
 
-     vdd ----+-----------------+----------------------+-------------------+
-             |                 |                      |                   |
-           [MPB]         [diode stack]        [2 L + 18 H units]      [feed pair]
-           vcp diode      2 units, pgd=pg      pg, pgh (range) --> out  nbias
-             |                 |                      |                   |
-             +-- vcp --------- | ---------------------+                   v vcn diode
-             |                 |                                          |  + start-up
-     iref -->[reference]   [2 sinks]     [1 sink]     [1 sink]            |
-     10 uA    nmirror: NMOS high-swing cascode mirror, cascodes on vcn    |
-             |                 |            |            |                |
-     vss ----+-----------------+------------+------------+----------------+
+     vdd ----+------------+-----------------+--------------------+--------------------+-------------+
+             |            |                 |                    |                    |             |
+           [MPB]        [MPQ]         [diode stack]    [set A: 2 L + 18 H]  [set B: 2 L + 18 H]  [feed pair]
+           vcp diode    vcq diode      2 units, pgd=pg   pg, pgh              pgb, pghb           nbias
+             |            |                 |             straight and crossed cascodes on      |
+             |            +-- vcq --> control: vcs, vcx   vcs and vcx, to out and outb          v vcn diode
+             |            |                 |                    |                    |         |  + start-up
+     iref -->[reference]  [1 sink]    [2 sinks]    [1 sink]    [1 sink]                         |
+     10 uA    nmirror: NMOS high-swing cascode mirror, cascodes on vcn                          |
+             |            |                 |            |        |                             |
+     vss ----+------------+-----------------+------------+--------+-----------------------------+
 
 .. list-table:: Pins
    :header-rows: 1
@@ -46,6 +46,17 @@ An NMOS high-swing cascode mirror copies the reference into four sinks. Two feed
    * - trim5 to trim0
      - input
      - 3.3 V CMOS, static, a two's complement trim code with trim5 its sign, all low for the untrimmed source
+   * - outb
+     - output
+     - the second output, the same current and window as out while enb is high, held at vss by a shunt while enb is low
+   * - enb
+     - input
+     - 3.3 V CMOS, high turns set B on
+   * - swap
+     - input
+     - 3.3 V CMOS, while enb is high, high sends set A to outb and set B to out, ignored while enb is low
+
+With enb and swap low and outb open, dayexcite is the single-output source, and the specification's rows are judged that way.
 
 Absolute maximum ratings
 ------------------------
@@ -59,7 +70,7 @@ Absolute maximum ratings
    * - vdd to vss
      - 3.6 V
      - At 3.6 V with the output at 0.1 V the output cascode carries 3.3 V from source to drain, above the 3.0 V VDS_MAX of the kit's model card, which gives no warning there. The kit rates its sg13_hv devices for 3.3 V operation. We hold the source to the top of its supply range and no higher.
-   * - out, iref, range, pd
+   * - out, outb, iref, range, pd, enb, swap
      - vss to vdd
      - There is no protection on any pin. The level above adds it.
 
@@ -89,7 +100,7 @@ Operating conditions
      - 10
      -
      - uA
-   * - Output voltage (compliance window)
+   * - Output voltage (compliance window), out and outb
      - 0.1
      -
      - vdd - 0.8
@@ -222,7 +233,7 @@ Typical curves
 Layout
 ------
 
-The IP is drawn in the kit's metal stack up to TopMetal1 and delivered as one block, its assembled layout with the LEF abstract lef/dayexcite.lef as a view for the chip above. The outline is 496.5 um by 133.0 um, 66072 um2 by signoff's count, and a ring of substrate ties on vss runs inside it. Every pin sits on metal at the outline's edge.
+The IP is drawn in the kit's metal stack up to TopMetal1 and delivered as one block, its assembled layout with the LEF abstract lef/dayexcite.lef as a view for the chip above. The outline is 598.0 um by 306.0 um, 183040 um2 by signoff's count, and a ring of substrate ties on vss runs inside it. Every pin sits on metal at the outline's edge, with out and outb side by side on the right edge, far from the logic pins along the bottom. pcore's units stack their three devices, so the array is twice as tall as it is wide, and the area above nmirror is empty.
 
 .. list-table:: Pins at the outline, in um from its lower left corner
    :header-rows: 1
@@ -234,7 +245,7 @@ The IP is drawn in the kit's metal stack up to TopMetal1 and delivered as one bl
    * - vdd
      - TopMetal1
      - bottom
-     - x 427.08 to 433.08
+     - x 529.66 to 535.66
    * - vss
      - TopMetal1
      - bottom
@@ -246,7 +257,11 @@ The IP is drawn in the kit's metal stack up to TopMetal1 and delivered as one bl
    * - out
      - Metal4
      - right
-     - y 26.60 to 27.80
+     - y 54.68 to 55.48
+   * - outb
+     - Metal4
+     - right
+     - y 55.88 to 56.68
    * - range
      - Metal3
      - bottom
@@ -259,34 +274,38 @@ The IP is drawn in the kit's metal stack up to TopMetal1 and delivered as one bl
      - Metal3
      - bottom
      - x 231.4 to 236.8, 0.4 um wide at a 1 um pitch
+   * - enb, swap
+     - Metal3
+     - bottom
+     - x 237.4 to 237.8, 238.4 to 238.8
 
-.. list-table:: Drawn area of each block, from signoff's count in the sign-off runs of CI on 0709a0e
+.. list-table:: Drawn area of each block, from signoff's count in the sign-off runs of each block's configuration
    :header-rows: 1
 
    * - Block
      - Area (um2)
    * - pcore
-     - 17193
+     - 36539
    * - nmirror
      - 26310
    * - nbias
      - 405
    * - control
-     - 2467
+     - 4981
    * - dayexcite, assembled
-     - 66072
+     - 183040
 
 .. figure:: layout_dayexcite.png
 
-   The assembled IP, with pcore at the right, control against its pgh side, nbias beside control, nmirror along the top, and the channel of wires between them (`make picture`).
+   The assembled IP, with pcore at the right, control against its left side, nbias beside control, nmirror above them, and the channel of wires between them (`make picture`).
 
 .. figure:: layout_pcore.png
 
-   The drawn array pcore, with D and L as a cross-coupled quad at the centre, H point-symmetric around it, a ring of dummies and the substrate tie ring outside it all (`make picture`).
+   The drawn array pcore, 8 by 9 units of three stacked devices, with D, LA and LB around the centre, HA and HB alternating in point-symmetric pairs around them, a ring of dummies and the substrate tie ring outside it all (`make picture`).
 
 .. figure:: layout_nmirror.png
 
-   nmirror, with its five unit stacks in one row between dummy units, the reference between the two diode sinks, and the trim ladder in two rows of alike fingers below them with its switches along the bottom edge (`make picture`).
+   nmirror, with its six unit stacks in one row between dummy units, the reference between the two diode sinks, and the trim ladder in two rows of alike fingers below them with its switches along the bottom edge (`make picture`).
 
 .. figure:: layout_nbias.png
 
@@ -294,7 +313,7 @@ The IP is drawn in the kit's metal stack up to TopMetal1 and delivered as one bl
 
 .. figure:: layout_control.png
 
-   control, with one PMOS row above one NMOS row, the trim drivers at the left and the range and power-down switches and the release capacitor at the right (`make picture`).
+   control, with one PMOS row above one NMOS row, the trim drivers at the left, the range and power-down switches and the release capacitor in the middle, and the second output's logic, latches and switches at the right (`make picture`).
 
 Application
 -----------

@@ -249,3 +249,12 @@ Flatness at fast_hot with the crossed cascodes
 ----------------------------------------------
 
 With the second output, the low range's flatness at fast_hot rose from 0.071% of 20 uA to 0.150% on the schematic, still under the 0.2% row (`signoff sim signoff/dayexcite.toml compliance --corner fast_hot --schematic`). The current at 0.1 V is 30 nA above that at the top of the window. We read each device's currents at 0.1 V and 2.8 V on the output. Each of set B's 20 crossed cascodes has its drain on out and its gate on vcx at vdd, and its gate-induced drain leakage is 0.56 nA at 0.1 V and 0.04 pA at 2.8 V, 11 nA over the window in all, with about 4 nA more of their drain junctions. The straight cascodes, whose gates sit on vcq, add 0.13 nA each as the H cascodes on vcp always did. This is the term that the H cascodes were kept off vdd for in the first design. An off level below vdd for the steering nets would lower it, at the cost of a bias net of its own, and we have not taken it. The model takes it from its block simulation of pcore, which holds vcx at vdd, and meets its row at fast_hot (0.011% of 20 uA on the schematic).
+
+Trim bench at the cold corners with every block extracted
+---------------------------------------------------------
+
+In CI on 75baba9 the trim bench took 222 s at slow_cold and 152 s at fast_cold, against under 40 s a run before the blocks were drawn, with 54 and 33 of its operating points in dynamic gmin stepping. We cut its deck at slow_cold to the learning point and eight codes. On the extracted blocks it took 33.9 s with all nine points in gmin stepping, and on the schematic 12.1 s, also in gmin stepping. On the schematic, node sets on the inner nets of the four live units (s_d1, s_d2, s_l1, s_l2) took it to 1.8 s with none, and Newton's method then reached every code from the learned node sets. In the extraction those nets had no labels, so Magic named them by position (net_61_86_19_95) and ngspice dropped their node sets with a warning. pcore now labels every unit's inner net with the schematic's name. The same cut deck on the extraction with `rshunt` (Operating points without a conductance floor) took 6.4 s with no gmin stepping, so the missing conductance floor was the other half of the cause.
+
+With the second output in place the run at slow_cold took 12.6 minutes, with all 71 points in gmin stepping, because vcq, vcs, vcx, pgb and pghb had no node sets and started from 0 V. With node sets on them and on the labelled inner nets, learned from the first point where they move with the corner, every code converged by Newton's method. Node damping, which had helped some samples before, now sent every code back to gmin stepping (4,882 iterations for five points against 328 without it), so the bench leaves it out. That took the run to 136 s at slow_cold with one point (the learning one) in gmin stepping. The rest of the time went into 40 ms a Newton iteration on 1186 extracted instances. We tried three ways to fewer iterations, each on the cut deck: node sets on every named net of nmirror and the ladder at their learned values (no gain), one DC sweep over all 64 codes from one code to the next (23 of the 64 points in gmin stepping, 343 s), and a reload for every code with node sets on the trim logic of that code (82 iterations for five points, but 4 s a point after each reload). The merged netlists of the blocks (Layout in the README) then took a point to about 0.3 s, and the whole deck to 25 s at slow_cold and 23 s at tt on one thread.
+
+The same node sets (the bias nets, the live units' inner nets, the pair's nets and pgh) in every other bench of the whole source, with KLU in the DC ones, took the match bench at tt from 46 s with both points in gmin stepping to 3 s with none, once with the merged netlists.

@@ -35,6 +35,19 @@ def test_corners_give_min_typical_max_in_both_orders(cases):
     assert spread(cases, high) == (198.0, 200.0, 203.0)
 
 
+def test_a_row_with_a_setting_reads_its_own_folders(cases):
+    corners = Line("low", "", "uA", "sign-off", "function.iout_low_ua", "corners", "pair_1")
+    typical = Line("high", "", "uA", "sign-off", "function.iout_high_ua", "typical", "pair_1")
+    assert spread(cases, corners) == (20.7, 21.0, 21.3)
+    assert spread(cases, typical) == (None, 201.0, None)
+
+
+def test_a_row_with_a_setting_that_did_not_run_fails(cases):
+    line = Line("low", "", "uA", "sign-off", "function.iout_low_ua", "corners", "pair_2")
+    with pytest.raises(DataError, match="no such file"):
+        spread(cases, line)
+
+
 def test_sigma_of_the_samples_and_of_the_record(cases):
     run = Line("sigma", "", "uA", "sign-off", "match.iout_low_ua", "sigma")
     record = Line("sigma", "", "uA", "match", "match.ratio", "sigma")

@@ -39,6 +39,10 @@ def write_run(folder):
             post=FUNCTION[corner])
     for n, value in enumerate(SAMPLES, 1):
         log(folder / "spec" / "match" / f"tt_sample_{n}", {"iout_low_ua": value})
+    # a row that sets the pair parameter runs in folders of their own
+    for corner in CORNERS:
+        log(folder / "spec" / "function" / f"{corner}_pair_1", {"temperature_c": 27},
+            post={key: value + 1.0 for key, value in FUNCTION[corner].items()})
 
 
 def write_records(folder):
