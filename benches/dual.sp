@@ -55,9 +55,6 @@ btemperature temperature 0 v=temper
 
 .save i(vout) i(voutb) v(temperature) v(vdd)
 
-
-* KLU factors this matrix in about half the time of the default solver.
-.options klu
 .control
 set num_threads=1
 option reltol=1e-6 abstol=1e-14

@@ -55,9 +55,6 @@ btemperature temperature 0 v=temper
 
 .save i(vout) i(vsenseb) v(temperature) v(vdd)
 
-
-* KLU factors this matrix in about half the time of the default solver.
-.options klu
 .control
 set num_threads=1
 * Both rows are coarse against the default tolerance. abstol reaches the femtoamperes that outb

@@ -77,9 +77,6 @@ xreplica_cb replica_vcp replica_vcn replica_nb 0 sg13_hv_nmos w=12.5u l=4u ng=2
 xreplica_mf replica_nf replica_ng 0 0 sg13_hv_nmos w=25u l=8u ng=4
 xreplica_cf replica_feed replica_vcn replica_nf 0 sg13_hv_nmos w=12.5u l=4u ng=2
 
-
-* KLU factors this matrix in about half the time of the default solver.
-.options klu
 .control
 set num_threads=1
 op

@@ -53,9 +53,6 @@ vout out 0 1.0
 
 btemperature temperature 0 v=temper
 
-
-* KLU factors this matrix in about half the time of the default solver.
-.options klu
 .control
 set num_threads=1
 option reltol=1e-6 abstol=1e-14

@@ -69,9 +69,6 @@ btemperature temperature 0 v=temper
 
 .save i(viref) i(vpgd) i(vvcp) i(vfeed) i(vvcq) i(vout) v(temperature) v(vdd)
 
-
-* KLU factors this matrix in about half the time of the default solver.
-.options klu
 .control
 set num_threads=1
 option reltol=1e-6 abstol=1e-14

@@ -66,9 +66,6 @@ routb outb outb_bias {pair > 0.5 ? 1 : 1e13}
 
 btemperature temperature 0 v=temper
 
-
-* KLU factors this matrix in about half the time of the default solver.
-.options klu
 .control
 set num_threads=1
 set wr_singlescale

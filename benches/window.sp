@@ -53,9 +53,6 @@ voutb outb 0 1.0
 
 btemperature temperature 0 v=temper
 
-
-* KLU factors this matrix in about half the time of the default solver.
-.options klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -171,11 +171,13 @@ def values(bench, corner, supply):
 
 
 def run_logs(bench, corner, supply):
-    logs = sorted((folder(bench, corner, supply) / "spec" / bench).glob("*/run.log"))
-    if len(logs) != 1:
-        raise DataError(f"{folder(bench, corner, supply)}: expected one run.log of {bench}, "
-                        f"found {len(logs)}")
-    return logs[0]
+    """The log of the bench's run at the crossing with no other setting. A row that sets a
+    bench parameter runs the bench again in a folder of its own, which the record leaves to the
+    runs' printout."""
+    log = folder(bench, corner, supply) / "spec" / bench / f"{corner}_vdd_{supply}" / "run.log"
+    if not log.is_file():
+        raise DataError(f"{log}: no such file")
+    return log
 
 
 def schematic_cells(output, where="output"):

@@ -74,7 +74,9 @@ def netlist(folders):
     """Return how the runs in folders simulated the blocks, which all of them must share.
 
     signoff heads each cell of a run's cells.spice with a comment line, and adds
-    "extracted by Magic" to a cell that it extracted from the layout.
+    "extracted by Magic" to a cell that it extracted from the layout, or "extracted by the
+    project" to one whose extracted netlist the project wrote, followed by that netlist's own
+    title line.
     """
     kinds = set()
     for folder in folders:
@@ -86,7 +88,8 @@ def netlist(folders):
         for block in BLOCKS:
             heads = [line.strip() for line in text.splitlines()
                      if re.match(rf"\* {block}\b", line)]
-            if heads == [f"* {block}, extracted by Magic"]:
+            if heads in ([f"* {block}, extracted by Magic"],
+                         [f"* {block}, extracted by the project", f"* {block}"]):
                 drawn.append(block)
             elif heads != [f"* {block}"]:
                 raise DataError(f"{path}: no single {block} cell, extracted or schematic")

@@ -127,14 +127,14 @@ A trimmed part still drifts, because the error that the trim takes out is mostly
 Power-down and release
 ----------------------
 
-A high level on pd turns the source off. control pulls ng and vcn to vss and pg and vcp to vdd, and the output then sources only the off current in the table above.
+A high level on pd turns the source off. control pulls ng and vcn to vss and pg, vcp, set B's gates and both steering nets to vdd, and each output then sources only the off current in the table above.
 
-On release the bias nets must come up in order. vcn can rise only through the feed sink and the start-up follower, so control holds the pg pull-up on until a detector on vcn sees the NMOS side up, and then lets pg come down over a few microseconds, by which time ng is back at its working value. Released into 10 kOhm parallel to 50 pF, the pin current overshoots its final value by at most 0.0060% in the high range and 0.044% in the low range, and settles to 0.1% within 3.7 us to 7.5 us of the release, and the load voltage within 6.7 us to 9.2 us, over the five corners. vcn then sits 0.37 V to 0.63 V above the level at which the detector let go. These figures are from `make release` (results/release.txt), with every block extracted and the wiring between them from the assembly's extraction. The start-up time in the table includes a release.
+On release the bias nets must come up in order. vcn can rise only through the feed sink and the start-up follower, so control holds the pg pull-up on until a detector on vcn sees the NMOS side up, and then lets pg come down over a few microseconds, by which time ng is back at its working value. Released into 10 kOhm parallel to 50 pF, the pin current overshoots its final value by at most 0.0037% in the high range and 0.015% in the low range, and settles to 0.1% within 4.8 us to 7.9 us of the release, and the load voltage within 6.9 us to 9.5 us, over the five corners. vcn then sits 0.38 V to 0.63 V above the level at which the detector let go. These figures are from `make release` (results/release.txt), with every block extracted, enb and swap low and outb open, and the wiring between them from the assembly's extraction. The start-up time in the table includes a release.
 
 Short pulses on pd
 ------------------
 
-pd is a static pin. Even a short pulse on it powers the source down, and control then runs the whole release order again before the current comes back. We drove pd through 1 kOhm with a pulse 50 ns wide at half supply and 5 ns edges, while the source sat settled in either range into 10 kOhm parallel to 50 pF. The pin current falls under 1% of its value within 54 ns of the pulse's start and stays there for 3.2 us to 5.2 us. It is back within 0.1% of its settled value 3.7 us to 7.4 us after the pulse starts, about as long as `make release` reads after a long power-down. Its least value in that time is negative, because the steps of the bias nets at the pulse's edges and at the release couple briefly into the pin. The figures at each corner are from `make pulse` (results/pulse.txt), with every block extracted and the wiring between them from the assembly's extraction. The row pulse_back of the sign-off run holds the longer of both ranges to 20 us.
+pd is a static pin. Even a short pulse on it powers the source down, and control then runs the whole release order again before the current comes back. We drove pd through 1 kOhm with a pulse 50 ns wide at half supply and 5 ns edges, while the source sat settled in either range into 10 kOhm parallel to 50 pF. The pin current falls under 1% of its value within 54 ns of the pulse's start and stays there for 3.4 us to 5.3 us. It is back within 0.1% of its settled value 4.8 us to 7.8 us after the pulse starts, about as long as `make release` reads after a long power-down. Its least value in that time is negative, because the steps of the bias nets at the pulse's edges and at the release couple briefly into the pin. The figures at each corner are from `make pulse` (results/pulse.txt), with every block extracted, enb and swap low and outb open, and the wiring between them from the assembly's extraction. The row pulse_back of the sign-off run holds the longer of both ranges to 20 us.
 
 .. list-table:: A 50 ns pulse on pd, into 10 kOhm parallel to 50 pF
    :header-rows: 1
@@ -145,35 +145,35 @@ pd is a static pin. Even a short pulse on it powers the source down, and control
      - High range, back within 0.1%
      - High range, least pin current
    * - tt
-     - 4.94 us
-     - -3.27 uA
-     - 5.68 us
-     - -10.8 uA
+     - 5.77 us
+     - -3.15 uA
+     - 6.07 us
+     - -3 uA
    * - slow_cold
-     - 4.04 us
-     - -4.29 uA
-     - 5.05 us
-     - -10.9 uA
+     - 5.09 us
+     - -2.75 uA
+     - 5.49 us
+     - -2.54 uA
    * - slow_hot
-     - 7.11 us
-     - -1.96 uA
-     - 7.43 us
-     - -8.38 uA
+     - 7.61 us
+     - -1.76 uA
+     - 7.78 us
+     - -1.55 uA
    * - fast_cold
-     - 3.70 us
-     - -4.46 uA
-     - 4.74 us
-     - -15.6 uA
+     - 4.78 us
+     - -5.24 uA
+     - 5.17 us
+     - -4.37 uA
    * - fast_hot
-     - 6.64 us
-     - -1.71 uA
-     - 6.98 us
-     - -10.4 uA
+     - 7.17 us
+     - -2.16 uA
+     - 7.30 us
+     - -1.48 uA
 
 Supply current by block
 -----------------------
 
-At tt with the output at 1.0 V the source draws 72.83 uA in the low range and 252.72 uA in the high range. The output current aside, it draws 52.85 uA in either range. The table gives each block's share, read at an operating point in each range from a zero-volt source in each block's vdd port. The figures are from `make share` (results/share.txt), with every block extracted and the wiring between them from the assembly's extraction. pcore carries the output current besides its diode stack and its vcp diode. nmirror's share is the trim ladder's legs that go to vdd at code 0, and control's is the vcn detector's load. Those two add 2.86 uA.
+At tt with the output at 1.0 V the source draws 82.83 uA in the low range and 262.71 uA in the high range, with enb and swap low and outb open. The output current aside, it draws 62.84 uA in either range. The table gives each block's share, read at an operating point in each range from a zero-volt source in each block's vdd port. The figures are from `make share` (results/share.txt), with every block extracted and the wiring between them from the assembly's extraction. pcore carries the output current besides its diode stack and its two bias diodes, MPB and MPQ, 10 uA each. nmirror's share is the trim ladder's legs that go to vdd at code 0, and control's is the vcn detector's load. Those two add 2.86 uA. With enb high, set B's current leaves through outb, and the supply current less both outputs is the same (the electrical table).
 
 .. list-table:: Supply current by block at tt, output at 1.0 V
    :header-rows: 1
@@ -191,24 +191,24 @@ At tt with the output at 1.0 V the source draws 72.83 uA in the low range and 25
      - 20.01 uA
      - feed diode and its copy into the vcn diode
    * - pcore
-     - 49.97 uA
-     - 229.85 uA
-     - output, diode stack and vcp diode
+     - 59.96 uA
+     - 239.84 uA
+     - output, diode stack, vcp and vcq diodes
    * - control
      - 1.82 uA
      - 1.82 uA
      - vcn detector load
    * - Supply
-     - 72.83 uA
-     - 252.72 uA
+     - 82.83 uA
+     - 262.71 uA
      -
    * - Output
      - 19.99 uA
      - 199.87 uA
      -
    * - Supply less output
-     - 52.85 uA
-     - 52.85 uA
+     - 62.84 uA
+     - 62.84 uA
      -
 
 Typical curves
@@ -329,32 +329,32 @@ We put a platinum sensor to IEC 60751 straight from out to ground, a Pt1000 on t
      - Pt1000 noise at 0 C, rms / peak-to-peak
      - Pt10000 noise at 0 C, rms / peak-to-peak
    * - tt
-     - -99.5 mK
-     - -99.5 mK
-     - 11.5 / 75.9 mK
-     - 14.1 / 93.1 mK
+     - -99.9 mK
+     - -103 mK
+     - 11.5 / 76.0 mK
+     - 14.1 / 93.2 mK
    * - slow_cold
      - -33.3 mK
      - -33.3 mK
-     - 11.4 / 75.1 mK
-     - 14.0 / 92.6 mK
+     - 11.4 / 75.2 mK
+     - 14.0 / 92.7 mK
    * - slow_hot
-     - -30.0 mK
-     - -65.3 mK
-     - 11.6 / 76.7 mK
-     - 14.2 / 93.9 mK
+     - -34.3 mK
+     - -107 mK
+     - 11.6 / 76.9 mK
+     - 14.2 / 94.0 mK
    * - fast_cold
-     - -468 mK
-     - -469 mK
-     - 11.0 / 72.9 mK
-     - 13.6 / 89.9 mK
+     - -472 mK
+     - -509 mK
+     - 11.1 / 73.0 mK
+     - 13.6 / 90.0 mK
    * - fast_hot
-     - -283 mK
-     - -350 mK
-     - 11.3 / 74.4 mK
-     - 13.8 / 91.0 mK
+     - -333 mK
+     - -848 mK
+     - 11.3 / 74.6 mK
+     - 13.8 / 91.1 mK
 
-The error grows with temperature because the current falls by up to 0.04% (fast_cold) as the sensor's voltage rises from 0.16 V to 0.78 V, most of it near the bottom of the window where the output cascodes carry the most voltage, and a calibration at 0 C leaves that slope in. A second calibration point at the top of the range would remove most of it. The noise is the mirrors' flicker noise, about 55 ppm rms of the range current in that band, far above the sensor's own 0.016 mK rms (Pt1000) at 0 C. A ratiometric reading, in which the same current also drives a reference resistor, cancels both the slope's gain part and this noise. Peak-to-peak is 6.6 times rms.
+The error grows with temperature because the current falls by up to 0.07% (the Pt10000 at fast_hot) as the sensor's voltage rises from 0.16 V to 0.78 V, most of it near the bottom of the window, where the output cascodes carry the most voltage and the crossed cascodes of set B, their gates at vdd, leak the most, and a calibration at 0 C leaves that slope in. A second calibration point at the top of the range would remove most of it. The noise is the mirrors' flicker noise, about 55 ppm rms of the range current in that band, far above the sensor's own 0.016 mK rms (Pt1000) at 0 C. A ratiometric reading, in which the same current also drives a reference resistor, cancels both the slope's gain part and this noise. Peak-to-peak is 6.6 times rms.
 
 .. figure:: application_error.png
 

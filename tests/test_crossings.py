@@ -8,6 +8,7 @@ import pytest
 
 from dayexcite.crossings import (BENCHES, deck_printout, describe, operating_points,
                                  schematic_cells)
+from dayexcite import crossings
 from dayexcite.data import DataError
 
 CASES = Path(__file__).parent / "cases"
@@ -114,3 +115,15 @@ def test_each_bench_is_a_deck_that_prints_what_it_saw():
         text = (ROOT / decks[name]).read_text()
         for figure in ("temperature_c", "supply_v"):
             assert re.search(rf'^echo "{figure} = ', text, re.M), f"{name} prints no {figure}"
+
+
+def test_the_run_without_a_setting_is_the_crossing_s_own(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "OUT", tmp_path)
+    runs = tmp_path / "function.slow_cold.3.6" / "spec" / "function"
+    for name in ("slow_cold_vdd_3.6", "slow_cold_pair_1_vdd_3.6"):
+        (runs / name).mkdir(parents=True)
+        (runs / name / "run.log").write_text(name)
+    assert crossings.run_logs("function", "slow_cold", "3.6").read_text() == "slow_cold_vdd_3.6"
+    (runs / "slow_cold_vdd_3.6" / "run.log").unlink()
+    with pytest.raises(DataError, match="no such file"):
+        crossings.run_logs("function", "slow_cold", "3.6")

@@ -192,7 +192,7 @@ def add_sample(runs):
     (replace(f"{COMPLIANCE}/tt/compliance.meta", "window_low 0.1", "window_low 0.01"),
      f"{COMPLIANCE}/tt/compliance_low.dat: sweep 0.1 .. 3.1 V does not rise through "
      "the window 0.01 .. 2.5 V", "make compliance"),
-    (replace(f"{COMPLIANCE}/fast_hot/cells.spice", "* pcore, extracted by Magic", "* pcore"),
+    (replace(f"{COMPLIANCE}/fast_hot/cells.spice", "* pcore, extracted by the project\n", ""),
      f"{COMPLIANCE}: the runs differ in their netlists", "make compliance"),
     (remove(f"{SETTLE}/settle.dat"), f"{SETTLE}/settle.dat: no such file", "make range"),
     (replace(f"{SETTLE}/settle.dat", "vout", "v(out)"),
@@ -202,7 +202,7 @@ def add_sample(runs):
     (replace(f"{SETTLE}/settle.meta", "segment up 5.005e-6 25e-6", "segment up 5.005e-6 50e-6"),
      f"{SETTLE}/settle.dat: settle: sweep 0 .. 4.5e-05 does not cover 5.005e-06 .. 5e-05",
      "make range"),
-    (replace(f"{SETTLE}/cells.spice", "* pcore, extracted by Magic\n", ""),
+    (replace(f"{SETTLE}/cells.spice", "* pcore, extracted by the project\n* pcore\n", ""),
      f"{SETTLE}/cells.spice: no single pcore cell", "make range"),
     (remove(MODEL), f"{MODEL}: no run folder", MODEL_RUN),
     (remove(f"{MODEL}/noise_high.dat"), f"{MODEL}/noise_high.dat: no such file", MODEL_RUN),

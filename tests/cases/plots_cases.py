@@ -30,8 +30,9 @@ def cells(bench, extracted):
     lines = [f"* The cells of bench {bench}"]
     for block, ports in (("nmirror", "iref ng vcn pgd vcp feed vss"), ("nbias", "vcn feed iref vdd vss"),
                          ("pcore", "vdd pgd pg pgh vcp out"), ("control", "range pd vdd vss")):
-        lines += [f"* {block}, extracted by Magic" if extracted else f"* {block}",
-                  f".subckt {block} {ports}", f".ends {block}"]
+        # signoff heads a netlist that the project extracted with its own title line after it
+        heads = [f"* {block}, extracted by the project", f"* {block}"] if extracted else [f"* {block}"]
+        lines += heads + [f".subckt {block} {ports}", f".ends {block}"]
     return "\n".join(lines + [""])
 
 
