@@ -243,7 +243,7 @@ The first swap bench, on the schematic at tt, read a pin current overshoot of 59
 Operating points without a conductance floor
 --------------------------------------------
 
-With the second output in place, the whole source's first operating point failed every stepping method and fell back to a transient in several new benches at tt on the schematic: the dual_off bench in the low range, the swap bench after a change of the steering pull-ups' size, and the function bench with set B on. Node sets on every unit's inner node did not help. A resistor of 1 TOhm from each of pcore's 42 inner nodes to ground did, and so did `option rshunt`, while `option gmin=1e-10` changed nothing. ngspice adds its gmin across the junctions of its own devices, but the kit's MOS models are compiled (OSDI) and get none, so a node that touches only channels that are off has no conductance floor. Each off unit's inner node is such a node, held between an off mirror device and its cascodes only by subthreshold current, and with thirty-eight of them in the low range the last step of gmin stepping, which removes the added conductance, failed. The main configuration now sets `rshunt=1e13` for every simulation, 10 TOhm from every node to ground, ten times less than ngspice's own gmin. It moved the function bench's readings at tt by at most 0.5 nA in the supply current and left both output currents unchanged to six digits.
+With the second output in place, the whole source's first operating point failed every stepping method and fell back to a transient in several new benches at tt on the schematic: the dual_off bench in the low range, the swap bench after a change of the steering pull-ups' size, and the function bench with set B on. Node sets on every unit's inner node did not help. A resistor of 1 TOhm from each of pcore's 42 inner nodes to ground did, and so did `option rshunt`, while `option gmin=1e-10` changed nothing. ngspice adds its gmin across the junctions of its own devices, but the kit's MOS models are compiled (OSDI) and get none, so a node that touches only channels that are off has no conductance floor. Each off unit's inner node is such a node, held between an off mirror device and its cascodes only by subthreshold current, and with thirty-eight of them in the low range the last step of gmin stepping, which removes the added conductance, failed. Every configuration now sets `rshunt=1e13` for every simulation, 10 TOhm from every node to ground, ten times less than ngspice's own gmin. The first CI run with it in the main configuration alone lost the margin bench of nbias's own configuration at tt, whose operating point fell back to a transient that stopped at 20.54 uA. It moved the function bench's readings at tt by at most 0.5 nA in the supply current and left both output currents unchanged to six digits.
 
 Flatness at fast_hot with the crossed cascodes
 ----------------------------------------------
