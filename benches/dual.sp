@@ -89,17 +89,19 @@ foreach range 0 1
   end
 end
 
-* Only a dead or runaway state voids a run, so mismatch tails stay in the sigma.
+* Only a dead or runaway state voids a run, so mismatch tails stay in the sigma. The guard reads
+* both pins together, because a miswired unit can move a unit's current from one pin to the other,
+* and the difference rows must see that.
 let state = 0
 while state lt 4
-  let live_min = live_low_min
-  let live_max = live_low_max
+  let live_min = 2*live_low_min
+  let live_max = 2*live_low_max
   if state ge 2
-    let live_min = live_high_min
-    let live_max = live_high_max
+    let live_min = 2*live_high_min
+    let live_max = 2*live_high_max
   end
-  if (out_pin[state] < live_min) | (out_pin[state] > live_max) | (outb_pin[state] < live_min) | (outb_pin[state] > live_max)
-    echo "Error: a pin's current at 1.0 V in state $&state lies outside the live window, the source is dead or running away"
+  if (out_pin[state] + outb_pin[state] < live_min) | (out_pin[state] + outb_pin[state] > live_max)
+    echo "Error: both pins' current at 1.0 V in state $&state lies outside twice the live window, the source is dead or running away"
   end
   let state = state + 1
 end

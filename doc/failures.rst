@@ -258,3 +258,8 @@ In CI on 75baba9 the trim bench took 222 s at slow_cold and 152 s at fast_cold, 
 With the second output in place the run at slow_cold took 12.6 minutes, with all 71 points in gmin stepping, because vcq, vcs, vcx, pgb and pghb had no node sets and started from 0 V. With node sets on them and on the labelled inner nets, learned from the first point where they move with the corner, every code converged by Newton's method. Node damping, which had helped some samples before, now sent every code back to gmin stepping (4,882 iterations for five points against 328 without it), so the bench leaves it out. That took the run to 136 s at slow_cold with one point (the learning one) in gmin stepping. The rest of the time went into 40 ms a Newton iteration on 1186 extracted instances. We tried three ways to fewer iterations, each on the cut deck: node sets on every named net of nmirror and the ladder at their learned values (no gain), one DC sweep over all 64 codes from one code to the next (23 of the 64 points in gmin stepping, 343 s), and a reload for every code with node sets on the trim logic of that code (82 iterations for five points, but 4 s a point after each reload). The merged netlists of the blocks (Layout in the README) then took a point to about 0.3 s, and the whole deck to 25 s at slow_cold and 23 s at tt on one thread.
 
 The same node sets (the bias nets, the live units' inner nets, the pair's nets and pgh) in every other bench of the whole source took the match bench at tt from 46 s with both points in gmin stepping to 4.4 s with none, once with the merged netlists. KLU in the DC benches saved little more with the merged netlists, and in the share bench at tt it met a singular matrix at a gate node of one of pcore's devices and fell back to a transient, where the default solver converged by gmin stepping, so only the trim bench keeps it.
+
+Supply sensitivity at fast_hot with the crossed cascodes
+--------------------------------------------------------
+
+The first CI run with the second output missed our own row supply_top at fast_hot, 554.8 ppm/V against 500, where the single output had 240 ppm/V at its worst corner. The low range at 1.0 V gains 1.1 nA from 3.5 V to 3.6 V there. We read each device group's currents at both supplies on the schematic (`signoff sim signoff/dayexcite.toml supply --corner fast_hot --schematic`, with the currents printed in a copy of its deck). Set B's 20 crossed cascodes, whose drains are on out and gates on vcx at vdd, carry 6.1 nA to 6.7 nA from drain to bulk, 0.6 nA more, of which 0.5 nA is gate-induced drain leakage. Set A's straight cascodes add 0.2 nA of the same kind, and the output current itself 0.3 nA. In a copy of the extracted deck, the gates of 12 of the 20 moved to 0.2 V below vdd gave 475 ppm/V, and 0.3 V below gave 515 ppm/V, because the cascodes begin to conduct. That leaves an off level for the steering nets below vdd, which needs a bias of its own, as the one fix we see. It is not built, and the row stands in signoff/pending with its figure.
