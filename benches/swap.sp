@@ -82,18 +82,18 @@ let ioutb = i(vsenseb)
 wrdata swap_low.dat vout voutb iout ioutb
 
 * how far the bias nets move, from their level before the first edge
-meas tran vcp_start find v(xdut.vcp) at=1.9u
-meas tran vcp_top max v(xdut.vcp) from=2u to=52u
-meas tran vcp_bottom min v(xdut.vcp) from=2u to=52u
-meas tran vcq_start find v(xdut.vcq) at=1.9u
-meas tran vcq_top max v(xdut.vcq) from=2u to=52u
-meas tran vcq_bottom min v(xdut.vcq) from=2u to=52u
-meas tran pg_start find v(xdut.pg) at=1.9u
-meas tran pg_top max v(xdut.pg) from=2u to=52u
-meas tran pg_bottom min v(xdut.pg) from=2u to=52u
-let vcp_move_low_mv = max(vcp_top - vcp_start, vcp_start - vcp_bottom)*1e3
-let vcq_move_low_mv = max(vcq_top - vcq_start, vcq_start - vcq_bottom)*1e3
-let pg_move_low_mv = max(pg_top - pg_start, pg_start - pg_bottom)*1e3
+meas tran vcp_start_low find v(xdut.vcp) at=1.9u
+meas tran vcp_top_low max v(xdut.vcp) from=2u to=52u
+meas tran vcp_bottom_low min v(xdut.vcp) from=2u to=52u
+meas tran vcq_start_low find v(xdut.vcq) at=1.9u
+meas tran vcq_top_low max v(xdut.vcq) from=2u to=52u
+meas tran vcq_bottom_low min v(xdut.vcq) from=2u to=52u
+meas tran pg_start_low find v(xdut.pg) at=1.9u
+meas tran pg_top_low max v(xdut.pg) from=2u to=52u
+meas tran pg_bottom_low min v(xdut.pg) from=2u to=52u
+let vcp_move_low_mv = max(vcp_top_low - vcp_start_low, vcp_start_low - vcp_bottom_low)*1e3
+let vcq_move_low_mv = max(vcq_top_low - vcq_start_low, vcq_start_low - vcq_bottom_low)*1e3
+let pg_move_low_mv = max(pg_top_low - pg_start_low, pg_start_low - pg_bottom_low)*1e3
 echo "vcp_move_low_mv = $&vcp_move_low_mv"
 echo "vcq_move_low_mv = $&vcq_move_low_mv"
 echo "pg_move_low_mv = $&pg_move_low_mv"
@@ -110,18 +110,18 @@ let voutb = v(outb)
 let iout = i(vsense)
 let ioutb = i(vsenseb)
 wrdata swap_high.dat vout voutb iout ioutb
-meas tran vcp_start find v(xdut.vcp) at=1.9u
-meas tran vcp_top max v(xdut.vcp) from=2u to=52u
-meas tran vcp_bottom min v(xdut.vcp) from=2u to=52u
-meas tran vcq_start find v(xdut.vcq) at=1.9u
-meas tran vcq_top max v(xdut.vcq) from=2u to=52u
-meas tran vcq_bottom min v(xdut.vcq) from=2u to=52u
-meas tran pg_start find v(xdut.pg) at=1.9u
-meas tran pg_top max v(xdut.pg) from=2u to=52u
-meas tran pg_bottom min v(xdut.pg) from=2u to=52u
-let vcp_move_high_mv = max(vcp_top - vcp_start, vcp_start - vcp_bottom)*1e3
-let vcq_move_high_mv = max(vcq_top - vcq_start, vcq_start - vcq_bottom)*1e3
-let pg_move_high_mv = max(pg_top - pg_start, pg_start - pg_bottom)*1e3
+meas tran vcp_start_high find v(xdut.vcp) at=1.9u
+meas tran vcp_top_high max v(xdut.vcp) from=2u to=52u
+meas tran vcp_bottom_high min v(xdut.vcp) from=2u to=52u
+meas tran vcq_start_high find v(xdut.vcq) at=1.9u
+meas tran vcq_top_high max v(xdut.vcq) from=2u to=52u
+meas tran vcq_bottom_high min v(xdut.vcq) from=2u to=52u
+meas tran pg_start_high find v(xdut.pg) at=1.9u
+meas tran pg_top_high max v(xdut.pg) from=2u to=52u
+meas tran pg_bottom_high min v(xdut.pg) from=2u to=52u
+let vcp_move_high_mv = max(vcp_top_high - vcp_start_high, vcp_start_high - vcp_bottom_high)*1e3
+let vcq_move_high_mv = max(vcq_top_high - vcq_start_high, vcq_start_high - vcq_bottom_high)*1e3
+let pg_move_high_mv = max(pg_top_high - pg_start_high, pg_start_high - pg_bottom_high)*1e3
 echo "vcp_move_high_mv = $&vcp_move_high_mv"
 echo "vcq_move_high_mv = $&vcq_move_high_mv"
 echo "pg_move_high_mv = $&pg_move_high_mv"

@@ -127,7 +127,7 @@ LINES = [
          "model.agree_low_pct"),
     Line("Model against transistors, high range", "as above, in % of 200 uA", "%", "sign-off",
          "model.agree_high_pct"),
-    Line("Area of the drawn array pcore", "with its dummy ring, the cascode bias diode and "
+    Line("Area of the drawn array pcore", "with its dummy ring, both bias diodes and "
          "the substrate ring", "um2", "array", "pcore", "area"),
     Line("Second output current, low range", "enb high, swap low, both pins at 1.0 V", "uA",
          "sign-off", "dual.iout_b_low_ua"),
