@@ -57,7 +57,9 @@ def read_values(paths):
 
 
 def corner_of(record):
-    return record["where"].split(",")[0].split(" sample")[0]
+    """The corner of a value, whose place may add a sample or a bench setting: tt sample 3,
+    tt pair=1."""
+    return record["where"].split(",")[0].split(" ")[0]
 
 
 def table(rows, values):

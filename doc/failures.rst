@@ -262,4 +262,4 @@ The same node sets (the bias nets, the live units' inner nets, the pair's nets a
 Supply sensitivity at fast_hot with the crossed cascodes
 --------------------------------------------------------
 
-The first CI run with the second output missed our own row supply_top at fast_hot, 554.8 ppm/V against 500, where the single output had 240 ppm/V at its worst corner. The low range at 1.0 V gains 1.1 nA from 3.5 V to 3.6 V there. We read each device group's currents at both supplies on the schematic (`signoff sim signoff/dayexcite.toml supply --corner fast_hot --schematic`, with the currents printed in a copy of its deck). Set B's 20 crossed cascodes, whose drains are on out and gates on vcx at vdd, carry 6.1 nA to 6.7 nA from drain to bulk, 0.6 nA more, of which 0.5 nA is gate-induced drain leakage. Set A's straight cascodes add 0.2 nA of the same kind, and the output current itself 0.3 nA. In a copy of the extracted deck, the gates of 12 of the 20 moved to 0.2 V below vdd gave 475 ppm/V, and 0.3 V below gave 515 ppm/V, because the cascodes begin to conduct. That leaves an off level for the steering nets below vdd, which needs a bias of its own, as the one fix we see. It is not built, and the row stands in signoff/pending with its figure.
+The first CI run with the second output missed our own row supply_top at fast_hot, 554.8 ppm/V against 500, where the single output had 240 ppm/V at its worst corner. The low range at 1.0 V gains 1.1 nA from 3.5 V to 3.6 V there. We read each device group's currents at both supplies on the schematic (`signoff sim signoff/dayexcite.toml supply --corner fast_hot --schematic`, with the currents printed in a copy of its deck). Set B's 20 crossed cascodes, whose drains are on out and gates on vcx at vdd, carry 6.1 nA to 6.7 nA from drain to bulk, 0.6 nA more, of which 0.5 nA is gate-induced drain leakage. Set A's straight cascodes add 0.2 nA of the same kind, and the output current itself 0.3 nA. In a copy of the extracted deck, the gates of 12 of the 20 moved to 0.2 V below vdd gave 475 ppm/V, and 0.3 V below gave 515 ppm/V, because the cascodes begin to conduct. An off level for the steering nets below vdd would need a bias of its own. The leakage scales with the crossed cascodes' width, so we also shrank every live unit's crossed cascode on the schematic, keeping the unit's W/L as the design review asks. At a quarter of the width and length (8.5 um by 0.75 um) the row read 330 ppm/V at fast_hot and the low range's flatness there fell from 0.150% to 0.095%, but the smaller cascodes mismatch more against the straight ones, and pair_rotated_low read 0.0121% in its worst of 30 samples against 0.01%. At half the width and length (17 um by 1.5 um in two fingers) the row read 405 ppm/V and pair_rotated_low 0.0091% (`signoff sim signoff/dayexcite.toml supply --corner fast_hot` and `dual --samples 30`, both `--schematic`, on a copy of spice/pcore.spice). That is the fix we would take, with little room on the rotated row, but pcore's crossed cascode row would need a device geometry and strip positions of its own. It is not drawn, and supply_top stands in signoff/pending with its figure.

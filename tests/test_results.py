@@ -32,3 +32,10 @@ def test_a_zero_limit_picks_the_nearest_sample(capsys):
     out = capsys.readouterr().out
     assert ("| trim_monotonic | at least 0 | % | 0.0496 to 0.0891 (3 samples) | 0.0496 (tt) | tt "
             "| schematic |") in out
+
+
+def test_a_row_with_a_bench_setting_reads_its_corners(capsys):
+    main([str(CASES / "results_pair.csv")])
+    out = capsys.readouterr().out
+    assert ("| pair_stability | at least 45 | deg | 81.8 | 80.6 (slow_cold) | tt, slow_cold, "
+            "fast_hot | configured |") in out

@@ -59,82 +59,111 @@ A 3-wire RTD takes out through its first lead into the RTD and outb through its 
 
 The six trim pins carry a code from -32 to 31 in two's complement, with trim5 as the sign. The code scales the current into the PMOS diode stack, so it moves both ranges by the same fraction, about 0.1% a code. A ladder in nmirror divides the current of one unit after Bult and Geelen. Every device in it is the same 5 um by 8 um finger with its gate on ng, at the unit's length and overdrive, so its fractions hold over temperature and supply. Bits 4 to 0 steer legs of 16, 8, 4, 2 and 1 steps into pgd, and the sign bit steers a leg of 16 steps into iref, where it takes them off the reference unit. A leg that is not steered goes to vdd through its own switch. Either switch holds the leg's drain well above what its top finger needs, so the division stays exact, and no switch sits in a unit mirror's current. The ladder adds about 1 uA to the supply current at every code.
 
-We trim once, at 27 C and 3.3 V, to the code that brings the low range at 1.0 V nearest 20 uA. The trim bench (benches/trim.sp) climbs every code at the run's own corner, finds that code for each mismatch sample, and moves the trimmed part to -40 C and 125 C at 3.0 V and at 3.6 V. Its figures from the sign-off run, with every block extracted, stand in the datasheet's electrical table (step, range, trim code, trimmed error in both ranges, drift and the drift that the trim adds). The rows trim_step_least, trim_step_most, trim_range_down and trim_range_up judge the step and range at every corner, and trim_monotonic, trim_residual and trim_added_drift the 30 samples at tt. Each code is an operating point of its own, started from node sets that the run learns at code 0, and trim_codes and trim_codes_sampled hold every run to all 64 codes. A run takes under 40 s on one thread at any corner.
+We trim once, at 27 C and 3.3 V, to the code that brings the low range at 1.0 V nearest 20 uA. The trim bench (benches/trim.sp) climbs every code at the run's own corner, finds that code for each mismatch sample, and moves the trimmed part to -40 C and 125 C at 3.0 V and at 3.6 V. Its figures from the sign-off run, with every block extracted, stand in the datasheet's electrical table (step, range, trim code, trimmed error in both ranges, drift and the drift that the trim adds). The rows trim_step_least, trim_step_most, trim_range_down and trim_range_up judge the step and range at every corner, and trim_monotonic, trim_residual and trim_added_drift the 30 samples at tt. Each code is an operating point of its own, started from node sets that the run learns at code 0, and trim_codes and trim_codes_sampled hold every run to all 64 codes. A run at slow_cold takes 25 s alone on one thread, and in CI, with eight runs at a time, the trim bench's runs took 28 s on average and 45 s at the most.
 
 A trimmed part still drifts, because the error that the trim takes out is mostly threshold mismatch, whose effect on the current changes with temperature, and a fixed ratio cannot follow it. So the absolute drift has no row, and the datasheet states it.
 
 ## Results
 
-The figures below come from the sign-off run `signoff run signoff/dayexcite.toml` that `make check` makes, as `.ci/run` made it on a clean clone of 0709a0e with an empty HOME. In that run every bench simulates all four blocks extracted from their drawn layouts, with their capacitance, and the wires between the blocks as the loads that benches/wired.spice takes from the assembly's extraction. signoff labels that netlist "configured" in its Netlist column. The table is printed by `python3 -m dayexcite.results build/signoff/dayexcite/spec/values.csv` after that run. The rows from margin_mirror_least on are our own, the others are the specification's.
+The figures below come from the sign-off run `signoff run signoff/dayexcite.toml` that `make check` makes, as `.ci/run` made it on a clean clone of 4a79b14 with an empty HOME. In that run every bench simulates all four blocks extracted from their drawn layouts, with their capacitance, and the wires between the blocks as the loads that benches/wired.spice takes from the assembly's extraction. signoff labels that netlist "configured" in its Netlist column. The table is printed by `python3 -m dayexcite.results build/signoff/dayexcite/spec/values.csv` after that run. The rows from margin_mirror_least on are our own, the others are the specification's, and the rows from pair_b_low on judge the second output. Every row of the specification is judged with enb and swap low and outb open. A row read at "tt pair=1" ran its bench with set B on and outb loaded, through the bench's pair parameter.
 
 | Row | Limit | Unit | At tt | Worst | Corners | Netlist |
 |---|---|---|---|---|---|---|
-| flatness_low | at most 0.2 | % of 20 uA | 0.01959 | 0.07061 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
-| flatness_high | at most 0.2 | % of 200 uA | 0.01959 | 0.07051 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| flatness_low | at most 0.2 | % of 20 uA | 0.02006 | 0.1499 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| flatness_high | at most 0.2 | % of 200 uA | 0.01963 | 0.07103 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
 | headroom_low | at most 0.6 | V | not run | 0.3431 (slow_cold) | slow_cold | configured |
 | headroom_high | at most 0.6 | V | not run | 0.3431 (slow_cold) | slow_cold | configured |
-| ratio | at least 9.9, at most 10.1 |  | 10 | 9.995 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
-| sigma_low | at most 0.2 | uA | 0.09749 | 0.09749 (tt) | tt | configured |
-| settle_up | at most 20 | us | 3.711 | 3.729 (slow_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
-| settle_down | at most 20 | us | 4.633 | 4.633 (tt) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
-| noise | at most 30 | pA/rtHz | 12.06 | 12.06 (tt) | tt | configured |
-| overhead_low | at most 70 | uA | 52.85 | 52.85 (tt) | tt | configured |
-| overhead_high | at most 70 | uA | 52.85 | 52.85 (tt) | tt | configured |
-| model_low | at most 0.05 | % of 20 uA | 0.003144 | 0.01615 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
-| model_high | at most 0.05 | % of 200 uA | 0.003145 | 0.01608 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| ratio | at least 9.9, at most 10.1 |  | 10 | 9.991 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| sigma_low | at most 0.2 | uA | 0.1026 | 0.1026 (tt) | tt | configured |
+| settle_up | at most 20 | us | 3.788 | 3.822 (slow_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| settle_down | at most 20 | us | 4.778 | 4.795 (slow_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| noise | at most 30 | pA/rtHz | 12.07 | 12.07 (tt) | tt | configured |
+| overhead_low | at most 70 | uA | 62.84 | 62.84 (tt) | tt | configured |
+| overhead_high | at most 70 | uA | 62.84 | 62.84 (tt) | tt | configured |
+| model_low | at most 0.05 | % of 20 uA | 0.003634 | 0.01638 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| model_high | at most 0.05 | % of 200 uA | 0.003621 | 0.01613 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
 | function_low_tt | at least 19.8, at most 20.2 | uA | 19.99 | 19.99 (tt) | tt | configured |
 | function_high_tt | at least 198, at most 202 | uA | 199.9 | 199.9 (tt) | tt | configured |
-| function_low | at least 19.6, at most 20.4 | uA | 19.99 | 20.01 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| function_low | at least 19.6, at most 20.4 | uA | 19.99 | 20.02 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
 | function_high | at least 196, at most 204 | uA | 199.9 | 199.8 (slow_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
-| function_off | at most 200 | nA | 0.03838 | 10.99 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
-| startup | at most 50 | us | 13.14 | 14.95 (slow_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
-| stability | at least 45 | deg | 69.44 | 68.69 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
-| rout_low (stretch) | at least 1 | GOhm | 2.072 | 2.072 (tt) | tt | configured |
+| function_off | at most 200 | nA | 0.2402 | 38.61 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| startup | at most 50 | us | 13.24 | 15 (slow_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| stability | at least 45 | deg | 72.99 | 72.3 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| rout_low (stretch) | at least 1 | GOhm | 2.005 | 2.005 (tt) | tt | configured |
 | margin_mirror_least | at least 30 | mV | 45.71 | 40.83 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
 | margin_mirror_most | at most 80 | mV | 56.36 | 77.95 (slow_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
 | margin_cascode | at least 30 | mV | 302.2 | 100.9 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
-| startup_quiet | at most 10 | nA | 5.709e-16 | 5.672e-11 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
-| release_high | at most 10 | % | 0.0005404 | 0.006031 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
-| release_low | at most 10 | % | 0.003894 | 0.04409 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
-| release_detector | at least 0.2 | V | 0.4637 | 0.3726 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
-| pulse_back | at most 20 | us | 5.682 | 7.434 (slow_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
-| supply_top | at most 500 | ppm/V | 210.1 | 240.2 (slow_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
-| match_live | at least 10, at most 30 | uA | 19.81 to 20.15 (30 samples) | 20.15 (tt) | tt | configured |
-| pins_missing | at most 0.2 | uA | 0.0005889 | 0.009008 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
-| pins_reference_back | at least 19.6, at most 20.4 | uA | 19.99 | 20.01 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
-| pins_open_back | at least 19.6, at most 20.4 | uA | 19.99 | 20.01 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
-| pins_short_back | at least 19.6, at most 20.4 | uA | 19.99 | 20.01 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
-| trim_step_least | at least 0.05 | % | 0.0926 | 0.08841 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| startup_quiet | at most 10 | nA | 5.696e-16 | 5.698e-11 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| release_high | at most 10 | % | 0.0003032 | 0.00369 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| release_low | at most 10 | % | 0.009994 | 0.01507 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| release_detector | at least 0.2 | V | 0.4676 | 0.3761 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| pulse_back | at most 20 | us | 6.073 | 7.776 (slow_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| supply_top | at most 500 | ppm/V | 210.1 | 554.8 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| match_live | at least 10, at most 30 | uA | 19.83 to 20.21 (30 samples) | 20.21 (tt) | tt | configured |
+| pins_missing | at most 0.2 | uA | 0.001282 | 0.03334 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| pins_reference_back | at least 19.6, at most 20.4 | uA | 19.99 | 20.03 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| pins_open_back | at least 19.6, at most 20.4 | uA | 19.99 | 20.02 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| pins_short_back | at least 19.6, at most 20.4 | uA | 19.99 | 20.02 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| trim_step_least | at least 0.05 | % | 0.09259 | 0.0884 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
 | trim_step_most | at most 0.12 | % | 0.1091 | 0.1113 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
-| trim_range_down | at least 3 | % | 3.33 | 3.301 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
-| trim_range_up | at least 3 | % | 3.349 | 3.316 (slow_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| trim_range_down | at least 3 | % | 3.33 | 3.299 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| trim_range_up | at least 3 | % | 3.349 | 3.315 (slow_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
 | trim_codes | at least 64 | codes | 64 | 64 (tt) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
 | trim_codes_sampled | at least 64 | codes | 64 to 64 (30 samples) | 64 (tt) | tt | configured |
-| trim_monotonic | at least 0 | % | 0.06382 to 0.1031 (30 samples) | 0.06382 (tt) | tt | configured |
-| trim_residual | at most 0.06 | % | 0.001751 to 0.04801 (30 samples) | 0.04801 (tt) | tt | configured |
-| trim_added_drift | at most 0.05 | % | 0 to 0.01174 (30 samples) | 0.01174 (tt) | tt | configured |
+| trim_monotonic | at least 0 | % | 0.06669 to 0.1038 (30 samples) | 0.06669 (tt) | tt | configured |
+| trim_residual | at most 0.06 | % | 0.001234 to 0.05092 (30 samples) | 0.05092 (tt) | tt | configured |
+| trim_added_drift | at most 0.05 | % | 0 to 0.01379 (30 samples) | 0.01379 (tt) | tt | configured |
+| pair_b_low | at least 19.6, at most 20.4 | uA | 19.99 | 20.01 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| pair_b_high | at least 196, at most 204 | uA | 199.9 | 199.8 (slow_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| pair_a_low | at least 19.6, at most 20.4 | uA | 19.99 | 20.01 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| pair_a_high | at least 196, at most 204 | uA | 199.9 | 199.8 (slow_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| pair_difference_low | at most 0.05 | % of 20 uA | 2.571e-06 | 0.0002158 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| pair_difference_high | at most 0.05 | % of 200 uA | 2.57e-07 | 2.158e-05 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| pair_sigma_low | at most 0.1 | uA | 0.06441 | 0.06441 (tt) | tt | configured |
+| pair_sigma_high | at most 0.4 | uA | 0.2371 | 0.2371 (tt) | tt | configured |
+| pair_rotated_low | at most 0.01 | % of 20 uA | 9.33e-06 to 0.004997 (30 samples) | 0.004997 (tt) | tt | configured |
+| pair_rotated_high | at most 0.01 | % of 200 uA | 2.139e-05 to 0.002466 (30 samples) | 0.002466 (tt) | tt | configured |
+| pair_off_b | at most 200 | nA | 0.04957 | 15.93 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| pair_off_a_low | at least 19.6, at most 20.4 | uA | 19.99 | 20.01 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| pair_off_a_low_swap | at least 19.6, at most 20.4 | uA | 19.99 | 20.01 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| pair_off_a_high | at least 196, at most 204 | uA | 199.9 | 199.8 (slow_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| pair_off_a_high_swap | at least 196, at most 204 | uA | 199.9 | 199.8 (slow_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| pair_flatness_a_low | at most 0.2 | % of 20 uA | 0.02006 | 0.1499 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| pair_flatness_a_high | at most 0.2 | % of 200 uA | 0.01963 | 0.07103 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| pair_flatness_b_low | at most 0.2 | % of 20 uA | 0.02006 | 0.1499 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| pair_flatness_b_high | at most 0.2 | % of 200 uA | 0.01963 | 0.07103 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| pair_crosstalk | at most 0.01 | % of the range value | 0 | 0 (tt) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| pair_swap | at most 20 | us | 4.414 | 4.496 (slow_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| pair_swap_overshoot | at most 10 | % | 0.476 | 3.691 (slow_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| pair_overhead_low | at most 70 | uA | 62.84 | 62.84 (tt) | tt | configured |
+| pair_overhead_high | at most 70 | uA | 62.84 | 62.84 (tt) | tt | configured |
+| pair_noise_b | at most 30 | pA/rtHz | 12.14 | 12.14 (tt) | tt | configured |
+| pair_stability | at least 45 | deg | 81.77 | 80.61 (fast_cold) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
+| pair_pins_lead_back | at least 19.6, at most 20.4 | uA | 19.99 | 20.02 (fast_hot) | tt, slow_cold, slow_hot, fast_cold, fast_hot | configured |
 
-The model rows come from the model bench in the same run, where the model is fitted to block simulations with every block extracted and compared with a transistor sweep of the whole source. signoff/pending lists what is not met yet, with its reason, and CI prints it at the end of every run. The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners and the run that made it.
+Every row is met but our own supply_top, 554.8 ppm/V at fast_hot against 500, which stands in signoff/pending with its cause and three attempts (failures notes, Supply sensitivity at fast_hot with the crossed cascodes). The run therefore ends in SIGNOFF OPEN. The model rows come from the model bench in the same run, where the model is fitted to block simulations with every block extracted and compared with a transistor sweep of the whole source. signoff/pending lists what is not met yet, with its reason, and CI prints it at the end of every run. The datasheet, doc/datasheet.rst, gives every figure with its minimum, typical and maximum over the corners and the run that made it.
 
 The margin rows show the high-swing bias at work. The margin bench prints, for every mirror and cascode device in both ranges, its drain-source voltage less its saturation voltage at the output's 1.0 V point. With the blocks extracted, a replica of each unit stack of pcore and nmirror, driven to the extracted blocks' port voltages, stands in for the device. In the sign-off run the mirror devices sit 46 mV to 56 mV above saturation at tt, and 41 mV to 78 mV over the five corners.
 
-Each drawn block is signed off on its own by `signoff run signoff/BLOCK.toml` in the same CI run, with zero DRC errors, an LVS match and its row on the block extracted, the other blocks as schematics around it. The assembled IP is signed off by `signoff run signoff/dayexcite_top.toml`, with zero DRC errors, an LVS match, the lef and rebuilt checks, its planted fault caught, and the function rows on the whole IP extracted. The Layout section below says which row judges which block and why.
+The second output's rows show the pair at work. Without mismatch the two outputs differ by at most 0.0002% of 20 uA. Over 30 samples their difference has a sigma of 0.064 uA on the low range and 0.24 uA on the high range, and rotation leaves at most 0.005% of 20 uA of it. A swap settles both pins within 4.5 us into 10 kOhm parallel to 50 pF, and the pin current rises at most 3.7% beyond its final value. With enb low, outb sources at most 16 nA into 10 kOhm, at fast_hot. With outb's lead broken and enb high, out gains 0.2 nA to 7.4 nA from set B, and outb returns to its current when the lead closes (pair_pins_lead_back).
+
+Each drawn block is signed off on its own by `signoff run signoff/BLOCK.toml` in the same CI run, with zero DRC errors, an LVS match and its row on the block extracted, the other blocks as schematics around it. The assembled IP is signed off by `signoff run signoff/dayexcite_top.toml`, with zero DRC errors, an LVS match, the lef and rebuilt checks, its two planted faults caught, and the function rows on the whole IP extracted. The Layout section below says which row judges which block and why.
 
 | Block | Row | Limit | At tt | Worst | Area (um2) |
 |---|---|---|---|---|---|
-| pcore | flatness | at most 0.2 % of 20 uA | 0.01955 | 0.07057 (fast_cold) | 17193 |
+| pcore | flatness | at most 0.2 % of 20 uA | 0.02003 | 0.1498 (fast_hot) | 36539 |
 | nmirror | sink_error | at most 0.1 % | 0.02888 | 0.04982 (fast_cold) | 26310 |
 | nbias | mirror_margin | at least 30 mV | 53.54 | 40.83 (fast_cold) | 405.24 |
-| control | pgh_join | at most 1 us | 0.2946 | 0.3532 (slow_hot) | 2467.2 |
-| control | switch_overlap | at most 1000 pA | 0.2242 | 401.8 (fast_hot) | |
-| dayexcite, assembled | function_low | 19.6 uA to 20.4 uA | 19.99 | 20.01 (fast_hot) | 66072 |
+| control | pgh_join | at most 1 us | 0.302 | 0.3582 (slow_hot) | 4981.3 |
+| control | switch_overlap | at most 1000 pA | 0.2247 | 402 (fast_hot) | |
+| dayexcite, assembled | function_low | 19.6 uA to 20.4 uA | 19.99 | 20.02 (fast_hot) | 183042 |
 | dayexcite, assembled | function_high | 196 uA to 204 uA | 199.9 | 199.8 (slow_cold) | |
 
-The records that are too long for CI were made once by their make targets and are committed in results/. All ran on the design with the trim, at code 0, with the reference fixture's soft compliance. make compliance, make range, make release, make model, make pulse, make share and make crossings ran last, with every block extracted and the wires between the blocks as the loads from the assembly's extraction, and every row is met at the ten crossings. make predict then read the model that make model fitted. The 200-sample mismatch set of `make match` ran before the blocks were drawn, on the schematic at tt as the specification asks, with the fixture's diode clamp, which moved the output at a DC point by at most 0.00003% of 20 uA against the soft compliance (doc/failures.rst). It gives a sigma of 0.109 uA on the low range, 1.02 uA on the high range and 0.0218 on their ratio.
+The records that are too long for CI were made once by their make targets and are committed in results/. All ran on the design with the second output, enb and swap low and outb open, at code 0, with the reference fixture's soft compliance. make compliance, make range, make release, make model, make pulse, make share and make crossings ran with every block extracted from its merged netlist and the wires between the blocks as the loads from the assembly's extraction, and every row is met at the ten crossings. make predict then read the model that make model fitted. The 200-sample mismatch set of `make match` ran on the schematic at tt, as the specification asks. It gives a sigma of 0.110 uA on the low range, 0.992 uA on the high range and 0.022 on their ratio.
 
 ## Continuous integration
 
-.ci/run installs the system packages that it needs and runs `make check`. Its last run, on a clean clone of 0709a0e with an empty HOME on 8 cores, took 18 min 39 s and ended in SIGNOFF PASS for all six configurations, with pytest 1 min 13 s, 326 s of checks summed over the four blocks' configurations and the assembled top's, the 43 rows of dayexcite 9 min 8 s and its three planted faults 4 min 12 s. `make check` prints how long each bench's runs took, summed over corners and samples, from their run folders. In that run the costliest were the trim bench (1339 s over 35 runs), match (427 s over 30), the pins bench (425 s over 5), settle (343 s), the model bench (316 s), stability (254 s), release (251 s) and the pulse bench (245 s), 5119 s in all with the faults' 897 s, against 3337 s in the last run with pcore alone drawn. Two operating points, of the pins and the release bench at one corner each, needed source stepping, and none ended in ngspice's transient fallback.
+.ci/run installs the system packages that it needs and runs `make check`. Its last run, on a clean clone of 4a79b14 with an empty HOME on 8 cores, took 23 min 19 s. It ended in SIGNOFF PASS for the four blocks' configurations and the assembled top's, and in SIGNOFF OPEN for dayexcite, whose one failing item, supply_top, stands in signoff/pending. pytest took 2 min 30 s, the 70 rows of dayexcite 10 min 28 s and its four planted faults 3 min 12 s. `make check` prints how long each bench's runs took, summed over corners and samples, from their run folders, with eight runs at a time on the eight cores. In that run the costliest were the trim bench (966 s over 35 runs, the slowest 45 s), the dual bench (654 s over 35), the pins bench (434 s over 5, the slowest 95 s), stability (415 s over 10), match (300 s over 30), swap (270 s), settle (264 s), the model bench (238 s) and the pulse bench (232 s), 5346 s in all with the faults' 623 s. The pins bench is the one bench past 60 s a run, because its transient grew from 156 us to 226 us for outb's broken lead. No operating point needed source stepping or ended in ngspice's transient fallback.
 
 ## Model
 
@@ -153,7 +182,7 @@ The unit counts are constants of the code. The live unit's current comes from se
 
 ## Layout
 
-Every block is drawn by a short Magic script of its own in layout/, from the kit's sg13_hv generators, with fixed coordinates, straight wires and the kit's vias. `make layout` flattens each into its top cell, labels its ports on metal in the order of its subcircuit, and writes build/layout/BLOCK.gds, the extraction BLOCK.ext and the extracted netlist BLOCK.spice. layout/common.tcl holds the few drawing procedures that the scripts share. Magic extracts each finger of a generated device as a device of its own, which gave the whole source 1186 instances, 360 of them pcore's dummy fingers, and made every bench about four times slower than the schematic. The scripts therefore write their netlists with ext2spice's merging, so each device's fingers become one instance with m, as the schematic's ng has them, and the configurations name that netlist as the block's extraction. signoff checks that it matches the schematic and carries Magic's capacitance. Each block has a ring of substrate ties on its own vss port and is signed off on its own by signoff/BLOCK.toml, of kind analog, with zero DRC errors, an LVS match and one row on the figure by which its job is judged. Those four configurations take the five corners from signoff/corners.toml, a file of our own. The main configuration simulates all four blocks extracted in every bench, with their capacitance. layout/dayexcite.tcl assembles the four into the whole IP, and the wires between the blocks reach the benches as loads taken from the assembly's extraction (benches/wired.spice).
+Every block is drawn by a short Magic script of its own in layout/, from the kit's sg13_hv generators, with fixed coordinates, straight wires and the kit's vias. `make layout` flattens each into its top cell, labels its ports on metal in the order of its subcircuit, and writes build/layout/BLOCK.gds, the extraction BLOCK.ext and the extracted netlist BLOCK.spice. layout/common.tcl holds the few drawing procedures that the scripts share. Magic extracts each finger of a generated device as a device of its own, which gave the whole source 1186 instances, 360 of them pcore's dummy fingers, and made every bench about four times slower than the schematic. The scripts therefore write their netlists with ext2spice's merging, so each device's fingers become one instance with m, as the schematic's ng has them, and the blocks' configurations and the main one name that netlist as the block's extraction. signoff checks that it matches the schematic and carries Magic's capacitance. The assembled top is simulated from signoff's own extraction, because Magic's netlist of a flattened assembly names the blocks' inner nets x1.n, where the benches' node sets reach signoff's x1_n. Each block has a ring of substrate ties on its own vss port and is signed off on its own by signoff/BLOCK.toml, of kind analog, with zero DRC errors, an LVS match and one row on the figure by which its job is judged. Those four configurations take the five corners from signoff/corners.toml, a file of our own. The main configuration simulates all four blocks extracted in every bench, with their capacitance. layout/dayexcite.tcl assembles the four into the whole IP, and the wires between the blocks reach the benches as loads taken from the assembly's extraction (benches/wired.spice).
 
 | block | area (um2) | row of its own configuration | limit | why that limit |
 |---|---|---|---|---|
