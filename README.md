@@ -145,7 +145,7 @@ Every row is met but our own supply_top, 554.8 ppm/V at fast_hot against 500, wh
 
 The margin rows show the high-swing bias at work. The margin bench prints, for every mirror and cascode device in both ranges, its drain-source voltage less its saturation voltage at the output's 1.0 V point. With the blocks extracted, a replica of each unit stack of pcore and nmirror, driven to the extracted blocks' port voltages, stands in for the device. In the sign-off run the mirror devices sit 46 mV to 56 mV above saturation at tt, and 41 mV to 78 mV over the five corners.
 
-The second output's rows show the pair at work. Without mismatch the two outputs differ by at most 0.0002% of 20 uA. Over 30 samples their difference has a sigma of 0.064 uA on the low range and 0.24 uA on the high range, and rotation leaves at most 0.005% of 20 uA of it. A swap settles both pins within 4.5 us into 10 kOhm parallel to 50 pF, and the pin current rises at most 3.7% beyond its final value. With enb low, outb sources at most 16 nA into 10 kOhm, at fast_hot. With outb's lead broken and enb high, out gains 0.2 nA to 7.4 nA from set B, and outb returns to its current when the lead closes (pair_pins_lead_back).
+The second output's rows show the pair at work. Without mismatch the two outputs differ by at most 0.0002% of 20 uA. Over 30 samples their difference has a sigma of 0.064 uA on the low range and 0.24 uA on the high range, and rotation leaves at most 0.005% of 20 uA of it. A swap settles both pins within 4.5 us into 10 kOhm parallel to 50 pF, and the pin current rises at most 3.7% beyond its final value. With enb low, outb sources at most 16 nA into 10 kOhm, at fast_hot. With outb's lead broken and enb high, out gains 0.2 nA to 7.4 nA from set B, and outb returns to its current when its lead closes (pair_pins_lead_back).
 
 Each drawn block is signed off on its own by `signoff run signoff/BLOCK.toml` in the same CI run, with zero DRC errors, an LVS match and its row on the block extracted, the other blocks as schematics around it. The assembled IP is signed off by `signoff run signoff/dayexcite_top.toml`, with zero DRC errors, an LVS match, the lef and rebuilt checks, its two planted faults caught, and the function rows on the whole IP extracted. The Layout section below says which row judges which block and why.
 
